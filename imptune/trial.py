@@ -30,13 +30,29 @@ class Result:
     tune:    list = field(default_factory=list)
 
 
+# Magic names the nodes of an extracted net in an order that follows its
+# memory addresses, so two extractions of one layout name them differently
+# and ngspice orders its matrix differently (figures moved in the fourth
+# digit). The build runs with address randomisation off, which makes the
+# netlist the same byte for byte, so a search reproduces its figures.
+def fixed_addresses():
+    command = ["setarch", os.uname().machine, "-R"]
+    try:
+        done = subprocess.run([*command, "true"], capture_output=True)
+    except OSError as error:
+        raise TrialError(f"setarch cannot run: {error}") from error
+    if done.returncode != 0:
+        raise TrialError(f"setarch -R fails here: {done.stderr.decode().strip()}")
+    return command
+
+
 def build(design_path, folder):
     """Draw and extract swvco_active and write the model line into folder/build."""
     folder = Path(folder)
     build_dir = folder / "build"
     build_dir.mkdir(parents=True, exist_ok=True)
     log = folder / "build.log"
-    command = ["make", "-s", "--no-print-directory", f"BUILD={build_dir.resolve()}",
+    command = [*fixed_addresses(), "make", "-s", "--no-print-directory", f"BUILD={build_dir.resolve()}",
                f"DESIGN={Path(design_path).resolve()}", "reduced", "line"]
     with open(log, "w") as stream:
         done = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT,

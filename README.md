@@ -33,6 +33,8 @@ The commands below are run from the top of the repository. `PDK_ROOT` must name 
 | `make size` | Runs the Optuna search on the extracted cell around the equation result of `SPEC` and overwrites the design file `DESIGN`. It runs on a developer's machine only, never in CI |
 | `make size-random` | The same search with Optuna's random sampler, written to `build/search/random.toml` for comparison |
 | `make size-cases` | Runs the equation step and its 5 % check at tt on `SPEC` and on every `tests/cases/spec_*.toml`, and fails when any case misses |
+| `make search-cases` | Runs the search with `CASE_TRIALS` trials and the 5 % check on every `tests/cases/spec_*.toml`, and fails when any case misses. It runs on a developer's machine only |
+| `make crossings` | Runs the tune bench and the open-end sweep on the extracted core at the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, MIM corners against the transistor corners) and prints a line each. It runs outside CI |
 | `make size-corners` | Draws every `tests/cases/size_*.toml` and runs drc, lvs and pex in signoff on each, one line a case |
 | `make openend` | Prints the open-end admittance and loop gain of the extracted core on the model line at four corners, `vctrl` from 0 to 1.2 V, and fails where the core cannot start. It reads the netlist of the last signoff run |
 | `make preview` | Simulates the schematic core on the model line at both tuning ends and prints the predicted against the simulated frequency |
@@ -44,7 +46,7 @@ The commands below are run from the top of the repository. `PDK_ROOT` must name 
 | `make clean` | Removes the build folder |
 | `make lock` | Copies the locked specification table from the shared lock folder beside the repository |
 
-`DESIGN` selects another sized design file (default `designs/lo24.toml`), `BUILD` another build folder (default `build`) and `SPEC` another specification (default `specs/lo24.toml`). `SEARCH_TRIALS` and `SEARCH_SEED` set the search, 24 trials with seed 24 by default.
+`DESIGN` selects another sized design file (default `designs/lo24.toml`), `BUILD` another build folder (default `build`) and `SPEC` another specification (default `specs/lo24.toml`). `SEARCH_TRIALS` and `SEARCH_SEED` set the search, 40 trials with seed 24 by default, and `CASE_TRIALS` the trials of each case of `make search-cases`, 8 by default.
 
 The make targets call `python3 -m imptune.cli`, which is also installed as the `imptune` command. Each subcommand exits with status 1 on any failure. The table below gives the subcommands.
 
@@ -61,6 +63,7 @@ The make targets call `python3 -m imptune.cli`, which is also installed as the `
 | `size` | Sizes a design for a specification by equations |
 | `size-check` | Predicted tuning ends against the tune runs at tt |
 | `search` | Optuna search on the extracted cell around the equations |
+| `crossings` | Tune bench and open-end sweep at the crossings |
 | `startup` | One run of the start-up testbench, called by signoff |
 | `tune-figures` | Figures of one run of the tune testbench, called by signoff |
 
