@@ -16,8 +16,14 @@ GENERATOR = "imptune search"
 SEED      = 24
 TRIALS    = 40
 
-# Open-end corners of every trial: the weakest start-up points with the
-# tail at its lowest budgeted value, and the typical and fast ends.
+# Open-end corners of every trial, as (process, temp, vdd, reference
+# scale): the weakest start-up points at the low supply with the tail at
+# its lowest, the typical and fast ends, and ss at the nominal tail.
+# Only the reference is scaled, by the bias cell's low spread (0.74 for
+# lo24). The tail mirror is part of the extracted cell and runs at the
+# corner's process, so its own spread comes from the simulation; the
+# equation step has no mirror in its pair runs and takes the full factor
+# (0.74 x 0.92 for lo24).
 def corners(spec):
     low, nominal, high = spec.supply
     scale = round(1 + spec.bias[0] / 100, 6)
@@ -37,8 +43,8 @@ class Figures:
     range_weak_pct: float
     swing_vpp:      float
     idd_ma:         float
-    loop_gain_low:  float
-    loop_gain_ss:   float
+    loop_gain_low:  float    # least over the scaled corners and tt at the nominal tail
+    loop_gain_ss:   float    # least over ss at the nominal tail
 
 
 def figures(result, spec):
@@ -88,8 +94,10 @@ def objective_value(found, spec):
     """The least margin, with every design that misses a row below every one that meets them.
 
     A design that misses a row scores below -1 by its worst miss. One that
-    meets them all scores its least margin, which is at least -1, because
-    the loop-gain margin cannot fall below -1. A little less current breaks
+    meets them all scores its least margin. That is at least -1 only while
+    the low-tail loop gain is not negative: a pair that adds loss instead
+    of cancelling it gives a loop-gain margin below -1, and such a design
+    can score below one that misses a row. A little less current breaks
     ties.
     """
     margin = margins(found, spec)
@@ -100,16 +108,19 @@ def objective_value(found, spec):
 
 
 # ---------------------------------------------------------------------------
-#  Search space around the equation result
+#  Search space
 # ---------------------------------------------------------------------------
 
-# Search space around the equation result, where a range is given as a
-# spread. The fixed load and pitch are not searched: each trial centres its
-# band with the equations, on a target moved by the searched shift, which
-# takes up the model's error on the extracted cell. The gap stays at the
-# widest that the line model holds, because a wider gap lowers the tank's
-# capacitance and loss at the same frequency. The tail reaches past the
-# budget, so the current margin decides where it stops.
+# The line width and the varactor fingers are searched within a spread
+# around the equation result. The gap, the pair and the tail are searched
+# over fixed ranges, and params_of clamps the equation result into them
+# for the first trial. The fixed load and pitch are not searched: each
+# trial centres its band with the equations, on a target moved by the
+# searched shift, which takes up the model's error on the extracted cell.
+# The gap stays at the widest that the line model holds, because a wider
+# gap lowers the tank's capacitance and loss at the same frequency. The
+# tail reaches past the budget, so the current margin decides where it
+# stops.
 WIDTH_SPREAD   = 2
 SPACING_RANGE  = (40, 40)
 FINGER_SPREAD  = 2

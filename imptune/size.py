@@ -227,8 +227,12 @@ def centre(design, rows, reference, pair_ff, target_ghz, vdd, pitch_max):
     """Fixed load and pitch that centre the tuning ends on the target.
 
     The longest pitch is tried first with the fixed load that centres the
-    band. Where no fixed load or less than the smallest cap_cmim would do,
-    the load is 0 or that cap and the pitch is shortened instead.
+    band, rounded to 0.01 fF. A load under the smallest cap_cmim becomes 0
+    below half of that cap and the smallest cap from half of it upwards.
+    Rounded to 0, the band is left a little above the target at the longest
+    pitch. Rounded up to the smallest cap, or where the band already lies
+    at or below the target with no load, the pitch is shortened until the
+    band is centred, and rounded down to the 0.05 um grid.
     """
     low_pitch = design_file.BOUNDS["line.pitch_um"][0]
     smallest = design_file.CMIM_MIN_FF

@@ -13,9 +13,7 @@ from .errors import ImptuneError
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Corners of the open-end sweep: process, temperature, supply and the
-# reference scale. The slow and fast corners at the low supply take the
-# lowest tail, as the bias cell's spread allows.
+# vctrl of the open-end sweep, cut at each corner's supply
 VCTRL = (0.0, 0.2, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2)
 
 
@@ -67,6 +65,9 @@ def build(design_path, folder):
     return netlist, line
 
 
+# Corners of the open-end sweep: process, temperature, supply and the
+# reference scale. A scale below 1 gives the lowest tail that the bias
+# cell's spread allows.
 def sweep(design, folder, netlist, line, corners, vctrl=VCTRL, workers=None):
     """Open-end sweep at each (process, temp, vdd, reference scale)."""
     def one(corner):
