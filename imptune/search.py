@@ -47,16 +47,28 @@ class Figures:
     loop_gain_ss:   float    # least over ss at the nominal tail
 
 
-def figures(result, spec):
+def figures(result):
     """Trial figures from its tune runs at tt and its open-end sweeps."""
     found = tune.figures(result.tune)
     if found is None:
         raise SearchError(f"a tune point of {result.folder} has not settled")
+
+    # corners the figures rest on
+    tt = next((corner for corner in result.sweeps if corner[0] == "tt"), None)
+    if tt is None:
+        raise SearchError(f"the sweeps of {result.folder} hold no tt corner")
+    if not any(corner[0] == "ss" and corner[3] == 1.0 for corner in result.sweeps):
+        raise SearchError(f"the sweeps of {result.folder} hold no ss corner at the nominal tail")
+    for corner, points in result.sweeps.items():
+        if not points:
+            raise SearchError(f"the sweep of {result.folder} at {corner} holds no points")
+
     spans = {}
     for corner, points in result.sweeps.items():
         frequencies = [point.freq_ghz for point in points]
         spans[corner] = 200 * (max(frequencies) - min(frequencies)) / (max(frequencies) + min(frequencies))
-    tt = next(corner for corner in result.sweeps if corner[0] == "tt")
+    if not spans[tt] > 0:
+        raise SearchError(f"the tt sweep of {result.folder} does not tune")
     weakest = min(spans.values()) / spans[tt]
     low_tail = [openend.worst(points).loop_gain for corner, points in result.sweeps.items()
                 if corner[3] != 1.0 or corner[0] == "tt"]
@@ -210,7 +222,7 @@ def search(spec_path, out_path, folder, trials=TRIALS, seed=SEED, sampler="tpe",
             path.write_text(size.dumps(design))
             design_file.load(path)
             result = trial.run(path, trial_folder, corners(spec))
-            found = figures(result, spec)
+            found = figures(result)
         except ImptuneError as error:
             log(f"trial {trial_.number:3d}: failed, {error}")
             records.append((trial_.number, None, False))

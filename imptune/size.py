@@ -366,8 +366,12 @@ def wiring(netlist_path, cells):
         for node in element.nodes:
             net = reduce.base(node)
             per_net[net] = per_net.get(net, 0.0) + value
-    taps = [per_net.get(f"l{side}[{k}]", 0.0) for side in "ab" for k in range(1, cells)]
-    ends = [per_net.get(f"l{side}[0]", 0.0) for side in "ab"]
+    wanted = [f"l{side}[{k}]" for side in "ab" for k in range(cells)]
+    missing = [net for net in wanted if net not in per_net]
+    if missing:
+        raise SizeError(f"{netlist_path} holds no wiring capacitance on net {missing[0]}")
+    taps = [per_net[f"l{side}[{k}]"] for side in "ab" for k in range(1, cells)]
+    ends = [per_net[f"l{side}[0]"] for side in "ab"]
     return sum(taps) / len(taps) * 1e15, sum(ends) / 2 * 1e15
 
 

@@ -114,8 +114,8 @@ def read(path):
         raise SpecError(f"specification file not found: {path}")
     try:
         table = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SpecError(f"{path} cannot be read: {error}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError, OSError) as error:
+        raise SpecError(f"specification file {path} cannot be read: {error}") from None
     extra = sorted(_unknown(table))
     if extra:
         raise SpecError(f"unknown key '{extra[0]}'")

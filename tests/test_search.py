@@ -83,7 +83,7 @@ def result(tune_settled=True):
 
 
 def test_figures_take_the_weakest_corner_and_the_lowest_gains():
-    found = search.figures(result(), SPEC)
+    found = search.figures(result())
     assert found.fmin_ghz == 23.0 and found.fmax_ghz == 25.0
     tt_span = 200 * 2.0 / 46.0
     ss_span = 200 * 1.5 / 46.5
@@ -95,7 +95,32 @@ def test_figures_take_the_weakest_corner_and_the_lowest_gains():
 
 def test_unsettled_trial_fails():
     with pytest.raises(SearchError, match="not settled"):
-        search.figures(result(tune_settled=False), SPEC)
+        search.figures(result(tune_settled=False))
+
+
+@pytest.mark.parametrize("dropped, message", [
+    (("tt", 27, 1.2, 1.0), "no tt corner"),
+    (("ss", 85, 1.08, 1.0), "no ss corner at the nominal tail"),
+])
+def test_trial_without_a_corner_fails(dropped, message):
+    found = result()
+    del found.sweeps[dropped]
+    with pytest.raises(SearchError, match=message):
+        search.figures(found)
+
+
+def test_trial_with_an_empty_sweep_fails():
+    found = result()
+    found.sweeps[("ss", 85, 1.08, 0.74)] = []
+    with pytest.raises(SearchError, match="holds no points"):
+        search.figures(found)
+
+
+def test_trial_whose_tt_sweep_does_not_tune_fails():
+    found = result()
+    found.sweeps[("tt", 27, 1.2, 1.0)] = [sweep_point("tt", 1.2, 0.0, 23.0, 1.6), sweep_point("tt", 1.2, 1.2, 23.0, 1.7)]
+    with pytest.raises(SearchError, match="does not tune"):
+        search.figures(found)
 
 
 # ---------------------------------------------------------------------------

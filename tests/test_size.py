@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from imptune import design as design_file
-from imptune import mirror, size, spec as spec_file
+from imptune import mirror, reduce, size, spec as spec_file
 from imptune.size import SizeError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -159,18 +159,37 @@ def test_pair_without_negative_conductance_fails(monkeypatch, tmp_path):
 #  wiring of the reference cell
 # ---------------------------------------------------------------------------
 
-def test_wiring_per_tap_and_at_the_open_end(tmp_path):
+CELL = [
+    ".subckt swvco_active vdd vss la[0] la[1] la[2] lb[0] lb[1] lb[2]",
+    "Cw0 la[0]__t1 vss 10f", "Cw1 lb[0] vss 30f",
+    "Cw2 la[1]__t1 vss 2f", "Cw3 la[1] vctrl 2f", "Cw4 la[2] vss 4f",
+    "Cw5 lb[1] vss 4f", "Cw6 lb[2]__n vss 4f",
+    "X0 la[1] vss cap_cmim w=2u l=2u",
+    ".ends swvco_active", ""]
+
+
+def cell(tmp_path, lines=CELL):
     path = tmp_path / "cell.spice"
-    path.write_text("\n".join([
-        ".subckt swvco_active vdd vss la[0] la[1] la[2] lb[0] lb[1] lb[2]",
-        "Cw0 la[0]__t1 vss 10f", "Cw1 lb[0] vss 30f",
-        "Cw2 la[1]__t1 vss 2f", "Cw3 la[1] vctrl 2f", "Cw4 la[2] vss 4f",
-        "Cw5 lb[1] vss 4f", "Cw6 lb[2]__n vss 4f",
-        "X0 la[1] vss cap_cmim w=2u l=2u",
-        ".ends swvco_active", ""]))
-    tap_ff, end_ff = size.wiring(path, 3)
+    path.write_text("\n".join(lines))
+    return path
+
+
+def test_wiring_per_tap_and_at_the_open_end(tmp_path):
+    tap_ff, end_ff = size.wiring(cell(tmp_path), 3)
     assert tap_ff == pytest.approx(4.0)
     assert end_ff == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("dropped, net", [("Cw6 lb[2]__n vss 4f", r"lb\[2\]"), ("Cw1 lb[0] vss 30f", r"lb\[0\]")])
+def test_wiring_without_a_tap_net_fails_naming_it(tmp_path, dropped, net):
+    with pytest.raises(SizeError, match=net):
+        size.wiring(cell(tmp_path, [line for line in CELL if line != dropped]), 3)
+
+
+def test_wiring_with_a_garbled_value_fails(tmp_path):
+    lines = [line.replace("4f", "4x!") if line.startswith("Cw4") else line for line in CELL]
+    with pytest.raises(reduce.ReduceError, match="not a number"):
+        size.wiring(cell(tmp_path, lines), 3)
 
 
 # ---------------------------------------------------------------------------

@@ -98,3 +98,22 @@ def test_garbled_file_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(SpecError, match="not found"):
         spec.read(tmp_path / "absent.toml")
+
+
+def test_unreadable_file_fails_naming_it(tmp_path, monkeypatch):
+    path = tmp_path / "spec.toml"
+    path.write_text(LO24)
+
+    def refused(self, *args, **kwargs):
+        raise PermissionError(13, "Permission denied")
+    monkeypatch.setattr(Path, "read_text", refused)
+    with pytest.raises(SpecError, match="cannot be read.*Permission denied") as error:
+        spec.read(path)
+    assert str(path) in str(error.value)
+
+
+def test_file_not_in_utf8_fails(tmp_path):
+    path = tmp_path / "spec.toml"
+    path.write_bytes(b'name = "lo24\xff"\n')
+    with pytest.raises(SpecError, match="cannot be read"):
+        spec.read(path)
