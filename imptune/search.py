@@ -2,14 +2,13 @@
 #  search.py : Optuna search on the extracted cell around the equations
 # ---------------------------------------------------------------------------
 import copy
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import optuna
 
 from . import design as design_file
-from . import openend, size, spec as spec_file, trial, tune
+from . import fom, openend, size, spec as spec_file, trial, tune
 from .errors import ImptuneError
 
 GENERATOR = "imptune search"
@@ -66,7 +65,7 @@ def figures(result):
     spans = {}
     for corner, points in result.sweeps.items():
         frequencies = [point.freq_ghz for point in points]
-        spans[corner] = 200 * (max(frequencies) - min(frequencies)) / (max(frequencies) + min(frequencies))
+        spans[corner] = fom.tuning_range_pct(min(frequencies), max(frequencies))
     if not spans[tt] > 0:
         raise SearchError(f"the tt sweep of {result.folder} does not tune")
     weakest = min(spans.values()) / spans[tt]
@@ -152,8 +151,7 @@ def place(design, spec, context, shift_pct):
     fingers = design["pair"]["fingers"]
     pair_ff = size.pair_admittance(fingers, tail_ma, context.folder / "pair_search" / f"pair_{fingers}_{tail_ma:.4f}",
                                    "tt", 27, vdd)[0]
-    longest = min(math.floor(size.line_length_max(design) / design["line"]["cells"] * 20) / 20,
-                  design_file.BOUNDS["line.pitch_um"][1])
+    longest = size.longest_pitch(design)
     target = (spec.fmin_goal_ghz + spec.fmax_goal_ghz) / 2 * (1 + shift_pct / 100)
     fixed, pitch = size.centre(design, context.all_rows["tt"], context.reference, pair_ff, target, vdd, longest)
     placed = copy.deepcopy(design)

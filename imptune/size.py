@@ -96,16 +96,16 @@ def skeleton(spec, width, spacing, pitch, fingers, fixed_ff, pair_fingers, tail_
 def line_length_max(design):
     """Longest line that keeps this design inside the core width."""
     trial_design = copy.deepcopy(design)
-    trial_design["line"]["pitch_um"] = design_file.BOUNDS["line.pitch_um"][0]
-    plan = checked_plan(trial_design)
-    return CELLS * trial_design["line"]["pitch_um"] + design_file.CORE_WIDTH_MAX_UM - plan["core_width"]
+    line = trial_design["line"]
+    line["pitch_um"] = design_file.BOUNDS["line.pitch_um"][0]
+    plan = design_file.derive(trial_design)["floorplan"]
+    return line["cells"] * line["pitch_um"] + design_file.CORE_WIDTH_MAX_UM - plan["core_width"]
 
 
-def checked_plan(design):
-    load = design["load"]
-    buffer_side = design_file.cmim_side_um(load["buffer_ff"], "load.buffer_ff")
-    fixed_side = design_file.cmim_side_um(load["fixed_ff"], "load.fixed_ff") if load["fixed_ff"] > 0 else 0.0
-    return design_file.floorplan(design, buffer_side, fixed_side)
+def longest_pitch(design):
+    """Longest pitch on the 0.05 um grid within the core width and the pitch bound."""
+    pitch = math.floor(line_length_max(design) / design["line"]["cells"] * 20) / 20
+    return min(pitch, design_file.BOUNDS["line.pitch_um"][1])
 
 
 # ---------------------------------------------------------------------------
@@ -185,8 +185,7 @@ def pair_fingers(spec, tail_ma, folder):
 
 def tuning_points(rows, vdd):
     """vctrl of the two tuning ends and of the least Q."""
-    least = min(rows, key=lambda row: row["q_rf"])
-    return 0.0, vdd, least["vctrl_v"]
+    return 0.0, vdd, varactor.least_q(rows)["vctrl_v"]
 
 
 def predict(design, rows, reference, pair_ff, vdd=1.2, mim=1.0):
@@ -269,16 +268,15 @@ def solve(spec, base, all_rows, reference, pair_ff):
     rows = all_rows["tt"]
     target_range = sum(spec.target) / 2
     target_ghz = (spec.fmin_goal_ghz + spec.fmax_goal_ghz) / 2
-    pitch_max = math.floor(line_length_max(base) / CELLS * 20) / 20
-    pitch_max = min(pitch_max, design_file.BOUNDS["line.pitch_um"][1])
-    design = _with(base, line__pitch_um=pitch_max, load__fixed_ff=0.0)
+    longest = longest_pitch(base)
+    design = _with(base, line__pitch_um=longest, load__fixed_ff=0.0)
     low, high = design_file.BOUNDS["varactor.fingers"]
     for _ in range(2):
         ranges = {}
         for fingers in range(low, high + 1):
             trial_design = _with(design, varactor__fingers=fingers)
             try:
-                fixed, pitch = centre(trial_design, rows, reference, pair_ff, target_ghz, vdd, pitch_max)
+                fixed, pitch = centre(trial_design, rows, reference, pair_ff, target_ghz, vdd, longest)
             except (SizeError, LineError):
                 continue
             centred = _with(trial_design, load__fixed_ff=fixed, line__pitch_um=pitch)
