@@ -7,22 +7,18 @@ from pathlib import Path
 
 from . import design as design_file
 from . import openend, spec as spec_file, trial, tune
-from .errors import ImptuneError
 
 # Crossings that the specification's ranges allow but its corners leave
 # out: slow and cold and fast and hot at the low supply, and the passives
 # against the transistors (the slow process with the best-case MIM and the
-# fast one with the worst-case MIM).
+# fast one with the worst-case MIM). The supply is named here and taken
+# from the specification file.
 CROSSINGS = (
-    ("ss_cold_low",  "ss", -40, 1.08, "typ"),
-    ("ff_hot_low",   "ff", 85,  1.08, "typ"),
-    ("ss_cap_best",  "ss", 27,  1.2,  "bcs"),
-    ("ff_cap_worst", "ff", 27,  1.2,  "wcs"),
+    ("ss_cold_low",  "ss", -40, "low",     "typ"),
+    ("ff_hot_low",   "ff", 85,  "low",     "typ"),
+    ("ss_cap_best",  "ss", 27,  "nominal", "bcs"),
+    ("ff_cap_worst", "ff", 27,  "nominal", "wcs"),
 )
-
-
-class CrossingError(ImptuneError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -33,15 +29,15 @@ class Outcome:
     misses:    tuple
 
 
-def judge(name, found, worst, spec):
+def judge(found, worst, spec):
     """Misses of the binding rows that the tune bench and the open-end sweep measure."""
     if found is None:
         return ("a tune point did not settle",)
     misses = []
     if found["range_pct"] < spec.tuning_min:
         misses.append(f"tuning range {found['range_pct']:.2f} % under {spec.tuning_min:g} %")
-    if found["swing_vpp"] < 0.6:
-        misses.append(f"swing {found['swing_vpp']:.3f} Vpp under 0.6 Vpp")
+    if found["swing_vpp"] < tune.SWING_MIN_VPP:
+        misses.append(f"swing {found['swing_vpp']:.3f} Vpp under {tune.SWING_MIN_VPP:g} Vpp")
     if found["idd_ma"] > spec.core_max:
         misses.append(f"core current {found['idd_ma']:.3f} mA over {spec.core_max:g} mA")
     if worst.loop_gain <= 1:
@@ -54,16 +50,18 @@ def run(design_path, spec_path, folder, crossings=CROSSINGS):
     spec = spec_file.read(spec_path)
     folder = Path(folder)
     netlist, line = trial.build(design_path, folder)
+    supplies = {"low": spec.supply[0], "nominal": spec.supply[1]}
 
     def one(crossing):
-        name, process, temp, vdd, cap = crossing
+        name, process, temp, supply, cap = crossing
+        vdd = supplies[supply]
         points = trial.run_tune(design, folder / name / "tune", netlist, line, process, temp, vdd, cap)
         vctrl = tuple(value for value in trial.VCTRL if value <= vdd + 1e-9)
         sweep = openend.sweep(design, folder / name / "sweep", openend.models(process, temp, cap),
                               netlist.resolve(), line.resolve(), vdd, vctrl, process, temp)
         found = tune.figures(points)
         worst = openend.worst(sweep)
-        return Outcome(name, found, worst, judge(name, found, worst, spec))
+        return Outcome(name, found, worst, judge(found, worst, spec))
     with ThreadPoolExecutor(max_workers=len(crossings)) as pool:
         return list(pool.map(one, crossings))
 

@@ -87,14 +87,14 @@ def margins(found, spec):
         # no reward beyond the top of the target window
         "range":     (min(found.range_weak_pct, range_high) - range_low) / range_low,
         "current":   (spec.budget - found.idd_ma * spec.highest_current_factor) / spec.budget,
-        "swing":     (found.swing_vpp - 0.6) / 0.6,
+        "swing":     (found.swing_vpp - tune.SWING_MIN_VPP) / tune.SWING_MIN_VPP,
     }
 
 
 def meets_rows(found, spec):
     """Whether the trial meets the specification's binding rows, as far as it measures them."""
     return (found.fmin_ghz <= spec.band[0] and found.fmax_ghz >= spec.band[1]
-            and found.range_weak_pct >= spec.tuning_min and found.swing_vpp >= 0.6
+            and found.range_weak_pct >= spec.tuning_min and found.swing_vpp >= tune.SWING_MIN_VPP
             and found.idd_ma <= spec.core_max and found.loop_gain_ss > 1.0)
 
 

@@ -21,6 +21,9 @@ CYCLES    = 40
 WINDOW    = 20
 TOLERANCE = 0.02
 
+# least settled swing, the swing row of signoff/swvco.limits.toml
+SWING_MIN_VPP = 0.6
+
 
 class TuneError(ImptuneError):
     pass

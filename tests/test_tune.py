@@ -1,6 +1,9 @@
 # ---------------------------------------------------------------------------
 #  test_tune.py : figures of the tune testbench
 # ---------------------------------------------------------------------------
+import tomllib
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -143,3 +146,9 @@ def test_empty_file_fails(tmp_path):
 def test_no_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert cli.main(["tune-figures"]) == cli.FAILURE
+
+
+def test_least_swing_is_the_swing_row_of_the_limits():
+    limits = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "swvco.limits.toml").read_text())
+    row, = [spec for spec in limits["spec"] if spec["name"] == "swing"]
+    assert row["figure"] == "tune.swing_vpp" and row["min"] == tune.SWING_MIN_VPP
