@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from imptune import design as design_file
+from imptune import size
 from imptune.design import BOUNDS, DesignError
 
 CASES    = Path(__file__).resolve().parent / "cases"
@@ -28,21 +29,8 @@ MIRROR_FINGERS = {"mirror.pmos_input_fingers", "mirror.pmos_output_fingers",
 #  Variants
 # ---------------------------------------------------------------------------
 
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, str):
-        return f'"{value}"'
-    return repr(value)
-
-
 def write(path, design):
-    lines = [f"{key} = {toml_value(value)}" for key, value in design.items() if not isinstance(value, dict)]
-    for section, table in design.items():
-        if isinstance(table, dict):
-            lines.append(f"\n[{section}]")
-            lines += [f"{key} = {toml_value(value)}" for key, value in table.items()]
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text(size.dumps(design))
     return path
 
 
