@@ -2,6 +2,7 @@
 #  spec.py : specification file of a sizing run
 # ---------------------------------------------------------------------------
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -37,6 +38,9 @@ KEYS = {
     "supply.high":           (float, (0.9, 1.5)),
     "startup.loop_gain":     (float, (1.0, 5.0)),
 }
+
+# The name becomes the design file and build folder, so it is a plain file name.
+NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]*")
 
 
 @dataclass(frozen=True)
@@ -120,6 +124,9 @@ def read(path):
     if extra:
         raise SpecError(f"unknown key '{extra[0]}'")
     values = {key: _value(table, key) for key in KEYS}
+    if not NAME.fullmatch(values["name"]):
+        raise SpecError(f"'name' = {values['name']!r} is no plain file name: use letters, digits, "
+                        f"'_', '-' and '.', beginning with a letter or digit")
     if values["kit"] != KIT:
         raise SpecError(f"'kit' = '{values['kit']}': this tool sizes on {KIT} only")
 
