@@ -2,12 +2,13 @@
 #  test_size.py : equation step of the sizing tool
 # ---------------------------------------------------------------------------
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from imptune import design as design_file
-from imptune import mirror, reduce, size, spec as spec_file
+from imptune import mirror, reduce, size, spec as spec_file, varactor
 from imptune.size import SizeError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -61,6 +62,30 @@ def test_mim_corner_moves_the_band_with_the_fixed_load():
     assert worst.fmin_ghz < size.predict(design, ROWS, WIRING, 60.0).fmin_ghz < best.fmin_ghz
 
 
+# the two lowest Q values of ROWS swapped between 0.4 and 0.6 V
+SWAPPED = [dict(row, q_rf={0.4: 13.6, 0.6: 18.0}.get(row["vctrl_v"], row["q_rf"])) for row in ROWS]
+
+
+@pytest.mark.parametrize("rows, least", [(ROWS, 0.6), (SWAPPED, 0.4)], ids=["rows", "swapped"])
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_tuning_points_take_the_least_q_in_either_order(rows, least, order):
+    assert size.tuning_points(rows[::order], 1.2) == (0.0, 1.2, least)
+
+
+def test_tuning_points_without_rows_fail():
+    with pytest.raises(varactor.VaractorError):
+        size.tuning_points([], 1.2)
+
+
+@pytest.mark.parametrize("names", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_weakest_range_takes_the_least_corner_in_either_order(names):
+    design = base(fixed=8.0)
+    ranges = {name: size.predict(design, ALL_ROWS[name], WIRING, 60.0).range_pct for name in names}
+    assert ranges["ss_cold"] < ranges["tt"]
+    weakest = size.weakest_range(design, {name: ALL_ROWS[name] for name in names}, WIRING, 60.0, 1.2)
+    assert weakest == ranges["ss_cold"]
+
+
 # ---------------------------------------------------------------------------
 #  solving
 # ---------------------------------------------------------------------------
@@ -89,6 +114,34 @@ def test_solve_centres_the_band_and_sets_the_range():
 def test_unreachable_band_fails():
     with pytest.raises(SizeError):
         size.centre(base(), ROWS, WIRING, 60.0, 60.0, 1.2, 19.5)
+
+
+@pytest.mark.parametrize("offset, reached", [(0.01, True), (-0.01, False)])
+def test_largest_fixed_load_just_reaches_the_target(offset, reached):
+    lowest = centre_of(base(fixed=design_file.BOUNDS["load.fixed_ff"][1], pitch=19.5))
+    target = lowest + offset
+    if reached:
+        fixed, pitch = size.centre(base(), ROWS, WIRING, 60.0, target, 1.2, 19.5)
+        assert pitch == 19.5 and design_file.CMIM_MIN_FF <= fixed <= design_file.BOUNDS["load.fixed_ff"][1]
+    else:
+        with pytest.raises(SizeError, match="largest fixed load"):
+            size.centre(base(), ROWS, WIRING, 60.0, target, 1.2, 19.5)
+
+
+@pytest.mark.parametrize("share, fixed, shortened", [(0.25, 0.0, False), (0.45, 0.0, False),
+                                                     (0.55, design_file.CMIM_MIN_FF, True),
+                                                     (0.75, design_file.CMIM_MIN_FF, True)])
+def test_load_under_the_smallest_cap_rounds_to_none_or_to_it(share, fixed, shortened):
+    # the target is where the centring load is the given share of the smallest cap_cmim
+    target = centre_of(base(fixed=share * design_file.CMIM_MIN_FF, pitch=19.5))
+    found_fixed, pitch = size.centre(base(), ROWS, WIRING, 60.0, target, 1.2, 19.5)
+    assert found_fixed == fixed
+    if shortened:
+        assert pitch < 19.5
+        placed = size._with(base(), load__fixed_ff=found_fixed, line__pitch_um=pitch)
+        assert centre_of(placed) == pytest.approx(target, rel=0.01)
+    else:
+        assert pitch == 19.5 and centre_of(base(fixed=0.0, pitch=19.5)) > target
 
 
 def test_longest_line_fits_and_a_little_more_does_not(tmp_path):
@@ -130,6 +183,40 @@ def test_tail_takes_the_most_fingers_within_the_budget(monkeypatch, tmp_path):
     assert tail <= allowed < 0.036 * (fingers + 2)
 
 
+def allowed_tail(spec):
+    return min(spec.tail[1], spec.budget / spec.highest_current_factor
+               - (size.MIRROR["stage_ua"] + size.MIRROR["reference_ua"]) / 1e3)
+
+
+def test_allowed_tail_of_lo24_is_the_budget_less_the_bias_branches():
+    assert allowed_tail(SPEC) == pytest.approx(2.7 / (1.26 * 1.08) - 0.062)
+
+
+# the budget binds in lo24, the tail's own top where it is lowered to 1.5 mA
+@pytest.mark.parametrize("spec", [SPEC, replace(SPEC, tail=(1.25, 1.5))], ids=["budget", "tail_max"])
+@pytest.mark.parametrize("excess, chosen", [(0.0, 50), (1e-9, 48)])
+def test_tail_at_the_allowed_current_is_taken_and_just_past_is_not(monkeypatch, tmp_path, spec, excess, chosen):
+    allowed = allowed_tail(spec)
+
+    def point(design, folder, process, temp, vdd):
+        fingers = design["mirror"]["nmos_tail_fingers"]
+        return mirror.Point(process, temp, vdd, 1.0, 5.0, 60.0, allowed + excess + 0.01 * (fingers - 50))
+    monkeypatch.setattr(mirror, "run_point", point)
+    fingers, tail = size.tail_fingers(spec, tmp_path)
+    assert fingers == chosen and tail <= allowed
+
+
+def test_tail_whose_fewest_fingers_exceed_the_allowed_current_fails(monkeypatch, tmp_path):
+    low = design_file.BOUNDS["mirror.nmos_tail_fingers"][0]
+
+    def point(design, folder, process, temp, vdd):
+        fingers = design["mirror"]["nmos_tail_fingers"]
+        return mirror.Point(process, temp, vdd, 1.0, 5.0, 60.0, allowed_tail(SPEC) + 1e-9 + 0.01 * (fingers - low))
+    monkeypatch.setattr(mirror, "run_point", point)
+    with pytest.raises(SizeError, match=f"even {low} tail fingers exceed"):
+        size.tail_fingers(SPEC, tmp_path)
+
+
 def test_tail_under_the_floor_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(mirror, "run_point",
                         lambda design, *args: mirror.Point("tt", 27, 1.2, 1, 5, 60, 0.001 * design["mirror"]["nmos_tail_fingers"]))
@@ -149,9 +236,17 @@ def test_pair_takes_the_fewest_fingers_near_the_most(monkeypatch, tmp_path, orde
     assert conductances == values
 
 
-def test_pair_without_negative_conductance_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(size, "pair_admittance", lambda fingers, *args: (50.0, 0.1))
-    with pytest.raises(SizeError):
+@pytest.mark.parametrize("past, chosen", [(0.0, 24), (1e-6, 32)])
+def test_pair_at_95_percent_is_taken_and_just_short_is_not(monkeypatch, tmp_path, past, chosen):
+    values = {8: -0.5, 16: -1.0, 24: 0.95 * -2.0 + past, 32: -1.95, 40: -2.0}
+    monkeypatch.setattr(size, "pair_admittance", lambda fingers, *args: (50.0, values[fingers]))
+    assert size.pair_fingers(SPEC, 1.9, tmp_path)[0] == chosen
+
+
+@pytest.mark.parametrize("conductance", [0.1, 0.0])
+def test_pair_without_negative_conductance_fails(monkeypatch, tmp_path, conductance):
+    monkeypatch.setattr(size, "pair_admittance", lambda fingers, *args: (50.0, conductance))
+    with pytest.raises(SizeError, match="no pair size"):
         size.pair_fingers(SPEC, 1.9, tmp_path)
 
 
