@@ -93,6 +93,45 @@ def test_figures_take_the_weakest_corner_and_the_lowest_gains():
     assert found.idd_ma == pytest.approx(1.95)
 
 
+def corner_sweep(process, vdd, low_ghz, high_ghz, gain):
+    return [sweep_point(process, vdd, 0.0, low_ghz, gain + 0.1), sweep_point(process, vdd, vdd, high_ghz, gain)]
+
+
+# the narrowest span and the lowest gain in different corners, then swapped
+NARROW = (22.8, 24.0, 1.2)
+WEAK   = (22.0, 24.4, 1.05)
+
+
+@pytest.mark.parametrize("swapped", [False, True], ids=["narrow_first", "weak_first"])
+@pytest.mark.parametrize("reverse", [False, True], ids=["listed", "reversed"])
+def test_figures_take_the_narrowest_span_and_the_lowest_gains_in_either_order(swapped, reverse):
+    first, second = (WEAK, NARROW) if swapped else (NARROW, WEAK)
+    sweeps = {
+        ("tt", 27, 1.2, 1.0):    corner_sweep("tt", 1.2, 22.0, 24.0, 1.6),
+        ("ss", 85, 1.08, 0.74):  corner_sweep("ss", 1.08, *first),
+        ("ff", 85, 1.08, 0.74):  corner_sweep("ff", 1.08, *second),
+        ("ff", -40, 1.32, 1.0):  corner_sweep("ff", 1.32, 21.0, 25.0, 0.5),
+        ("ss", 85, 1.08, 1.0):   corner_sweep("ss", 1.08, 22.4, 24.0, 1.4 if swapped else 1.3),
+        ("ss", -40, 1.08, 1.0):  corner_sweep("ss", 1.08, 22.4, 24.0, 1.3 if swapped else 1.4),
+    }
+    if reverse:
+        sweeps = dict(reversed(sweeps.items()))
+    found = search.figures(trial.Result(Path("."), sweeps, result().tune))
+    tt_span = 200 * 2.0 / 46.0
+    narrow_span = 200 * 1.2 / 46.8
+    assert found.range_weak_pct == pytest.approx(found.range_tt_pct * narrow_span / tt_span)
+    # the fast corner at the nominal tail counts for neither gain
+    assert found.loop_gain_low == pytest.approx(1.05)
+    assert found.loop_gain_ss == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("tt_gain, low", [(1.0, 1.0), (1.1, 1.05)])
+def test_loop_gain_at_the_low_tail_counts_tt_at_the_nominal_tail(tt_gain, low):
+    found = result()
+    found.sweeps[("tt", 27, 1.2, 1.0)] = corner_sweep("tt", 1.2, 22.0, 24.0, tt_gain)
+    assert search.figures(found).loop_gain_low == pytest.approx(low)
+
+
 def test_unsettled_trial_fails():
     with pytest.raises(SearchError, match="not settled"):
         search.figures(result(tune_settled=False))
