@@ -105,6 +105,38 @@ def test_unknown_key_fails(variant):
 
 
 # ---------------------------------------------------------------------------
+#  Sizing record
+# ---------------------------------------------------------------------------
+
+def with_text(tmp_path, top="", tail=""):
+    text = LO24.read_text()
+    assert "\norigin" in text
+    path = tmp_path / "sized.toml"
+    path.write_text(text.replace("\norigin", "\n" + top + "origin", 1) + tail)
+    return path
+
+
+def test_sizing_of_plain_values_loads(tmp_path):
+    design = load(with_text(tmp_path, tail='\n[sizing]\nspec = "specs/lo24.toml"\nseed = 24\nobjective = 0.1\n'))
+    assert design["sizing"] == {"spec": "specs/lo24.toml", "seed": 24, "objective": 0.1}
+
+
+@pytest.mark.parametrize("top", ['sizing = "equations"\n', "sizing = 24\n", "sizing = [1, 2]\n"])
+def test_sizing_that_is_no_table_fails(tmp_path, top):
+    with pytest.raises(DesignError, match="'sizing' must be a table"):
+        load(with_text(tmp_path, top=top))
+
+
+@pytest.mark.parametrize("tail", [
+    '\n[sizing]\nspec = "specs/lo24.toml"\n\n[sizing.trial]\nseed = 24\n',
+    '\n[sizing]\nspec = "specs/lo24.toml"\ntrial = [24, 40]\n',
+], ids=["table", "list"])
+def test_sizing_with_a_nested_value_fails(tmp_path, tail):
+    with pytest.raises(DesignError, match=r"'sizing\.trial' must be a plain value"):
+        load(with_text(tmp_path, tail=tail))
+
+
+# ---------------------------------------------------------------------------
 #  Sizes and limits
 # ---------------------------------------------------------------------------
 
