@@ -102,14 +102,14 @@ HARD = ("band_low", "band_high", "range", "current", "swing")
 
 
 def objective_value(found, spec):
-    """The least margin, with every design that misses a row below every one that meets them.
+    """The least margin, below -1 for a design that misses a row.
 
-    A design that misses a row scores below -1 by its worst miss. One that
-    meets them all scores its least margin. That is at least -1 only while
-    the low-tail loop gain is not negative: a pair that adds loss instead
-    of cancelling it gives a loop-gain margin below -1, and such a design
-    can score below one that misses a row. A little less current breaks
-    ties.
+    A design that misses a row scores -1 plus its worst margin. One that
+    meets them all scores its least margin, less a small current term that
+    breaks ties. That stays near or above -1 only while the low-tail loop
+    gain is not negative: a pair that adds loss instead of cancelling it
+    gives a loop-gain margin below -1, and such a design can score below
+    one that misses a row.
     """
     margin = margins(found, spec)
     hard = min(margin[name] for name in HARD)
