@@ -2,22 +2,27 @@
 #  search.py : Optuna search on the extracted cell around the equations
 # ---------------------------------------------------------------------------
 import copy
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import optuna
 
 from . import design as design_file
-from . import openend, size, spec as spec_file, trial, tune
+from . import fom, openend, size, spec as spec_file, trial, tune
 from .errors import ImptuneError
 
 GENERATOR = "imptune search"
 SEED      = 24
 TRIALS    = 40
 
-# Open-end corners of every trial: the weakest start-up points with the
-# tail at its lowest budgeted value, and the typical and fast ends.
+# Open-end corners of every trial, as (process, temp, vdd, reference
+# scale): the weakest start-up points at the low supply with the tail at
+# its lowest, the typical and fast ends, and ss at the nominal tail.
+# Only the reference is scaled, by the bias cell's low spread (0.74 for
+# lo24). The tail mirror is part of the extracted cell and runs at the
+# corner's process, so its own spread comes from the simulation; the
+# equation step has no mirror in its pair runs and takes the full factor
+# (0.74 x 0.92 for lo24).
 def corners(spec):
     low, nominal, high = spec.supply
     scale = round(1 + spec.bias[0] / 100, 6)
@@ -37,20 +42,32 @@ class Figures:
     range_weak_pct: float
     swing_vpp:      float
     idd_ma:         float
-    loop_gain_low:  float
-    loop_gain_ss:   float
+    loop_gain_low:  float    # least over the scaled corners and tt at the nominal tail
+    loop_gain_ss:   float    # least over ss at the nominal tail
 
 
-def figures(result, spec):
+def figures(result):
     """Trial figures from its tune runs at tt and its open-end sweeps."""
     found = tune.figures(result.tune)
     if found is None:
         raise SearchError(f"a tune point of {result.folder} has not settled")
+
+    # corners the figures rest on
+    tt = next((corner for corner in result.sweeps if corner[0] == "tt"), None)
+    if tt is None:
+        raise SearchError(f"the sweeps of {result.folder} hold no tt corner")
+    if not any(corner[0] == "ss" and corner[3] == 1.0 for corner in result.sweeps):
+        raise SearchError(f"the sweeps of {result.folder} hold no ss corner at the nominal tail")
+    for corner, points in result.sweeps.items():
+        if not points:
+            raise SearchError(f"the sweep of {result.folder} at {corner} holds no points")
+
     spans = {}
     for corner, points in result.sweeps.items():
         frequencies = [point.freq_ghz for point in points]
-        spans[corner] = 200 * (max(frequencies) - min(frequencies)) / (max(frequencies) + min(frequencies))
-    tt = next(corner for corner in result.sweeps if corner[0] == "tt")
+        spans[corner] = fom.tuning_range_pct(min(frequencies), max(frequencies))
+    if not spans[tt] > 0:
+        raise SearchError(f"the tt sweep of {result.folder} does not tune")
     weakest = min(spans.values()) / spans[tt]
     low_tail = [openend.worst(points).loop_gain for corner, points in result.sweeps.items()
                 if corner[3] != 1.0 or corner[0] == "tt"]
@@ -70,14 +87,14 @@ def margins(found, spec):
         # no reward beyond the top of the target window
         "range":     (min(found.range_weak_pct, range_high) - range_low) / range_low,
         "current":   (spec.budget - found.idd_ma * spec.highest_current_factor) / spec.budget,
-        "swing":     (found.swing_vpp - 0.6) / 0.6,
+        "swing":     (found.swing_vpp - tune.SWING_MIN_VPP) / tune.SWING_MIN_VPP,
     }
 
 
 def meets_rows(found, spec):
     """Whether the trial meets the specification's binding rows, as far as it measures them."""
     return (found.fmin_ghz <= spec.band[0] and found.fmax_ghz >= spec.band[1]
-            and found.range_weak_pct >= spec.tuning_min and found.swing_vpp >= 0.6
+            and found.range_weak_pct >= spec.tuning_min and found.swing_vpp >= tune.SWING_MIN_VPP
             and found.idd_ma <= spec.core_max and found.loop_gain_ss > 1.0)
 
 
@@ -85,12 +102,14 @@ HARD = ("band_low", "band_high", "range", "current", "swing")
 
 
 def objective_value(found, spec):
-    """The least margin, with every design that misses a row below every one that meets them.
+    """The least margin, below -1 for a design that misses a row.
 
-    A design that misses a row scores below -1 by its worst miss. One that
-    meets them all scores its least margin, which is at least -1, because
-    the loop-gain margin cannot fall below -1. A little less current breaks
-    ties.
+    A design that misses a row scores -1 plus its worst margin. One that
+    meets them all scores its least margin, less a small current term that
+    breaks ties. That stays near or above -1 only while the low-tail loop
+    gain is not negative: a pair that adds loss instead of cancelling it
+    gives a loop-gain margin below -1, and such a design can score below
+    one that misses a row.
     """
     margin = margins(found, spec)
     hard = min(margin[name] for name in HARD)
@@ -100,16 +119,19 @@ def objective_value(found, spec):
 
 
 # ---------------------------------------------------------------------------
-#  Search space around the equation result
+#  Search space
 # ---------------------------------------------------------------------------
 
-# Search space around the equation result, where a range is given as a
-# spread. The fixed load and pitch are not searched: each trial centres its
-# band with the equations, on a target moved by the searched shift, which
-# takes up the model's error on the extracted cell. The gap stays at the
-# widest that the line model holds, because a wider gap lowers the tank's
-# capacitance and loss at the same frequency. The tail reaches past the
-# budget, so the current margin decides where it stops.
+# The line width and the varactor fingers are searched within a spread
+# around the equation result. The gap, the pair and the tail are searched
+# over fixed ranges, and params_of clamps the equation result into them
+# for the first trial. The fixed load and pitch are not searched: each
+# trial centres its band with the equations, on a target moved by the
+# searched shift, which takes up the model's error on the extracted cell.
+# The gap stays at the widest that the line model holds, because a wider
+# gap lowers the tank's capacitance and loss at the same frequency. The
+# tail reaches past the budget, so the current margin decides where it
+# stops.
 WIDTH_SPREAD   = 2
 SPACING_RANGE  = (40, 40)
 FINGER_SPREAD  = 2
@@ -129,8 +151,7 @@ def place(design, spec, context, shift_pct):
     fingers = design["pair"]["fingers"]
     pair_ff = size.pair_admittance(fingers, tail_ma, context.folder / "pair_search" / f"pair_{fingers}_{tail_ma:.4f}",
                                    "tt", 27, vdd)[0]
-    longest = min(math.floor(size.line_length_max(design) / design["line"]["cells"] * 20) / 20,
-                  design_file.BOUNDS["line.pitch_um"][1])
+    longest = size.longest_pitch(design)
     target = (spec.fmin_goal_ghz + spec.fmax_goal_ghz) / 2 * (1 + shift_pct / 100)
     fixed, pitch = size.centre(design, context.all_rows["tt"], context.reference, pair_ff, target, vdd, longest)
     placed = copy.deepcopy(design)
@@ -199,7 +220,7 @@ def search(spec_path, out_path, folder, trials=TRIALS, seed=SEED, sampler="tpe",
             path.write_text(size.dumps(design))
             design_file.load(path)
             result = trial.run(path, trial_folder, corners(spec))
-            found = figures(result, spec)
+            found = figures(result)
         except ImptuneError as error:
             log(f"trial {trial_.number:3d}: failed, {error}")
             records.append((trial_.number, None, False))
