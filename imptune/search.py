@@ -123,8 +123,8 @@ def objective_value(found, spec):
 # ---------------------------------------------------------------------------
 
 # The line width and the varactor fingers are searched within a spread
-# around the equation result. The gap, the pair and the tail are searched
-# over fixed ranges, and params_of clamps the equation result into them
+# around the equation result. The pair and the tail are searched over fixed
+# ranges, and params_of clamps the equation result into them
 # for the first trial. The fixed load and pitch are not searched: each
 # trial centres its band with the equations, on a target moved by the
 # searched shift, which takes up the model's error on the extracted cell.
@@ -133,11 +133,17 @@ def objective_value(found, spec):
 # tail reaches past the budget, so the current margin decides where it
 # stops.
 WIDTH_SPREAD   = 2
-SPACING_RANGE  = (40, 40)
+SPACING_UM     = 40.0
 FINGER_SPREAD  = 2
 PAIR_RANGE     = (16, 40)
 TAIL_RANGE     = (46, 54)
 SHIFT_RANGE    = (-6.0, 2.0)
+
+
+# The varactor takes an even count, so that half of it, the halved-varactor
+# fault, is a whole design. An odd count goes up by one.
+def _even(count):
+    return count + count % 2
 
 
 def _around(value, spread, low, high):
@@ -165,10 +171,10 @@ def suggest(trial_, base, spec, context):
     line = design["line"]
     bounds = design_file.BOUNDS
     width = _around(int(round(base["line"]["width_um"])), WIDTH_SPREAD, 5, 10)
-    fingers = _around(base["varactor"]["fingers"], FINGER_SPREAD, *bounds["varactor.fingers"])
+    fingers = _around(_even(base["varactor"]["fingers"]), FINGER_SPREAD, *bounds["varactor.fingers"])
     line["width_um"] = float(trial_.suggest_int("width_um", *width))
-    line["spacing_um"] = float(trial_.suggest_int("spacing_um", *SPACING_RANGE))
-    design["varactor"]["fingers"] = trial_.suggest_int("varactor_fingers", *fingers)
+    line["spacing_um"] = SPACING_UM
+    design["varactor"]["fingers"] = trial_.suggest_int("varactor_fingers", *fingers, step=2)
     design["pair"]["fingers"] = trial_.suggest_int("pair_fingers", *PAIR_RANGE, step=8)
     tail = trial_.suggest_int("tail_fingers", *TAIL_RANGE, step=2)
     mirror = design["mirror"]
@@ -182,8 +188,7 @@ def params_of(design):
     """The search parameters of the equation result, for the first trial."""
     return {
         "width_um": int(round(design["line"]["width_um"])),
-        "spacing_um": min(SPACING_RANGE[1], max(SPACING_RANGE[0], int(round(design["line"]["spacing_um"])))),
-        "varactor_fingers": design["varactor"]["fingers"],
+        "varactor_fingers": _even(design["varactor"]["fingers"]),
         "pair_fingers": min(PAIR_RANGE[1], max(PAIR_RANGE[0], 8 * round(design["pair"]["fingers"] / 8))),
         "tail_fingers": min(TAIL_RANGE[1], max(TAIL_RANGE[0], 2 * round(design["mirror"]["nmos_tail_fingers"] / 2))),
         "centre_shift_pct": 0.0,

@@ -273,7 +273,8 @@ def solve(spec, base, all_rows, reference, pair_ff):
     low, high = design_file.BOUNDS["varactor.fingers"]
     for _ in range(2):
         ranges = {}
-        for fingers in range(low, high + 1):
+        # even counts, so that the halved-varactor fault is a whole design
+        for fingers in range(low + low % 2, high + 1, 2):
             trial_design = _with(design, varactor__fingers=fingers)
             try:
                 fixed, pitch = centre(trial_design, rows, reference, pair_ff, target_ghz, vdd, longest)

@@ -21,7 +21,7 @@ CYCLES    = 40
 WINDOW    = 20
 TOLERANCE = 0.02
 
-# least settled swing, the swing row of signoff/swvco.limits.toml
+# least settled swing, the specification's swing row
 SWING_MIN_VPP = 0.6
 
 

@@ -109,7 +109,7 @@ def test_unknown_key_fails(variant):
 # ---------------------------------------------------------------------------
 
 def with_text(tmp_path, top="", tail=""):
-    text = LO24.read_text()
+    text = LO24.read_text().split("\n[sizing]\n")[0]
     assert "\norigin" in text
     path = tmp_path / "sized.toml"
     path.write_text(text.replace("\norigin", "\n" + top + "origin", 1) + tail)

@@ -175,6 +175,16 @@ def test_equation_result_comes_back_from_its_parameters(monkeypatch):
             assert again[section][key] == pytest.approx(value), key
 
 
+@pytest.mark.parametrize("fingers, even", [(7, 8), (6, 6), (5, 6)])
+def test_an_odd_varactor_count_enters_the_search_as_even(monkeypatch, fingers, even):
+    base = size.skeleton(SPEC, 8.0, 40.0, 18.0, fingers, 8.0, 24, 52)
+    assert search.params_of(base)["varactor_fingers"] == even
+    monkeypatch.setattr(search, "place", lambda design, spec, context, shift: design)
+    for count in (even - 2, even + 2):
+        params = dict(search.params_of(base), varactor_fingers=count)
+        assert search.suggest(optuna.trial.FixedTrial(params), base, SPEC, None)["varactor"]["fingers"] == count
+
+
 ROWS = [{"vctrl_v": v, "c_eff_ff": c, "q_rf": q}
         for v, c, q in [(0.0, 2.0, 20.0), (0.6, 1.5, 13.6), (1.2, 1.0, 38.0)]]
 

@@ -109,6 +109,8 @@ def test_solve_centres_the_band_and_sets_the_range():
         (SPEC.fmin_goal_ghz + SPEC.fmax_goal_ghz) / 2, rel=0.01)
     weakest = size.weakest_range(design, ALL_ROWS, WIRING, 60.0, 1.2)
     assert abs(weakest - 9.0) < 1.5
+    # an even count, so that the halved-varactor fault is a whole design
+    assert design["varactor"]["fingers"] % 2 == 0
 
 
 def test_unreachable_band_fails():
