@@ -26,6 +26,11 @@ WINDOW_NS  = 21.0
 CHECK_NS   = 0.5
 PERIODS    = 20
 TOLERANCE  = 0.02
+# The deck's windows last 20 periods of the small-signal frequency, not 20
+# whole periods of the run, so it stops only at half the tolerance that the
+# figure is judged on. A run that it stopped at 2 % grew 2.05 % between
+# the windows of the post-check and read as not started.
+STOP_TOLERANCE = TOLERANCE / 2
 STARTED    = 0.6
 THRESHOLD  = 0.9
 
@@ -101,7 +106,7 @@ def deck(design, header, netlist, vdd, chosen, window_ns=WINDOW_NS):
         reference_ua=f"{design['mirror']['reference_ua']:g}",
         noise_ua=noise_ua(chosen.loss_ms, chosen.c_ff), noise_ps=NOISE_PS, noise_uv=f"{NOISE_UV:g}",
         taps=model_line.taps(design["line"]["cells"]), periods=PERIODS, check_ns=f"{CHECK_NS:g}",
-        tolerance_pct=100 * TOLERANCE, started_vpp=f"{STARTED:g}", window_ns=f"{window_ns:g}",
+        tolerance_pct=100 * STOP_TOLERANCE, started_vpp=f"{STARTED:g}", window_ns=f"{window_ns:g}",
         first_ns=first_ns)
 
 

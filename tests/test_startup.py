@@ -128,3 +128,13 @@ def test_deck_holds_the_chosen_point():
     assert ".param vtune   = 0.5" in text
     assert "pwl(0 0 {tramp} {vsupply})" in text and ".param vsupply = 1.08" in text
     assert "set num_threads=1" in text
+
+
+def test_deck_stops_at_half_the_settling_tolerance():
+    from imptune import design as design_file
+    design = design_file.load("designs/lo24.toml")
+    chosen = openend.Point("tt", 27, 1.08, 0.5, 24.0, -0.2, 2.0, 150.0)
+    text = startup.deck(design, "header.spice", "cells.spice", 1.08, chosen)
+    assert startup.STOP_TOLERANCE == startup.TOLERANCE / 2
+    assert "abs(late - early) <= 0.01 * late" in text
+    assert "agree within 1 %" in text
