@@ -93,9 +93,9 @@ The table below gives the unloaded line of the first cut (W = 6 um, S = 30 um) a
 
 The loaded line is a cascade of 16 cells, each a line section of one pitch with the varactors, the fixed cap_cmim load and the wiring of its tap at the open-end side. The resonance solves Y_line + Y_end = 0 at the open end, where the pair and the 10 fF buffer load sit. The varactor enters with its large-signal C and its RF-form Q from the committed varactor table (*Varactor*, section 2). The equation step of the sizing tool takes the wiring per tap and the routing loss from the extraction of a reference cell, and the sizing note compares its predicted tuning ends with the tune runs.
 
-The present design carries six varactor fingers of 1 um at L = 0.13 um per conductor per cell, 6.32 fF of fixed loading (the smallest cap_cmim, 2 um square) per tap, and a pair of 24 fingers of 1 um at L = 0.13 um. The tail mirror has 52 tail fingers, and ``swvco_core`` measures 392.54 x 128 um.
+The present design (*Sizing*, section 6) carries six varactor fingers of 1 um at L = 0.13 um per conductor per cell, 7.73 fF of fixed loading per tap on 16 cells of 20.2 um, and a pair of 16 fingers of 1 um at L = 0.13 um. The tail mirror has 52 tail fingers, and ``swvco_core`` measures 399.66 x 128 um.
 
-The table below gives the tuning figures of the extracted core on the model line. The rows come from the tune testbench of ``signoff run signoff/swvco.toml`` at commit 6c3f5a0, as the worst over the seven corners.
+The table below gives the tuning figures of the extracted core on the model line. The rows come from the tune testbench of ``signoff run signoff/swvco.toml`` at commit 3c4c395, as the worst over the seven corners.
 
 .. list-table:: Tuning on the extracted core, worst corner
    :header-rows: 1
@@ -105,34 +105,34 @@ The table below gives the tuning figures of the extracted core on the model line
      - Corner
      - Limit
    * - tuning_range
-     - 8.79 %
+     - 9.36 %
      - tt_hot
      - 6 % or more
    * - band_low (fmin)
-     - 22.96 GHz (22.86 to 22.96 over the corners)
+     - 23.196 GHz (23.116 to 23.196 over the corners)
      - tt_hot
      - 24.00 GHz or less
    * - band_high (fmax)
-     - 25.05 GHz (25.05 to 25.08 over the corners)
+     - 25.454 GHz (25.454 to 25.475 over the corners)
      - tt_cold
      - 24.25 GHz or more
    * - swing
-     - 1.049 Vpp
+     - 1.184 Vpp
      - ss_cold
      - 0.6 Vpp or more
    * - core_current
-     - 2.253 mA
+     - 2.193 mA
      - ff_hot
      - 3 mA or less
 
-At the worst corners 24.00 GHz lies 4.5 % above fmin and 24.25 GHz lies 3.2 % below fmax, so the 3 % band margin of each side holds. A tune run of ``imptune.trial`` at tt, 27 C and 1.2 V gave 22.94, 23.91 and 25.08 GHz at ``vctrl`` = 0, 0.6 and 1.2 V, with 1.28 to 1.64 Vpp and 1.93 to 1.96 mA. In that run the peak varactor oxide voltage is 1.52 V, above the 1.5 V goal at 1.2 V, and the peak drain-source voltage of the pair is 1.05 V.
+At the worst corners 24.00 GHz lies 3.5 % above fmin and 24.25 GHz lies 4.7 % below fmax, so the 3 % band margin of each side holds. In the same run the peak varactor oxide voltage is 1.49 to 1.57 V over the corners, above the 1.5 V goal everywhere but ss_cold, and the peak drain-source voltage of the pair is 1.15 to 1.17 V.
 
 3 Start-up margin
 -----------------
 
 ``make openend`` injects a differential AC current at ``la[0]`` and ``lb[0]`` of the extracted core on the model line. It reports the real part G of the admittance at the resonance, the lowest frequency of the sweep where the imaginary part rises through zero, and steps ``vctrl`` from 0 to 1.2 V in 0.1 V steps at four corners. The loss G_loss is measured in the same deck with the reference off, where the tail carries no current and the pair adds no conductance. The loop gain is (G_loss - G) / G_loss, so a negative G gives a loop gain above 1 and the core can start.
 
-The table below gives the worst point of each corner for the present design, from ``make openend`` on the merged netlist of the signoff run of commit 6c3f5a0.
+The table below gives the worst point of each corner for the present design, from ``make openend`` on the merged netlist of the signoff run of commit 3c4c395.
 
 .. list-table:: Worst open-end point of each corner, present design
    :header-rows: 1
@@ -142,25 +142,25 @@ The table below gives the worst point of each corner for the present design, fro
      - G (mS)
      - Loop gain
    * - tt, 27 C, 1.2 V
-     - 0.6
-     - -1.056
-     - 1.60
+     - 0
+     - -0.922
+     - 1.58
    * - ss, 85 C, 1.08 V
-     - 0.4
-     - -0.556
-     - 1.33
+     - 0
+     - -0.459
+     - 1.30
    * - ss, -40 C, 1.08 V
      - 0.4
-     - -0.556
-     - 1.31
+     - -0.480
+     - 1.29
    * - ff, 85 C, 1.08 V
      - 0
-     - -0.928
-     - 1.52
+     - -0.794
+     - 1.50
 
-Open-end sweeps of ``imptune.trial`` with the reference at 0.74 of its value, the low corner of the bias cell's planning spread, gave a loop gain of 1.12 at ss, 85 C and 1.08 V and 1.09 at ss, -40 C and 1.08 V. The loop gain of 1.5 that the specification file asks for at the lowest tail is therefore not reached, and the nominal reference already falls short of it at both ss corners.
+The search's open-end sweeps of this design (trial 25 of ``make size``), with the reference at 0.74 of its value, the low corner of the bias cell's planning spread, gave a least loop gain of 1.10. The loop gain of 1.5 that the specification file asks for at the lowest tail is therefore not reached, and the nominal reference already falls short of it at both ss corners (*Sizing*, section 6).
 
-The ``startup`` row of the same signoff run is met at every corner and supply, with start times of 3.22 to 14.41 ns and the worst at ss_cold and 1.08 V against the 20 ns limit.
+The ``startup`` row of the same signoff run is met at every corner and supply, with start times of 3.49 to 14.72 ns and the worst at ss_cold and 1.08 V against the 20 ns limit.
 
 4 First cut
 -----------

@@ -1,6 +1,6 @@
 # Imptune
 
-Imptune is a 24 GHz standing-wave LO core on the IHP SG13G2 open PDK, together with the sizing tool that is rerun whenever the specification changes. The resonator is a shorted coplanar stripline on TopMetal2, loaded with inversion-mode varactors and driven by an NMOS cross-coupled pair at its open end. A microwatt bias cell will sit beside the core and is not built yet. The default design, `designs/lo24.toml`, was sized by hand on the extracted cell in the kit's RF device form for the client specification `specs/lo24.toml`.
+Imptune is a 24 GHz standing-wave LO core on the IHP SG13G2 open PDK, together with the sizing tool that is rerun whenever the specification changes. The resonator is a shorted coplanar stripline on TopMetal2, loaded with inversion-mode varactors and driven by an NMOS cross-coupled pair at its open end. A microwatt bias cell will sit beside the core and is not built yet. The default design, `designs/lo24.toml`, is the result of the sizing tool's search (`make size`) on the extracted cell in the kit's RF device form for the client specification `specs/lo24.toml`.
 
 Every view is built from one sized design file. `imptune render` turns it into the Magic Tcl, the xschem sizes and the model line, and xschem and Magic build the netlists and the GDS from these. `signoff extract` extracts `swvco_active`, and `imptune reduce` merges its parallel fingers into the netlist that signoff takes as the cell's extracted netlist. `signoff run` then checks the cells and runs the tune and start-up testbenches on that netlist with the model line.
 
@@ -67,11 +67,11 @@ The make targets call `python3 -m imptune.cli`, which is also installed as the `
 | `startup` | One run of the start-up testbench, called by signoff |
 | `tune-figures` | Figures of one run of the tune testbench, called by signoff |
 
-CI runs `.ci/run`. The script requires Magic, Netgen, xschem, ngspice, KLayout, signoff and the kit on the machine and stops when one is missing. It installs make, git and patch with apt and the Python packages with `make deps`, and then calls `make test`.
+CI runs `.ci/run`. The script requires Magic, Netgen, xschem, ngspice, KLayout, signoff and the kit on the machine and stops when one is missing. It installs make, git, patch and util-linux (for `setarch`) with apt and the Python packages with `make deps`, and then calls `make test`.
 
 ## 3 Sign-off
 
-`signoff` is the project's sign-off and is required. Its last line decides. Only `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and the design is not yet signed off. Rows are removed from that list as they are met and are never added back. A whole run of commit 6c3f5a0 took 34 min 13 s on 8 cores.
+`signoff` is the project's sign-off and is required. Its last line decides. Only `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and the design is not yet signed off. Rows are removed from that list as they are met and are never added back. A whole run of commit 3c4c395 took 17 min 6 s on 8 cores (64 min of CPU).
 
 ## 4 Tools
 
