@@ -489,6 +489,22 @@ class Check:
         return all(abs(error) <= TOLERANCE_PCT for error in self.errors_pct)
 
 
+def hidden_faults(sizing, tuning_min):
+    """Faults of the design file that the design's own report says it would hide."""
+    try:
+        halved = float(sizing["predicted_halved_range_pct"])
+        quarter = float(sizing["quarter_pair_loop_gain"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizeError(f"the sizing report lacks a usable {error}") from None
+    misses = []
+    if halved >= tuning_min:
+        misses.append(f"half the varactor keeps {halved:.2f} % at the weakest corner, "
+                      f"so the tuning-range row ({tuning_min:g} %) cannot catch it")
+    if quarter > 1.0:
+        misses.append(f"the quarter-width pair has a loop gain of {quarter:.2f} at ss and would start")
+    return misses
+
+
 def check(design_path, folder):
     """Tune runs at tt on the extracted cell against the equation step's tuning ends."""
     design = design_file.load(design_path)
@@ -510,12 +526,23 @@ def add_check_arguments(parser):
 
 
 def check_command(args):
+    design = design_file.load(args.design)
+    sizing = design.get("sizing") or {}
+    if "spec" not in sizing:
+        raise SizeError(f"{args.design} names no specification: it was not written by the sizing tool")
+    spec_path = Path(sizing["spec"])
+    if not spec_path.is_absolute():
+        spec_path = trial.ROOT / spec_path
+    hidden = hidden_faults(sizing, spec_file.read(spec_path).tuning_min)
     found = check(args.design, Path(args.build) / Path(args.design).stem)
     print(f"{args.design}: predicted against simulated at tt, 27 C")
     for name, guess, value, error in zip(("fmin", "fmax"), found.predicted, found.simulated, found.errors_pct):
         print(f"  {name}  {guess:8.3f} GHz  {value:8.3f} GHz  {error:+6.2f} %")
     print(f"  within {TOLERANCE_PCT:g} %: {found.passed}")
-    return found.passed
+    for miss in hidden:
+        print(f"  hides a fault: {miss}")
+    print(f"  faults caught: {not hidden}")
+    return found.passed and not hidden
 
 
 # ---------------------------------------------------------------------------

@@ -306,3 +306,55 @@ def test_check_of_a_design_without_predictions_fails(tmp_path):
     path.write_text(size.dumps(base()))
     with pytest.raises(SizeError, match="no predicted"):
         size.check(path, tmp_path / "build")
+
+
+# ---------------------------------------------------------------------------
+#  Faults that the sizing report says a design would hide
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("halved, quarter, count", [
+    (5.99, 1.0, 0), (6.0, 1.0, 1), (5.99, 1.001, 1), (6.0, 1.001, 2),
+])
+def test_hidden_faults_just_past_each_limit(halved, quarter, count):
+    sizing = {"predicted_halved_range_pct": halved, "quarter_pair_loop_gain": quarter}
+    assert len(size.hidden_faults(sizing, 6.0)) == count
+
+
+@pytest.mark.parametrize("sizing", [
+    {"quarter_pair_loop_gain": 0.5},
+    {"predicted_halved_range_pct": 4.5},
+    {"predicted_halved_range_pct": "many", "quarter_pair_loop_gain": 0.5},
+], ids=["no_halved", "no_quarter", "garbled"])
+def test_hidden_faults_of_an_incomplete_report_fail(sizing):
+    with pytest.raises(SizeError, match="sizing report"):
+        size.hidden_faults(sizing, 6.0)
+
+
+def test_committed_design_hides_no_fault():
+    sizing = design_file.load(ROOT / "designs" / "lo24.toml")["sizing"]
+    assert size.hidden_faults(sizing, spec_file.read(ROOT / sizing["spec"]).tuning_min) == []
+
+
+def sized_copy(tmp_path, **changes):
+    design = design_file.load(ROOT / "designs" / "lo24.toml")
+    design["sizing"].update(changes)
+    path = tmp_path / "sized.toml"
+    path.write_text(size.dumps(design))
+    return path
+
+
+@pytest.mark.parametrize("changes, passed", [
+    ({}, True), ({"predicted_halved_range_pct": 6.34}, False), ({"quarter_pair_loop_gain": 1.2}, False),
+], ids=["committed", "halved_hidden", "quarter_starts"])
+def test_size_check_fails_a_design_that_hides_a_fault(monkeypatch, tmp_path, changes, passed):
+    monkeypatch.setattr(size, "check", lambda design_path, folder: size.Check((24.0, 25.0), (24.0, 25.0)))
+    args = type("Args", (), {"design": str(sized_copy(tmp_path, **changes)), "build": str(tmp_path / "build")})
+    assert size.check_command(args) is passed
+
+
+def test_size_check_of_a_design_without_its_specification_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(size, "check", lambda design_path, folder: size.Check((24.0, 25.0), (24.0, 25.0)))
+    args = type("Args", (), {"design": str(sized_copy(tmp_path, spec="specs/absent.toml")),
+                             "build": str(tmp_path / "build")})
+    with pytest.raises(spec_file.SpecError, match="not found"):
+        size.check_command(args)
