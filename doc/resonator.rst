@@ -158,7 +158,7 @@ The table below gives the worst point of each corner for the present design, fro
      - -0.794
      - 1.50
 
-The search's open-end sweeps of this design (trial 25 of ``make size``), with the reference at 0.74 of its value, the low corner of the bias cell's planning spread, gave a least loop gain of 1.10. The loop gain of 1.5 that the specification file asks for at the lowest tail is therefore not reached, and the nominal reference already falls short of it at both ss corners (*Sizing*, section 6).
+The search's open-end sweeps of this design (trial 25 of ``make size`` at commit a902337), with the reference at 0.74 of its value, the low corner of the bias cell's planning spread, gave a least loop gain of 1.10. The loop gain of 1.5 that the specification file asks for at the lowest tail is therefore not reached, and the nominal reference already falls short of it at both ss corners (*Sizing*, section 6).
 
 The ``startup`` row of the same signoff run is met at every corner and supply, with start times of 3.49 to 14.72 ns and the worst at ss_cold and 1.08 V against the 20 ns limit.
 

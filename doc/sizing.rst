@@ -41,7 +41,7 @@ The prediction is the transverse resonance of the cascade with the large-signal 
 3 Five per cent check of the equation step
 ------------------------------------------
 
-``imptune size-check DESIGN`` draws and extracts the design, runs the sign-off tune deck at tt, 27 C and 1.2 V on the merged netlist, and compares the predicted tuning ends with the simulated ones. A case passes when both ends are within 5 %. A tune point that does not settle leaves nothing to compare, and the case misses.
+``imptune size-check DESIGN`` draws and extracts the design, runs the sign-off tune deck at tt, 27 C and 1.2 V on the merged netlist, and compares the predicted tuning ends with the simulated ones. A case passes when both ends are within 5 %. A tune point that does not settle leaves nothing to compare, and the case misses. The check also reads the design's sizing report and misses a design that would hide a fault: one whose predicted range with half the varactor fingers is at or above the tuning-range row, or whose quarter-width pair has a predicted loop gain above 1 at ss.
 
 The table below gives ``make size-cases`` of 2026-12-23 at commit a902337, one line per specification. Each error is predicted less simulated, over simulated.
 
@@ -266,7 +266,7 @@ The loop gain of 1.5 at the lowest tail is a goal of the specification file, not
 7 Other cases
 -------------
 
-``make search-cases`` at commit 3c4c395 ran the search with 8 trials on each case of ``tests/cases/`` and repeated the 5 % check on its result. The table below gives each result. Every case passes the 5 % check.
+``make search-cases`` at commit 3c4c395 ran the search with 8 trials on each case of ``tests/cases/`` and repeated the 5 % check on its result. ``imptune size-check`` was run again on the three results after it learnt to read the hidden faults (commit 9b6673b), with the same figures, and now misses all three. The table below gives each result. Every case passes the 5 % check.
 
 .. list-table:: Search results of the other cases, 8 trials each
    :header-rows: 1

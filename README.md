@@ -61,7 +61,7 @@ The make targets call `python3 -m imptune.cli`, which is also installed as the `
 | `mirror` | Tail mirror start-up from the ramped reference |
 | `reduce` | Merges the parallel fingers of an extracted netlist |
 | `size` | Sizes a design for a specification by equations |
-| `size-check` | Predicted tuning ends against the tune runs at tt |
+| `size-check` | Predicted tuning ends against the tune runs at tt, and the faults that the sizing report says the design would hide |
 | `search` | Optuna search on the extracted cell around the equations |
 | `crossings` | Tune bench and open-end sweep at the crossings |
 | `startup` | One run of the start-up testbench, called by signoff |
