@@ -11,7 +11,9 @@ from .errors import ImptuneError
 GENERATOR = "imptune reduce"
 MOS       = re.compile(r"sg13_(lv|hv)_[np]mos")
 JUNCTION  = ("ad", "as", "pd", "ps")
-SCALE     = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+# ngspice's scale factors, the whole table; anything else after a number is refused
+SCALE     = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
+             "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class ReduceError(ImptuneError):
@@ -49,9 +51,9 @@ def number(text):
     if not match:
         raise ReduceError(f"'{text}' is not a number")
     suffix = match[2].lower()
-    if suffix.startswith("meg"):
-        return float(match[1]) * 1e6
-    return float(match[1]) * SCALE.get(suffix[:1], 1.0)
+    if suffix and suffix not in SCALE:
+        raise ReduceError(f"'{text}' has the unknown scale factor '{match[2]}'")
+    return float(match[1]) * SCALE.get(suffix, 1.0)
 
 
 def base(node):

@@ -107,6 +107,26 @@ def test_garbled_value_fails():
         reduce.read(NETLIST.replace("Rw0 la[0] la[0]__n1 1", "Rw0 la[0] la[0]__n1 one"))
 
 
+@pytest.mark.parametrize("text, value", [
+    ("2", 2.0), ("1.5e-15", 1.5e-15), ("3f", 3e-15), ("3F", 3e-15), ("2p", 2e-12), ("4n", 4e-9),
+    ("5u", 5e-6), ("6m", 6e-3), ("7k", 7e3), ("2meg", 2e6), ("2MEG", 2e6), ("1g", 1e9), ("1t", 1e12),
+    ("5mil", 5 * 25.4e-6), ("-1.5u", -1.5e-6), (".5p", 0.5e-12),
+])
+def test_number_takes_the_scale_factors(text, value):
+    assert reduce.number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["4x", "1pF", "2megohm", "3ff", "1a", "5mils", "u", "", "1e", "1.2.3"])
+def test_number_with_an_unknown_suffix_fails(text):
+    with pytest.raises(ReduceError):
+        reduce.number(text)
+
+
+def test_netlist_value_with_an_unknown_suffix_fails():
+    with pytest.raises(ReduceError, match="scale factor"):
+        reduce.read(NETLIST.replace("Rw0 la[0] la[0]__n1 1", "Rw0 la[0] la[0]__n1 4x"))
+
+
 def test_zero_resistor_fails():
     with pytest.raises(ReduceError, match="ohm"):
         reduce.reduce(reduce.read(NETLIST.replace("Rw4 la[0] la[0]__t3 2", "Rw4 la[0] la[0]__t3 0")))
