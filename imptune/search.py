@@ -91,11 +91,55 @@ def margins(found, spec):
     }
 
 
+# ---------------------------------------------------------------------------
+#  Binding rows
+# ---------------------------------------------------------------------------
+SENSES = {
+    "at most":  lambda value, limit: value <= limit,
+    "at least": lambda value, limit: value >= limit,
+    "above":    lambda value, limit: value > limit,
+}
+
+
+def rows(spec):
+    """Binding rows that a trial measures: figure, label, unit, limit and sense."""
+    return {
+        "band_low":     ("fmin_ghz",       "fmin",                      "GHz", spec.band[0],       "at most"),
+        "band_high":    ("fmax_ghz",       "fmax",                      "GHz", spec.band[1],       "at least"),
+        "tuning_range": ("range_weak_pct", "weakest range",             "%",   spec.tuning_min,    "at least"),
+        "swing":        ("swing_vpp",      "swing",                     "Vpp", tune.SWING_MIN_VPP, "at least"),
+        "core_current": ("idd_ma",         "idd",                       "mA",  spec.core_max,      "at most"),
+        "startup":      ("loop_gain_ss",   "ss nominal-tail loop gain", "",    1.0,                "above"),
+    }
+
+
 def meets_rows(found, spec):
     """Whether the trial meets the specification's binding rows, as far as it measures them."""
-    return (found.fmin_ghz <= spec.band[0] and found.fmax_ghz >= spec.band[1]
-            and found.range_weak_pct >= spec.tuning_min and found.swing_vpp >= tune.SWING_MIN_VPP
-            and found.idd_ma <= spec.core_max and found.loop_gain_ss > 1.0)
+    return all(SENSES[sense](getattr(found, figure), limit) for figure, _, _, limit, sense in rows(spec).values())
+
+
+def _amount(value, unit, form=".3f"):
+    return f"{value:{form}} {unit}".rstrip()
+
+
+def missed_rows(found_list, spec):
+    """Lines naming the rows that no trial met, each with its best figure over the trials."""
+    lines = []
+    for name, (figure, label, unit, limit, sense) in rows(spec).items():
+        values = [getattr(found, figure) for found in found_list]
+        if any(SENSES[sense](value, limit) for value in values):
+            continue
+        best = min(values) if sense == "at most" else max(values)
+        lines.append(f"{name}: no trial met it, best {label} {_amount(best, unit)} "
+                     f"against {_amount(limit, unit, 'g')}")
+    return lines
+
+
+def missed_by(found, spec):
+    """Lines naming the rows that one trial missed, with its figure."""
+    return [f"{name}: {label} {_amount(getattr(found, figure), unit)} against {_amount(limit, unit, 'g')}"
+            for name, (figure, label, unit, limit, sense) in rows(spec).items()
+            if not SENSES[sense](getattr(found, figure), limit)]
 
 
 HARD = ("band_low", "band_high", "range", "current", "swing")
@@ -123,20 +167,21 @@ def objective_value(found, spec):
 # ---------------------------------------------------------------------------
 
 # The line width and the varactor fingers are searched within a spread
-# around the equation result. The pair and the tail are searched over fixed
-# ranges, and params_of clamps the equation result into them
-# for the first trial. The fixed load and pitch are not searched: each
-# trial centres its band with the equations, on a target moved by the
-# searched shift, which takes up the model's error on the extracted cell.
-# The gap stays at the widest that the line model holds, because a wider
-# gap lowers the tank's capacitance and loss at the same frequency. The
-# tail reaches past the budget, so the current margin decides where it
-# stops.
+# around the equation result. The pair is searched over a fixed range, and
+# params_of clamps the equation result into it for the first trial. The
+# tail stops at the equation step's count, the most fingers whose settled
+# tail at tt keeps within the tail bounds and the budget, and place refuses
+# a trial whose tail falls under the bounds. The fixed load and pitch are
+# not searched: each trial centres its band with the equations, on a
+# target moved by the searched shift, which takes up the model's error on
+# the extracted cell. The gap stays at the widest that the line model
+# holds, because a wider gap lowers the tank's capacitance and loss at the
+# same frequency.
 WIDTH_SPREAD   = 2
 SPACING_UM     = 40.0
 FINGER_SPREAD  = 2
 PAIR_RANGE     = (16, 40)
-TAIL_RANGE     = (46, 54)
+TAIL_SPREAD    = 8
 SHIFT_RANGE    = (-6.0, 2.0)
 
 
@@ -150,10 +195,26 @@ def _around(value, spread, low, high):
     return max(low, value - spread), min(high, value + spread)
 
 
+def tail_range(base):
+    """Even tail fingers from TAIL_SPREAD under the equation result up to it."""
+    top = base["mirror"]["nmos_tail_fingers"]
+    low = design_file.BOUNDS["mirror.nmos_tail_fingers"][0]
+    return max(low + low % 2, top - TAIL_SPREAD), top
+
+
+def hold_tail(spec, fingers, tail_ma):
+    """Refuse a settled tail outside the specification's bounds or over the budget."""
+    allowed = size.allowed_tail(spec)
+    if not spec.tail[0] <= tail_ma <= allowed:
+        raise SearchError(f"{fingers} tail fingers settle to {tail_ma:.4f} mA at tt, outside the "
+                          f"{spec.tail[0]:g} to {allowed:.4f} mA that the tail bounds and the budget allow")
+
+
 def place(design, spec, context, shift_pct):
     """Fixed load and pitch that centre the predicted band on the shifted target."""
     vdd = spec.supply[1]
     tail_ma = size.tail_of(context, design, spec)
+    hold_tail(spec, design["mirror"]["nmos_tail_fingers"], tail_ma)
     fingers = design["pair"]["fingers"]
     pair_ff = size.pair_admittance(fingers, tail_ma, context.folder / "pair_search" / f"pair_{fingers}_{tail_ma:.4f}",
                                    "tt", 27, vdd)[0]
@@ -176,7 +237,7 @@ def suggest(trial_, base, spec, context):
     line["spacing_um"] = SPACING_UM
     design["varactor"]["fingers"] = trial_.suggest_int("varactor_fingers", *fingers, step=2)
     design["pair"]["fingers"] = trial_.suggest_int("pair_fingers", *PAIR_RANGE, step=8)
-    tail = trial_.suggest_int("tail_fingers", *TAIL_RANGE, step=2)
+    tail = trial_.suggest_int("tail_fingers", *tail_range(base), step=2)
     mirror = design["mirror"]
     mirror["nmos_tail_fingers"] = tail
     mirror["tail_ma"] = round(mirror["stage_ua"] * tail / mirror["nmos_input_fingers"] / 1e3, 6)
@@ -190,7 +251,7 @@ def params_of(design):
         "width_um": int(round(design["line"]["width_um"])),
         "varactor_fingers": _even(design["varactor"]["fingers"]),
         "pair_fingers": min(PAIR_RANGE[1], max(PAIR_RANGE[0], 8 * round(design["pair"]["fingers"] / 8))),
-        "tail_fingers": min(TAIL_RANGE[1], max(TAIL_RANGE[0], 2 * round(design["mirror"]["nmos_tail_fingers"] / 2))),
+        "tail_fingers": tail_range(design)[1],
         "centre_shift_pct": 0.0,
     }
 
@@ -203,8 +264,12 @@ def search(spec_path, out_path, folder, trials=TRIALS, seed=SEED, sampler="tpe",
     spec = spec_file.read(spec_path)
     folder = Path(folder)
     equations_path = folder / "equations.toml"
-    _, base, context = size.size(spec_path, equations_path, folder / "equations")
-    base.pop("sizing")
+    # The search starts from the equation result even where its report
+    # says it would not start, because the trials measure their own loop gain.
+    _, base, context = size.size(spec_path, equations_path, folder / "equations", refuse_startup=False)
+    miss = size.startup_miss(base.pop("sizing"), spec)
+    if miss:
+        log(f"equation result: {miss}")
 
     samplers = {"tpe": optuna.samplers.TPESampler(seed=seed),
                 "random": optuna.samplers.RandomSampler(seed=seed)}
@@ -246,11 +311,23 @@ def search(spec_path, out_path, folder, trials=TRIALS, seed=SEED, sampler="tpe",
     study.optimize(objective, n_trials=trials, catch=(ImptuneError,))
     complete = [one for one in study.trials if one.state == optuna.trial.TrialState.COMPLETE]
     if not complete:
-        raise SearchError("no trial completed")
-    best = study.best_trial
+        raise SearchError(f"no trial of {trials} completed, {out_path} not written")
+    figures_of = {number: found for number, found, _ in records if found is not None}
+
+    # Only a trial that meets the rows is written. Where none does, the
+    # rows that no trial met are named, or else those of the best trial.
+    meeting = [one for one in complete if one.user_attrs.get("meets_rows")]
+    if not meeting:
+        best = max(complete, key=lambda one: one.value)
+        lines = missed_rows([figures_of[one.number] for one in complete], spec)
+        if not lines:
+            lines = [f"trial {best.number}, the best, misses " + line
+                     for line in missed_by(figures_of[best.number], spec)]
+        raise SearchError(f"no trial of {trials} met the rows, {out_path} not written\n  " + "\n  ".join(lines))
+    best = max(meeting, key=lambda one: one.value)
     design = suggest(optuna.trial.FixedTrial(best.params), base, spec, context)
-    found = next(found for number, found, _ in records if number == best.number)
-    first_met = next((number for number, _, met in records if met), None)
+    found = figures_of[best.number]
+    first_met = min(one.number for one in meeting)
 
     # the equation step's prediction for the chosen design, for the 5 % check
     predicted = size.report(spec, design, context)
@@ -258,14 +335,14 @@ def search(spec_path, out_path, folder, trials=TRIALS, seed=SEED, sampler="tpe",
     design["sizing"] = {
         "spec": str(spec_path), "method": f"equations, then Optuna ({sampler})",
         "seed": seed, "trials": trials, "best_trial": best.number,
-        "first_trial_meeting_rows": -1 if first_met is None else first_met,
+        "first_trial_meeting_rows": first_met,
         **predicted,
         "objective": round(best.value, 5),
         **{f"margin_{key}": round(value, 5) for key, value in margins(found, spec).items()},
         "trial_fmin_ghz": round(found.fmin_ghz, 4), "trial_fmax_ghz": round(found.fmax_ghz, 4),
         "trial_weakest_range_pct": round(found.range_weak_pct, 3),
         "trial_loop_gain_low_tail": round(found.loop_gain_low, 3),
-        "trial_loop_gain_ss": round(found.loop_gain_ss, 3),
+        "trial_loop_gain_ss_nominal_tail": round(found.loop_gain_ss, 3),
     }
     header = size.HEADER.format(name=spec.name, spec=spec_path, generator=GENERATOR)
     out_path = Path(out_path)
@@ -295,6 +372,5 @@ def command(args):
     path, design, records = search(args.spec, out, Path(args.build) / spec.name, args.trials, args.seed,
                                    args.sampler, log=lambda line: print(line, flush=True))
     print(f"{path}: best of {args.trials} trials")
-    for key, value in design["sizing"].items():
-        print(f"  {key:32s} {value}")
+    size.print_sizing(design["sizing"])
     return True

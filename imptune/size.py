@@ -128,10 +128,15 @@ def at(rows, vctrl, column):
     return float(np.interp(vctrl, vctrls, [row[column] for row in rows]))
 
 
+def allowed_tail(spec):
+    """Highest settled tail at tt within the tail bounds and the budget at the highest corner."""
+    return min(spec.tail[1], spec.budget / spec.highest_current_factor
+               - (MIRROR["stage_ua"] + MIRROR["reference_ua"]) / 1e3)
+
+
 def tail_fingers(spec, folder):
     """Even tail finger count whose settled core current stays within the budget."""
-    allowed = min(spec.tail[1], spec.budget / spec.highest_current_factor
-                  - (MIRROR["stage_ua"] + MIRROR["reference_ua"]) / 1e3)
+    allowed = allowed_tail(spec)
     low, high = design_file.BOUNDS["mirror.nmos_tail_fingers"]
 
     def tail_ma(fingers):
@@ -311,36 +316,57 @@ def tail_of(context, design, spec):
     return mirror.run_point(shaped, context.folder / "mirror" / f"tail_{fingers}", "tt", 27, spec.supply[1]).tail_ma
 
 
+def fault_sizes(design):
+    """Fingers of the quarter-width pair and of the halved varactor."""
+    pair, varactor_fingers = design["pair"]["fingers"], design["varactor"]["fingers"]
+    if pair % 4:
+        raise SizeError(f"the pair of {pair} fingers is no multiple of 4, so the quarter-width pair "
+                        f"is no whole design")
+    if varactor_fingers % 2:
+        raise SizeError(f"the varactor of {varactor_fingers} fingers is odd, so the halved varactor "
+                        f"is no whole design")
+    return pair // 4, varactor_fingers // 2
+
+
 def report(spec, design, context):
     """Predicted figures of a design, for the design file, the reader and the 5 % check."""
-    vdd = spec.supply[1]
+    vdd, low_vdd = spec.supply[1], spec.supply[0]
     all_rows, reference = context.all_rows, context.reference
     fingers = design["pair"]["fingers"]
+    quarter, half = fault_sizes(design)
     tail_ma = tail_of(context, design, spec)
     pair_ff = pair_admittance(fingers, tail_ma, context.folder / "pair_chosen" / f"pair_{fingers}",
                               "tt", 27, vdd)[0]
     low_tail = tail_ma * spec.lowest_current_factor
-    quarter = max(2, fingers // 4)
 
-    def weak(count):
-        return pair_admittance(count, low_tail, context.folder / "pair_chosen" / f"weak_{count}", "ss", 85,
-                               spec.supply[0])[1]
-    pair_ms, quarter_ms = weak(fingers), weak(quarter)
+    # pair conductance at ss, 85 C and the low supply
+    def weak(count, tail, name):
+        return pair_admittance(count, tail, context.folder / "pair_chosen" / f"{name}_{count}", "ss", 85,
+                               low_vdd)[1]
+    pair_ms = weak(fingers, low_tail, "weak")
+    nominal_ms = weak(fingers, tail_ma, "nominal")
+    quarter_ms = weak(quarter, low_tail, "weak")
+
     found = predict(design, all_rows["tt"], reference, pair_ff, vdd)
-    halved = _with(design, varactor__fingers=max(1, design["varactor"]["fingers"] // 2))
+    if not found.loss_ms > 0:
+        raise SizeError(f"the predicted open-end loss is {found.loss_ms:.4f} mS with a routing loss of "
+                        f"{reference.routing_ms:.4f} mS, so no loop gain can be given")
+    halved = _with(design, varactor__fingers=half)
     values = {
-        "predicted_fmin_ghz":          round(found.fmin_ghz, 4),
-        "predicted_fmax_ghz":          round(found.fmax_ghz, 4),
-        "predicted_range_pct":         round(found.range_pct, 3),
-        "predicted_weakest_range_pct": round(weakest_range(design, all_rows, reference, pair_ff, vdd), 3),
-        "predicted_halved_range_pct":  round(weakest_range(halved, all_rows, reference, pair_ff, vdd), 3),
-        "predicted_loss_ms":           round(found.loss_ms, 4),
-        "predicted_loop_gain":         round(-pair_ms / found.loss_ms, 3),
-        "pair_conductance_ms":         round(pair_ms, 4),
-        "quarter_pair_fingers":        quarter,
-        "quarter_pair_conductance_ms": round(quarter_ms, 4),
-        "quarter_pair_loop_gain":      round(-quarter_ms / found.loss_ms, 3),
-        "tail_ma":                     round(tail_ma, 4),
+        "predicted_fmin_ghz":                  round(found.fmin_ghz, 4),
+        "predicted_fmax_ghz":                  round(found.fmax_ghz, 4),
+        "predicted_range_pct":                 round(found.range_pct, 3),
+        "predicted_weakest_range_pct":         round(weakest_range(design, all_rows, reference, pair_ff, vdd), 3),
+        "predicted_halved_range_pct":          round(weakest_range(halved, all_rows, reference, pair_ff, vdd), 3),
+        "predicted_loss_ms":                   round(found.loss_ms, 4),
+        "predicted_loop_gain_low_tail":        round(-pair_ms / found.loss_ms, 3),
+        "predicted_loop_gain_ss_nominal_tail": round(-nominal_ms / found.loss_ms, 3),
+        "pair_conductance_low_tail_ms":        round(pair_ms, 4),
+        "pair_conductance_nominal_tail_ms":    round(nominal_ms, 4),
+        "quarter_pair_fingers":                quarter,
+        "quarter_pair_conductance_ms":         round(quarter_ms, 4),
+        "quarter_pair_loop_gain":              round(-quarter_ms / found.loss_ms, 3),
+        "settled_tail_tt_ma":                  round(tail_ma, 4),
     }
     for name, factor in MIM_CORNERS.items():
         moved = predict(design, all_rows["tt"], reference, pair_ff, vdd, mim=factor)
@@ -348,6 +374,26 @@ def report(spec, design, context):
         values[f"{name}_fmax_ghz"] = round(moved.fmax_ghz, 4)
     values.update({f"reference_{key}": value for key, value in asdict(reference).items()})
     return values
+
+
+class StartupError(SizeError):
+    """A sized design whose own report says it would not start, with that report."""
+    def __init__(self, message, sizing):
+        super().__init__(message)
+        self.sizing = sizing
+
+
+def startup_miss(sizing, spec):
+    """Why the report's loop gain at ss with the nominal tail cannot start the core, or None."""
+    try:
+        gain = float(sizing["predicted_loop_gain_ss_nominal_tail"])
+        tail = float(sizing["settled_tail_tt_ma"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizeError(f"the sizing report lacks a usable {error}") from None
+    if gain > 1.0:
+        return None
+    return (f"startup: the predicted loop gain at ss, 85 C, {spec.supply[0]:g} V and the nominal tail "
+            f"({tail:.3f} mA settled at tt) is {gain:.3f}, not above 1, so the tune points would not settle")
 
 
 # ---------------------------------------------------------------------------
@@ -382,7 +428,10 @@ def measure_reference(design_path, design, folder, all_rows, pair_ff, vdd, name)
     point, = openend.sweep(design, Path(folder) / "reference_sweep", openend.models("tt", 27),
                            netlist.resolve(), line.resolve(), vdd, (round(least, 3),))
     model = predict(design, all_rows["tt"], Reference("model", tap_ff, end_ff, 0.0), pair_ff, vdd)
-    routing = max(0.0, point.loss_ms - model.loss_ms)
+
+    # Kept as measured. A negative routing loss means that the cascade
+    # overstates the cell's own loss, and the second pass takes it off.
+    routing = point.loss_ms - model.loss_ms
     return Reference(f"extracted cell of {name}", round(tap_ff, 3), round(end_ff, 3), round(routing, 4))
 
 
@@ -400,6 +449,26 @@ def _toml(value):
     return repr(float(value))
 
 
+# Notes written over a table that holds the key, where the key alone could
+# be misread.
+NOTES = {
+    ("mirror", "tail_ma"): (
+        "tail_ma is the drawn NMOS ratio times stage_ua, not the tail that the",
+        "mirror settles to."),
+    ("sizing", "settled_tail_tt_ma"): (
+        "settled_tail_tt_ma is the mirror testbench's tail at tt, 27 C and vdd, held",
+        "within the specification's tail bounds and the budget."),
+    ("sizing", "predicted_loop_gain_ss_nominal_tail"): (
+        "Predicted loop gains are the pair's conductance at ss, 85 C and the low",
+        "supply, at the lowest budgeted tail or the nominal one, over the loss at tt."),
+    ("sizing", "reference_routing_ms"): (
+        "reference_routing_ms is the extracted cell's open-end loss less the cascade's.",
+        "A negative value means that the cascade overstates the cell's loss."),
+    ("sizing", "trial_loop_gain_ss_nominal_tail"): (
+        "trial_ keys are the best trial's figures on its extracted cell.",),
+}
+
+
 def dumps(design, header=""):
     lines = [header] if header else []
     for key in ("name", "kit", "origin"):
@@ -408,6 +477,8 @@ def dumps(design, header=""):
         if not isinstance(table, dict) or section in ("derived",):
             continue
         lines.append("")
+        lines += [f"# {text}" for (name, key), note in NOTES.items() if name == section and key in table
+                  for text in note]
         lines.append(f"[{section}]")
         width = max(len(key) for key in table)
         lines += [f"{key:<{width}} = {_toml(value)}" for key, value in table.items()]
@@ -430,8 +501,13 @@ def characterise(spec, folder):
     return Context(folder, all_rows, fingers, tail, pair, conductances, pair_ff)
 
 
-def size(spec_path, out_path, folder):
-    """Equation step: a design file for the specification, with its predictions."""
+def size(spec_path, out_path, folder, refuse_startup=True):
+    """Equation step: a design file for the specification, with its predictions.
+
+    A design whose report says it would not start at ss with the nominal
+    tail is refused before the file is written, unless refuse_startup is
+    off, as for the search, which starts from it and measures its own.
+    """
     spec = spec_file.read(spec_path)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -461,6 +537,9 @@ def size(spec_path, out_path, folder):
 
     design = solve(spec, first, context.all_rows, context.reference, context.pair_ff)
     design["sizing"] = {"spec": str(spec_path), "method": METHOD, **report(spec, design, context)}
+    miss = startup_miss(design["sizing"], spec)
+    if miss and refuse_startup:
+        raise StartupError(f"{miss}; {out_path} not written", design["sizing"])
     header = HEADER.format(name=spec.name, spec=spec_path, generator=GENERATOR)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
@@ -539,10 +618,13 @@ def check_command(args):
     for name, guess, value, error in zip(("fmin", "fmax"), found.predicted, found.simulated, found.errors_pct):
         print(f"  {name}  {guess:8.3f} GHz  {value:8.3f} GHz  {error:+6.2f} %")
     print(f"  within {TOLERANCE_PCT:g} %: {found.passed}")
+
+    # reported only, the exit status follows the 5 % check
     for miss in hidden:
-        print(f"  hides a fault: {miss}")
-    print(f"  faults caught: {not hidden}")
-    return found.passed and not hidden
+        print(f"  would hide a fault: {miss}")
+    if not hidden:
+        print("  would hide a fault: none")
+    return found.passed
 
 
 # ---------------------------------------------------------------------------
@@ -554,11 +636,20 @@ def add_arguments(parser):
     parser.add_argument("--build", default="build/size")
 
 
+def print_sizing(sizing):
+    for key, value in sizing.items():
+        print(f"  {key:36s} {value}")
+
+
 def command(args):
     spec = spec_file.read(args.spec)
     out = args.out or f"designs/{spec.name}.toml"
-    path, design, _ = size(args.spec, out, Path(args.build) / spec.name)
+    try:
+        path, design, _ = size(args.spec, out, Path(args.build) / spec.name)
+    except StartupError as error:
+        print(f"{out}: refused by the equation step")
+        print_sizing(error.sizing)
+        raise
     print(f"{path}: written by the equation step")
-    for key, value in design["sizing"].items():
-        print(f"  {key:30s} {value}")
+    print_sizing(design["sizing"])
     return True

@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .design import KIT
+from .design import BOUNDS, KIT
 from .errors import ImptuneError
 
 
@@ -15,7 +15,9 @@ class SpecError(ImptuneError):
     pass
 
 
-# every key with its type and the range that the sizing can serve
+# Every key with its type and the range that the sizing can serve. The
+# buffer load is the design reader's range, so that a load it would refuse
+# is refused here, before any characterisation.
 KEYS = {
     "name":                  (str,   None),
     "kit":                   (str,   None),
@@ -32,7 +34,7 @@ KEYS = {
     "current.bias_low_pct":  (float, (-60.0, 0.0)),
     "current.bias_high_pct": (float, (0.0, 60.0)),
     "current.mirror_pct":    (float, (0.0, 30.0)),
-    "load.buffer_ff":        (float, (2.0, 100.0)),
+    "load.buffer_ff":        (float, BOUNDS["load.buffer_ff"]),
     "supply.vdd":            (float, (0.9, 1.5)),
     "supply.low":            (float, (0.9, 1.5)),
     "supply.high":           (float, (0.9, 1.5)),

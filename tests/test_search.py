@@ -7,7 +7,7 @@ from pathlib import Path
 import optuna
 import pytest
 
-from imptune import openend, search, size, spec as spec_file, trial
+from imptune import cli, design as design_file, openend, search, size, spec as spec_file, trial
 from imptune.search import Figures, SearchError
 from imptune.tune import Point
 
@@ -199,6 +199,149 @@ def test_placing_centres_the_predicted_band_on_the_shifted_target(monkeypatch, t
     found = size.predict(placed, ROWS, context.reference, 60.0)
     target = (SPEC.fmin_goal_ghz + SPEC.fmax_goal_ghz) / 2 * (1 + shift / 100)
     assert (found.fmin_ghz + found.fmax_ghz) / 2 == pytest.approx(target, rel=0.01)
+
+
+# ---------------------------------------------------------------------------
+#  tail bounds
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("top, expected", [(48, (40, 48)), (52, (44, 52)), (14, (10, 14)), (10, (10, 10))])
+def test_tail_space_stops_at_the_equation_result(top, expected):
+    base = size.skeleton(SPEC, 8.0, 40.0, 18.0, 6, 8.0, 24, top)
+    assert search.tail_range(base) == expected
+    assert search.params_of(base)["tail_fingers"] == top
+
+
+def test_every_sampled_tail_lies_within_the_equation_result(monkeypatch):
+    base = size.skeleton(SPEC, 8.0, 40.0, 18.0, 6, 8.0, 24, 48)
+    monkeypatch.setattr(search, "place", lambda design, spec, context, shift: design)
+    study = optuna.create_study(sampler=optuna.samplers.RandomSampler(seed=24))
+    tails = set()
+    for _ in range(40):
+        one = study.ask()
+        tails.add(search.suggest(one, base, SPEC, None)["mirror"]["nmos_tail_fingers"])
+        study.tell(one, 0.0)
+    assert tails == {40, 42, 44, 46, 48}
+
+
+def placed_with_tail(monkeypatch, tmp_path, tail_ma):
+    context = size.Context(tmp_path, {"tt": ROWS}, 48, 1.882, 24, {}, 60.0, size.Reference("test", 5.0, 20.0, 0.1))
+    monkeypatch.setattr(size, "tail_of", lambda context, design, spec: tail_ma)
+    monkeypatch.setattr(size, "pair_admittance", lambda *args: (60.0, -2.0))
+    return search.place(size.skeleton(SPEC, 8.0, 40.0, 18.0, 6, 0.0, 24, 46), SPEC, context, 0.0)
+
+
+@pytest.mark.parametrize("tail_ma, refused", [
+    (SPEC.tail[0] - 1e-6, True), (SPEC.tail[0], False),
+    (size.allowed_tail(SPEC), False), (size.allowed_tail(SPEC) + 1e-6, True),
+    (2.0389, True),
+], ids=["under_min", "at_min", "at_allowed", "over_allowed", "committed_52"])
+def test_trial_whose_settled_tail_leaves_the_bounds_is_refused(monkeypatch, tmp_path, tail_ma, refused):
+    if refused:
+        with pytest.raises(SearchError, match="46 tail fingers settle to .* outside the 1.25 to 1.9221 mA"):
+            placed_with_tail(monkeypatch, tmp_path, tail_ma)
+    else:
+        assert placed_with_tail(monkeypatch, tmp_path, tail_ma)["mirror"]["nmos_tail_fingers"] == 46
+
+
+def test_tail_max_binds_where_it_lies_under_the_budget():
+    spec = replace(SPEC, tail=(1.25, 1.5))
+    search.hold_tail(spec, 40, 1.5)
+    with pytest.raises(SearchError, match="1.25 to 1.5000 mA"):
+        search.hold_tail(spec, 40, 1.5001)
+
+
+# ---------------------------------------------------------------------------
+#  whole search on stand-in trials
+# ---------------------------------------------------------------------------
+
+def run_search(monkeypatch, tmp_path, found_list, failed=(), equations_gain=1.7):
+    """Search whose trial n gives found_list[n], or fails where n is in failed, with no ngspice run."""
+    base = size.skeleton(SPEC, 8.0, 40.0, 18.0, 6, 8.0, 24, 48)
+    sizing = {"predicted_loop_gain_ss_nominal_tail": equations_gain, "settled_tail_tt_ma": 1.882}
+    context = size.Context(tmp_path, {"tt": ROWS}, 48, 1.882, 24, {}, 60.0, size.NO_REFERENCE)
+    monkeypatch.setattr(size, "size", lambda spec_path, out, folder, refuse_startup=True:
+                        (out, dict(base, sizing=dict(sizing)), context))
+    monkeypatch.setattr(search, "place", lambda design, spec, context, shift: design)
+    monkeypatch.setattr(size, "report", lambda spec, design, context: {"predicted_fmin_ghz": 23.0})
+
+    def run(path, folder, corners):
+        number = int(Path(folder).name.split("_")[1])
+        if number in failed:
+            raise trial.TrialError(f"trial {number} does not build")
+        return number
+    monkeypatch.setattr(trial, "run", run)
+    monkeypatch.setattr(search, "figures", lambda number: found_list[number])
+    out = tmp_path / "lo24.toml"
+    out.write_text("committed\n")
+    status = cli.main(["search", str(ROOT / "specs" / "lo24.toml"), "--out", str(out),
+                       "--build", str(tmp_path / "build"), "--trials", str(len(found_list))])
+    return status, out
+
+
+LOW_FMAX = replace(GOOD, fmax_ghz=24.1)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_search_that_no_trial_meets_fails_naming_the_row(monkeypatch, tmp_path, capsys, order):
+    found_list = [replace(LOW_FMAX, fmax_ghz=24.1), replace(LOW_FMAX, fmax_ghz=24.2),
+                  replace(LOW_FMAX, fmax_ghz=23.9)][::order]
+    status, out = run_search(monkeypatch, tmp_path, found_list)
+    assert status == cli.FAILURE
+    assert out.read_text() == "committed\n"
+    error = capsys.readouterr().err
+    assert "band_high: no trial met it, best fmax 24.200 GHz against 24.25 GHz" in error
+    assert "band_low" not in error and "startup" not in error
+
+
+def test_search_names_every_row_that_no_trial_met(monkeypatch, tmp_path, capsys):
+    found_list = [replace(GOOD, fmax_ghz=24.2, loop_gain_ss=0.95), replace(GOOD, fmax_ghz=24.0, loop_gain_ss=1.0)]
+    status, out = run_search(monkeypatch, tmp_path, found_list)
+    assert status == cli.FAILURE and out.read_text() == "committed\n"
+    error = capsys.readouterr().err
+    assert "band_high: no trial met it, best fmax 24.200 GHz" in error
+    assert "startup: no trial met it, best ss nominal-tail loop gain 1.000 against 1" in error
+
+
+def test_search_whose_rows_are_met_only_apart_names_the_best_trials_misses(monkeypatch, tmp_path, capsys):
+    # trial 0 misses the upper band, trial 1 the start-up row and scores higher
+    found_list = [replace(GOOD, fmax_ghz=24.2), replace(GOOD, loop_gain_ss=0.99)]
+    assert search.objective_value(found_list[1], SPEC) > search.objective_value(found_list[0], SPEC)
+    status, out = run_search(monkeypatch, tmp_path, found_list)
+    assert status == cli.FAILURE and out.read_text() == "committed\n"
+    error = capsys.readouterr().err
+    assert "trial 1, the best, misses startup: ss nominal-tail loop gain 0.990 against 1" in error
+
+
+def test_search_writes_the_one_trial_that_meets_the_rows(monkeypatch, tmp_path):
+    # trial 2 meets the rows, trial 1 scores higher but cannot start at ss
+    found_list = [LOW_FMAX, replace(GOOD, loop_gain_ss=0.99, loop_gain_low=1.4), replace(GOOD, loop_gain_low=1.0)]
+    assert search.objective_value(found_list[1], SPEC) > search.objective_value(found_list[2], SPEC)
+    status, out = run_search(monkeypatch, tmp_path, found_list)
+    assert status == cli.SUCCESS
+    sizing = design_file.load(out)["sizing"]
+    assert sizing["best_trial"] == 2 and sizing["first_trial_meeting_rows"] == 2
+    assert sizing["trial_loop_gain_ss_nominal_tail"] == 1.3
+
+
+def test_search_starts_from_an_equation_result_that_would_not_start(monkeypatch, tmp_path, capsys):
+    status, out = run_search(monkeypatch, tmp_path, [GOOD, GOOD], equations_gain=0.95)
+    assert status == cli.SUCCESS
+    assert "equation result: startup:" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_missed_rows_take_the_best_figure_in_either_order(order):
+    found_list = [replace(GOOD, fmin_ghz=24.1, idd_ma=3.2), replace(GOOD, fmin_ghz=24.05, idd_ma=3.1)][::order]
+    assert search.missed_rows(found_list, SPEC) == [
+        "band_low: no trial met it, best fmin 24.050 GHz against 24 GHz",
+        "core_current: no trial met it, best idd 3.100 mA against 3 mA"]
+
+
+def test_search_whose_trials_all_fail_leaves_the_design_file(monkeypatch, tmp_path, capsys):
+    status, out = run_search(monkeypatch, tmp_path, [GOOD, GOOD, GOOD], failed=(0, 1, 2))
+    assert status == cli.FAILURE and out.read_text() == "committed\n"
+    assert "no trial of 3 completed" in capsys.readouterr().err
 
 
 def test_corners_hold_the_lowest_tail_at_the_low_supply():

@@ -1,14 +1,15 @@
 # ---------------------------------------------------------------------------
 #  test_size.py : equation step of the sizing tool
 # ---------------------------------------------------------------------------
+import copy
 import math
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from imptune import design as design_file
-from imptune import mirror, reduce, size, spec as spec_file, varactor
+from imptune import cli, design as design_file
+from imptune import mirror, openend, reduce, size, spec as spec_file, trial, varactor
 from imptune.size import SizeError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -160,6 +161,26 @@ def test_longest_line_fits_and_a_little_more_does_not(tmp_path):
                 design_file.load(path)
 
 
+def test_notes_stand_over_the_tables_whose_keys_they_explain(tmp_path):
+    design = base(fixed=8.0)
+    design["sizing"] = {"spec": "specs/lo24.toml", "settled_tail_tt_ma": 1.882,
+                        "predicted_loop_gain_ss_nominal_tail": 1.7, "reference_routing_ms": -0.02}
+    text = size.dumps(design, "# banner")
+    mirror_table = text.split("\n[mirror]\n")[0].rsplit("\n\n", 1)[1]
+    sizing_notes = text.split("\n[sizing]\n")[0].rsplit("\n\n", 1)[1]
+    assert "tail_ma is the drawn NMOS ratio" in mirror_table
+    assert "settled_tail_tt_ma is the mirror testbench's tail at tt" in sizing_notes
+    assert "lowest budgeted tail or the nominal one" in sizing_notes
+    assert "A negative value means that the cascade overstates" in sizing_notes
+    path = tmp_path / "design.toml"
+    path.write_text(text)
+    assert design_file.load(path)["sizing"]["reference_routing_ms"] == -0.02
+
+
+def test_no_note_without_its_key():
+    assert "settled_tail_tt_ma" not in size.dumps(base(fixed=8.0))
+
+
 def test_written_design_reads_back(tmp_path):
     design = base(fixed=8.0)
     design["sizing"] = {"spec": "specs/lo24.toml", "predicted_fmin_ghz": 23.0}
@@ -192,6 +213,8 @@ def allowed_tail(spec):
 
 def test_allowed_tail_of_lo24_is_the_budget_less_the_bias_branches():
     assert allowed_tail(SPEC) == pytest.approx(2.7 / (1.26 * 1.08) - 0.062)
+    assert size.allowed_tail(SPEC) == allowed_tail(SPEC)
+    assert size.allowed_tail(replace(SPEC, tail=(1.25, 1.5))) == 1.5
 
 
 # the budget binds in lo24, the tail's own top where it is lowered to 1.5 mA
@@ -250,6 +273,161 @@ def test_pair_without_negative_conductance_fails(monkeypatch, tmp_path, conducta
     monkeypatch.setattr(size, "pair_admittance", lambda fingers, *args: (50.0, conductance))
     with pytest.raises(SizeError, match="no pair size"):
         size.pair_fingers(SPEC, 1.9, tmp_path)
+
+
+# ---------------------------------------------------------------------------
+#  Sizing report and start-up refusal
+# ---------------------------------------------------------------------------
+
+def context_of(tmp_path, reference=WIRING):
+    return size.Context(tmp_path, ALL_ROWS, 52, 1.9, 24, {}, 60.0, reference)
+
+
+def loss_of(design, reference=WIRING):
+    return size.predict(design, ROWS, reference, 60.0).loss_ms
+
+
+def fake_pair(monkeypatch, loss, low_gain, nominal_gain, quarter_gain=0.5, pair=24, tail=1.9):
+    """Pair conductances at ss that give the wanted loop gains over the loss."""
+    def admittance(fingers, tail_ma, folder, process="tt", temp=27, vdd=1.2, freq_ghz=24.0):
+        if process == "tt":
+            return 60.0, -1.0
+        if fingers != pair:
+            return 60.0, -quarter_gain * loss
+        return 60.0, -(nominal_gain if tail_ma == tail else low_gain) * loss
+    monkeypatch.setattr(size, "pair_admittance", admittance)
+
+
+@pytest.mark.parametrize("low, nominal", [(0.9, 1.2), (1.2, 0.9)], ids=["nominal_higher", "low_higher"])
+def test_report_holds_both_loop_gains_in_either_order(monkeypatch, tmp_path, low, nominal):
+    design = base(fixed=8.0)
+    fake_pair(monkeypatch, loss_of(design), low, nominal)
+    found = size.report(SPEC, design, context_of(tmp_path))
+    assert found["predicted_loop_gain_low_tail"] == low
+    assert found["predicted_loop_gain_ss_nominal_tail"] == nominal
+    assert found["quarter_pair_fingers"] == 6 and found["quarter_pair_loop_gain"] == 0.5
+    assert found["settled_tail_tt_ma"] == 1.9
+    assert "tail_ma" not in found and "predicted_loop_gain" not in found
+
+
+@pytest.mark.parametrize("gain, refused", [(0.999, True), (1.0, True), (1.001, False)])
+def test_startup_miss_just_under_and_over_1(gain, refused):
+    miss = size.startup_miss({"predicted_loop_gain_ss_nominal_tail": gain, "settled_tail_tt_ma": 1.882}, SPEC)
+    assert (miss is not None) is refused
+    if refused:
+        assert miss.startswith("startup:") and "ss, 85 C, 1.08 V and the nominal tail" in miss
+        assert f"is {gain:.3f}" in miss
+
+
+@pytest.mark.parametrize("sizing", [
+    {"settled_tail_tt_ma": 1.882},
+    {"predicted_loop_gain_ss_nominal_tail": "high", "settled_tail_tt_ma": 1.882},
+    {"predicted_loop_gain_ss_nominal_tail": 1.5},
+], ids=["no_gain", "garbled_gain", "no_tail"])
+def test_startup_miss_of_an_incomplete_report_fails(sizing):
+    with pytest.raises(SizeError, match="sizing report"):
+        size.startup_miss(sizing, SPEC)
+
+
+def equations_without_simulation(monkeypatch, tmp_path, low, nominal):
+    """The equation step on stand-in characterisation, with the wanted loop gains."""
+    design = base(fixed=8.0)
+    context = context_of(tmp_path / "build", reference=size.NO_REFERENCE)
+    monkeypatch.setattr(size, "characterise", lambda spec, folder: context)
+    monkeypatch.setattr(size, "solve", lambda spec, first, all_rows, reference, pair_ff: copy.deepcopy(design))
+    monkeypatch.setattr(size, "measure_reference", lambda *args: WIRING)
+    fake_pair(monkeypatch, loss_of(design), low, nominal)
+
+
+# the low-tail gain on either side of the nominal-tail one
+@pytest.mark.parametrize("low, nominal, refused", [
+    (1.2, 0.999, True), (0.9, 1.001, False), (0.999, 1.2, False), (1.001, 0.9, True),
+])
+def test_equation_step_refuses_a_design_that_would_not_start(monkeypatch, tmp_path, capsys, low, nominal, refused):
+    equations_without_simulation(monkeypatch, tmp_path, low, nominal)
+    out = tmp_path / "lo24.toml"
+    status = cli.main(["size", str(ROOT / "specs" / "lo24.toml"), "--out", str(out), "--build", str(tmp_path / "b")])
+    assert status == (cli.FAILURE if refused else cli.SUCCESS)
+    assert out.exists() is not refused
+    printed = capsys.readouterr()
+    if refused:
+        assert "startup:" in printed.err and f"is {nominal:.3f}" in printed.err and "not written" in printed.err
+        assert "predicted_loop_gain_ss_nominal_tail" in printed.out
+    else:
+        assert design_file.load(out)["sizing"]["predicted_loop_gain_ss_nominal_tail"] == nominal
+
+
+def test_search_takes_an_equation_result_that_would_not_start(monkeypatch, tmp_path):
+    equations_without_simulation(monkeypatch, tmp_path, 0.8, 0.9)
+    out = tmp_path / "equations.toml"
+    _, design, _ = size.size(ROOT / "specs" / "lo24.toml", out, tmp_path / "b", refuse_startup=False)
+    assert design["sizing"]["predicted_loop_gain_ss_nominal_tail"] == 0.9 and out.exists()
+
+
+def test_report_of_no_loss_fails(monkeypatch, tmp_path):
+    design = base(fixed=8.0)
+    fake_pair(monkeypatch, 1.0, 1.2, 1.5)
+    routing = -loss_of(design, size.Reference("none", 5.0, 20.0, 0.0))
+    context = context_of(tmp_path, size.Reference("test", 5.0, 20.0, routing))
+    with pytest.raises(SizeError, match="predicted open-end loss"):
+        size.report(SPEC, design, context)
+
+
+@pytest.mark.parametrize("pair, varactor_fingers, quarter, half", [(16, 6, 4, 3), (4, 2, 1, 1), (40, 12, 10, 6)])
+def test_fault_sizes_of_whole_designs(pair, varactor_fingers, quarter, half):
+    design = size.skeleton(SPEC, 8.0, 40.0, 18.0, varactor_fingers, 8.0, pair, 52)
+    assert size.fault_sizes(design) == (quarter, half)
+
+
+@pytest.mark.parametrize("pair, varactor_fingers, message", [
+    (18, 6, "pair of 18 fingers is no multiple of 4"), (6, 6, "pair of 6 fingers is no multiple of 4"),
+    (16, 7, "varactor of 7 fingers is odd"), (16, 3, "varactor of 3 fingers is odd"),
+])
+def test_fault_sizes_that_are_no_whole_design_fail(monkeypatch, tmp_path, pair, varactor_fingers, message):
+    design = size.skeleton(SPEC, 8.0, 40.0, 18.0, varactor_fingers, 8.0, pair, 52)
+    with pytest.raises(SizeError, match=message):
+        size.fault_sizes(design)
+
+    # the report refuses before any simulation
+    def simulated(*args, **kwargs):
+        raise AssertionError("simulated")
+    monkeypatch.setattr(size, "pair_admittance", simulated)
+    monkeypatch.setattr(size, "tail_of", simulated)
+    with pytest.raises(SizeError, match=message):
+        size.report(SPEC, design, context_of(tmp_path))
+
+
+# ---------------------------------------------------------------------------
+#  Routing loss of the reference cell
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("excess", [-0.05, 0.0, 0.05])
+def test_routing_loss_is_kept_as_measured(monkeypatch, tmp_path, excess):
+    design = base(fixed=8.0)
+    model = loss_of(design, size.Reference("model", 5.0, 20.0, 0.0))
+    monkeypatch.setattr(trial, "build", lambda path, folder: (tmp_path / "cell.spice", tmp_path / "line.spice"))
+    monkeypatch.setattr(size, "wiring", lambda netlist, cells: (5.0, 20.0))
+    monkeypatch.setattr(openend, "sweep", lambda *args: [openend.Point("tt", 27, 1.2, 0.6, 24.0, -1.0,
+                                                                       model + excess, 100.0)])
+    found = size.measure_reference(tmp_path / "design.toml", design, tmp_path, ALL_ROWS, 60.0, 1.2, "test")
+    assert found.routing_ms == pytest.approx(excess, abs=1e-4)
+
+
+# ---------------------------------------------------------------------------
+#  Buffer load of the specification
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value", ["6.31", "20.01"])
+def test_buffer_load_past_the_design_range_fails_before_any_simulation(monkeypatch, tmp_path, value):
+    path = tmp_path / "spec.toml"
+    path.write_text((ROOT / "specs" / "lo24.toml").read_text().replace("buffer_ff = 10.0", f"buffer_ff = {value}"))
+
+    def simulated(*args, **kwargs):
+        raise AssertionError("simulated")
+    monkeypatch.setattr(size, "characterise", simulated)
+    with pytest.raises(spec_file.SpecError, match=r"'load\.buffer_ff'"):
+        size.size(path, tmp_path / "out.toml", tmp_path / "build")
+    assert not (tmp_path / "out.toml").exists()
 
 
 # ---------------------------------------------------------------------------
@@ -343,13 +521,39 @@ def sized_copy(tmp_path, **changes):
     return path
 
 
-@pytest.mark.parametrize("changes, passed", [
-    ({}, True), ({"predicted_halved_range_pct": 6.34}, False), ({"quarter_pair_loop_gain": 1.2}, False),
+HIDDEN = pytest.mark.parametrize("changes, hidden", [
+    ({}, None), ({"predicted_halved_range_pct": 6.34}, "half the varactor keeps 6.34 %"),
+    ({"quarter_pair_loop_gain": 1.2}, "quarter-width pair has a loop gain of 1.20"),
 ], ids=["committed", "halved_hidden", "quarter_starts"])
-def test_size_check_fails_a_design_that_hides_a_fault(monkeypatch, tmp_path, changes, passed):
-    monkeypatch.setattr(size, "check", lambda design_path, folder: size.Check((24.0, 25.0), (24.0, 25.0)))
+
+
+@HIDDEN
+@pytest.mark.parametrize("simulated, passed", [((24.0, 25.0), True), ((24.0 / 1.051, 25.0), False)],
+                         ids=["within", "past"])
+def test_size_check_reports_hidden_faults_and_follows_the_5_percent_check(monkeypatch, tmp_path, capsys,
+                                                                        changes, hidden, simulated, passed):
+    monkeypatch.setattr(size, "check", lambda design_path, folder: size.Check((24.0, 25.0), simulated))
     args = type("Args", (), {"design": str(sized_copy(tmp_path, **changes)), "build": str(tmp_path / "build")})
     assert size.check_command(args) is passed
+    printed = capsys.readouterr().out
+    assert (hidden or "would hide a fault: none") in printed
+
+
+@pytest.mark.parametrize("changes", [{"predicted_halved_range_pct": "many"}, {"quarter_pair_loop_gain": None}],
+                         ids=["garbled", "missing"])
+def test_size_check_of_an_unusable_fault_report_fails(monkeypatch, tmp_path, changes):
+    monkeypatch.setattr(size, "check", lambda design_path, folder: size.Check((24.0, 25.0), (24.0, 25.0)))
+    design = design_file.load(ROOT / "designs" / "lo24.toml")
+    for key, value in changes.items():
+        if value is None:
+            del design["sizing"][key]
+        else:
+            design["sizing"][key] = value
+    path = tmp_path / "sized.toml"
+    path.write_text(size.dumps(design))
+    args = type("Args", (), {"design": str(path), "build": str(tmp_path / "build")})
+    with pytest.raises(SizeError, match="sizing report"):
+        size.check_command(args)
 
 
 def test_size_check_of_a_design_without_its_specification_fails(monkeypatch, tmp_path):

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from imptune import design as design_file
-from imptune import size
+from imptune import size, spec as spec_file
 from imptune.design import BOUNDS, DesignError
 
 CASES    = Path(__file__).resolve().parent / "cases"
@@ -95,6 +95,14 @@ def test_just_past_bound_fails_naming_the_key(tmp_path, path, end):
     past = round(past, 3) if isinstance(past, float) else past
     with pytest.raises(DesignError, match=pattern(path)):
         design_file.load(variant(tmp_path, base_for(path, end), {path: past}))
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_specification_buffer_range_loads_at_either_end(tmp_path, end):
+    low, high = spec_file.KEYS["load.buffer_ff"][1]
+    value = low if end == "low" else high
+    assert design_file.load(variant(tmp_path, base_for("load.buffer_ff", end),
+                                    {"load.buffer_ff": value}))["load"]["buffer_ff"] == value
 
 
 def test_no_fixed_load_is_allowed(tmp_path):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from imptune import spec
+from imptune import design, spec
 from imptune.spec import SpecError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -66,7 +66,7 @@ RANGES = {
     "current.bias_low_pct":   (-60.0, 0.0),
     "current.bias_high_pct":  (0.0, 60.0),
     "current.mirror_pct":     (0.0, 30.0),
-    "load.buffer_ff":         (2.0, 100.0),
+    "load.buffer_ff":         (6.32, 20.0),
     "supply.vdd":             (0.9, 1.5),
     "supply.low":             (0.9, 1.5),
     "supply.high":            (0.9, 1.5),
@@ -92,13 +92,18 @@ def test_every_case_reads(path):
     ("low_ghz    = 24.00", "low_ghz    = 9.99", "band.low_ghz"),
     ("high_ghz   = 24.25", "high_ghz   = 40.01", "band.high_ghz"),
     ("margin_pct = 3.0", "margin_pct = 10.01", "band.margin_pct"),
-    ("buffer_ff = 10.0", "buffer_ff = 1.99", "load.buffer_ff"),
+    ("buffer_ff = 10.0", "buffer_ff = 6.31", "load.buffer_ff"),
+    ("buffer_ff = 10.0", "buffer_ff = 20.01", "load.buffer_ff"),
     ("loop_gain = 1.5", "loop_gain = 0.99", "startup.loop_gain"),
     ("bias_high_pct = 26.0", "bias_high_pct = -0.01", "current.bias_high_pct"),
 ])
 def test_value_just_past_its_bound_fails(tmp_path, old, new, key):
     with pytest.raises(SpecError, match=key.replace(".", r"\.")):
         spec.read(variant(tmp_path, old, new))
+
+
+def test_buffer_load_range_is_the_design_readers():
+    assert spec.KEYS["load.buffer_ff"][1] == design.BOUNDS["load.buffer_ff"]
 
 
 def test_every_numeric_key_has_its_range_here():
@@ -129,7 +134,8 @@ def test_value_of_the_wrong_kind_fails(tmp_path, text):
 
 @pytest.mark.parametrize("old, new", [
     ("low_ghz    = 24.00", "low_ghz    = 10.0"),
-    ("buffer_ff = 10.0", "buffer_ff = 2.0"),
+    ("buffer_ff = 10.0", "buffer_ff = 6.32"),
+    ("buffer_ff = 10.0", "buffer_ff = 20.0"),
     ("loop_gain = 1.5", "loop_gain = 1.0"),
 ])
 def test_value_at_its_bound_reads(tmp_path, old, new):

@@ -10,8 +10,9 @@ low_ghz    = 22.00
 high_ghz   = 22.40
 margin_pct = 3.0
 
-# The range is aimed at 8 to 10 % at the weakest corner, because a wider one
-# raises Kvco and hides the loss of half the varactor fingers.
+# The range is aimed at 8 to 10 % at the weakest corner. At 10 % over the
+# 1.2 V of vctrl, Kvco is about 2 GHz/V, and a wider range gives more Kvco,
+# through which the control line's noise adds phase noise.
 [tuning]
 min_pct         = 6.0
 target_low_pct  = 8.0
