@@ -22,6 +22,7 @@ DESIGN    = "designs/lo24.toml"
 
 # run
 RAMP_NS    = 1.0
+LIMIT_NS   = 20.0
 WINDOW_NS  = 21.0
 CHECK_NS   = 0.5
 PERIODS    = 20
@@ -33,6 +34,13 @@ TOLERANCE  = 0.02
 STOP_TOLERANCE = TOLERANCE / 2
 STARTED    = 0.6
 THRESHOLD  = 0.9
+
+# early end
+SUPPLY_TOLERANCE = 0.01
+GROWTH_MARGIN    = 2.0
+LEAST_GAIN       = 1.05
+ENDINGS = {1: "settled", 2: "window", 3: "limit", 4: "growth"}
+CODES   = {name: code for code, name in ENDINGS.items()}
 
 # noise, about the tank's kT/C level
 NOISE_UV   = 100.0
@@ -47,9 +55,10 @@ class StartupError(ImptuneError):
 
 @dataclass(frozen=True)
 class Start:
-    t_start_ns:  float
-    settled_vpp: float
     started:     bool
+    t_start_ns:  float | None
+    settled_vpp: float
+    end_ns:      float
 
 
 def sweep_points(vdd, step=0.1):
@@ -68,36 +77,61 @@ def noise_ua(loss_ms, c_ff, noise_uv=NOISE_UV, noise_ps=NOISE_PS):
     return noise_uv * math.sqrt(2 * loss_ms * 1e-3 * c_ff * 1e-15 / (noise_ps * 1e-12))
 
 
-def start_time(time, differential, window_ns=WINDOW_NS, periods=PERIODS, tolerance=TOLERANCE,
-               started_vpp=STARTED, threshold=THRESHOLD):
+def growth_bound(point):
+    """Upper bound on the envelope's small-signal growth rate, per second."""
+    values = (point.g_ms, point.loss_ms, point.c_ff)
+    if not (all(map(math.isfinite, values)) and point.loss_ms > 0 and point.c_ff > 0):
+        raise StartupError(f"no growth bound from G = {point.g_ms} mS, a loss of {point.loss_ms} mS "
+                           f"and C = {point.c_ff} fF")
+    # Twice the parallel-tank rate, with the loop gain taken as 1.05 at least,
+    # so that an error of the tank fitted at one frequency, or a loop gain
+    # near 1, cannot end a run that would have started.
+    excess = max(point.loop_gain, LEAST_GAIN) - 1
+    return GROWTH_MARGIN * point.loss_ms * 1e-3 * excess / (2 * point.c_ff * 1e-15)
+
+
+def start_time(time, differential, periods=PERIODS, tolerance=TOLERANCE, started_vpp=STARTED,
+               threshold=THRESHOLD):
     """Time from the ramp start until the envelope first reaches 90 % of its settled value.
 
     The envelope is the peak-to-peak value over each period, the period
     taken from the last whole periods of the run. A run counts as started
     only when its last two windows of 'periods' periods agree within the
-    tolerance and the last one reaches started_vpp. Otherwise, or when the
-    envelope never reaches the threshold, the figure is the end of the window.
+    tolerance and the last one reaches started_vpp. A run that has not
+    started has no start time.
     """
     time, differential = waveform._checked(time, differential)
-    end = Start(window_ns, float(np.ptp(differential[-max(3, len(differential) // 20):])), False)
+    end_ns = float(time[-1] * 1e9)
     try:
         settled = waveform.settled(time, differential, periods, tolerance)
         final = waveform.swing(time, differential, periods)
         period = 1.0 / waveform.frequency(time, differential, periods)
     except waveform.WaveformError:
-        return end
+        tail = differential[-max(3, len(differential) // 20):]
+        return Start(False, None, float(np.ptp(tail)), end_ns)
     if not settled or final < started_vpp:
-        return Start(window_ns, final, False)
+        return Start(False, None, final, end_ns)
 
     edges = np.arange(time[0], time[-1], period)
     for start, stop in zip(edges[:-1], edges[1:]):
         keep = (time >= start) & (time <= stop)
         if np.count_nonzero(keep) >= 2 and np.ptp(differential[keep]) >= threshold * final:
-            return Start(min(stop * 1e9, window_ns), final, True)
-    return Start(window_ns, final, False)
+            return Start(True, min(stop * 1e9, end_ns), final, end_ns)
+    return Start(False, None, final, end_ns)
 
 
-def deck(design, header, netlist, vdd, chosen, window_ns=WINDOW_NS):
+def ending(log):
+    """How the deck ended its run, from the code it prints."""
+    try:
+        code = spice.measures(log, "startup_end")["startup_end"]
+    except spice.SpiceError as error:
+        raise StartupError(f"the start-up run did not say how it ended: {error}") from None
+    if code not in ENDINGS:
+        raise StartupError(f"the start-up run ended with the unknown code {code:g}")
+    return ENDINGS[int(code)]
+
+
+def deck(design, header, netlist, vdd, chosen, window_ns=WINDOW_NS, early_end=True):
     first_ns = RAMP_NS + 2 * PERIODS / chosen.freq_ghz + CHECK_NS
     return render.deck(
         "startup/startup.sp.j2", generator=GENERATOR, header=header, netlist=netlist,
@@ -107,11 +141,22 @@ def deck(design, header, netlist, vdd, chosen, window_ns=WINDOW_NS):
         noise_ua=noise_ua(chosen.loss_ms, chosen.c_ff), noise_ps=NOISE_PS, noise_uv=f"{NOISE_UV:g}",
         taps=model_line.taps(design["line"]["cells"]), periods=PERIODS, check_ns=f"{CHECK_NS:g}",
         tolerance_pct=100 * STOP_TOLERANCE, started_vpp=f"{STARTED:g}", window_ns=f"{window_ns:g}",
-        first_ns=first_ns)
+        first_ns=first_ns, early_end=early_end, limit_ns=f"{LIMIT_NS:g}",
+        reach_vpp=f"{THRESHOLD * STARTED:g}", growth_bound=growth_bound(chosen),
+        supply_tolerance=SUPPLY_TOLERANCE, growth_margin=f"{GROWTH_MARGIN:g}",
+        least_gain=f"{LEAST_GAIN:g}", endings=ENDINGS)
 
 
-def run(design_path, folder, header, netlist, vdd):
-    design = design_file.load(design_path)
+def scaled_reference(design, scale):
+    if not (math.isfinite(scale) and scale > 0):
+        raise StartupError(f"the reference scale must be a positive number, not {scale}")
+    mirror = design["mirror"]
+    return dict(design, mirror=dict(mirror, reference_ua=mirror["reference_ua"] * scale))
+
+
+def run(design_path, folder, header, netlist, vdd, reference_scale=1.0, early_end=True):
+    """Sweep, then power up at the point of lowest loop gain: chosen point, start and ending."""
+    design = scaled_reference(design_file.load(design_path), reference_scale)
     folder = Path(folder)
     for path, what in ((header, "header"), (netlist, "netlist")):
         if not Path(path).is_file():
@@ -119,9 +164,16 @@ def run(design_path, folder, header, netlist, vdd):
     points = openend.sweep(design, folder / "sweep", [f".include {Path(header).resolve()}"],
                            Path(netlist).resolve(), None, vdd, sweep_points(vdd))
     chosen = openend.worst(points)
-    spice.run(folder, "startup.sp", deck(design, Path(header).resolve(), Path(netlist).resolve(), vdd, chosen))
+    text = deck(design, Path(header).resolve(), Path(netlist).resolve(), vdd, chosen, early_end=early_end)
+    ended = ending(spice.run(folder, "startup.sp", text))
     columns = traces.read(folder / "startup.txt", COLUMNS)
-    return chosen, start_time(columns["time"], columns["v(la0)"] - columns["v(lb0)"])
+    found = start_time(columns["time"], columns["v(la0)"] - columns["v(lb0)"])
+
+    # a run cut short has stayed under 90 % of the least started swing
+    if found.started and ended in ("limit", "growth"):
+        raise StartupError(f"the run was ended by the {ended} rule at {found.end_ns:.4g} ns, "
+                           f"yet reads as started at {found.t_start_ns:.4g} ns")
+    return chosen, found, ended
 
 
 # ---------------------------------------------------------------------------
@@ -136,15 +188,27 @@ def add_arguments(parser):
     parser.add_argument("--netlist", default=environment("SIGNOFF_NETLIST"),
                         help="the core's netlist (default $SIGNOFF_NETLIST)")
     parser.add_argument("--vdd", type=float, default=environment("SIGNOFF_VDD"), help="supply (default $SIGNOFF_VDD)")
+    parser.add_argument("--reference-scale", type=float, default=1.0,
+                        help="scale of the design's reference current, in the sweep and the power-up")
+    parser.add_argument("--no-early-end", dest="early_end", action="store_false",
+                        help="run to the window end unless settled, for characterisation")
 
 
 def command(args):
+    """Print the run's figures; a run that has not started prints no t_start_ns."""
     for name in ("folder", "header", "netlist", "vdd"):
         if getattr(args, name) in (None, ""):
             raise StartupError(f"no --{name}: give it or run under signoff")
-    chosen, found = run(args.design, args.folder, args.header, args.netlist, float(args.vdd))
+    chosen, found, ended = run(args.design, args.folder, args.header, args.netlist, float(args.vdd),
+                               args.reference_scale, args.early_end)
     print(f"vctrl_v = {chosen.vctrl:.6g}")
     print(f"loop_gain = {chosen.loop_gain:.6g}")
     print(f"settled_vpp = {found.settled_vpp:.6g}")
-    print(f"t_start_ns = {found.t_start_ns:.6g}")
+    print(f"started = {int(found.started)}")
+    print(f"end_ns = {found.end_ns:.6g}")
+    # the ending as a number, because signoff reads every 'name = value' line as a figure
+    print(f"end_code = {CODES[ended]}")
+    print(f"run ended by: {ended}")
+    if found.started:
+        print(f"t_start_ns = {found.t_start_ns:.6g}")
     return True

@@ -2,13 +2,17 @@
 #  test_startup.py : start-time measure and start-up bench
 # ---------------------------------------------------------------------------
 import math
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from imptune import cli, openend, startup
 
-F0 = 24e9
+ROOT   = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "swvco.limits.toml"
+F0     = 24e9
 
 
 def run(envelope, stop_ns=12.0, points=100):
@@ -38,31 +42,39 @@ def test_start_is_not_the_end_of_the_run():
     assert found.t_start_ns < 5.0
 
 
+def test_end_of_the_run_is_its_last_sample():
+    time, value = run(logistic(), stop_ns=9.0)
+    assert startup.start_time(time, value).end_ns == pytest.approx(time[-1] * 1e9)
+
+
+def not_started(found):
+    return not found.started and found.t_start_ns is None
+
+
 @pytest.mark.parametrize("final, started", [(0.61, True), (0.59, False)])
 def test_started_swing_limit(final, started):
     found = startup.start_time(*run(logistic(final=final)))
-    assert found.started is started
-    assert found.t_start_ns == (pytest.approx(5.88, abs=0.1) if started else startup.WINDOW_NS)
+    if started:
+        assert found.started and found.t_start_ns == pytest.approx(5.88, abs=0.1)
+    else:
+        assert not_started(found)
 
 
-def test_decaying_oscillator_gives_the_window_end():
-    found = startup.start_time(*run(lambda time: 1.0 * np.exp(-time / 2e-9)))
-    assert not found.started
-    assert found.t_start_ns == startup.WINDOW_NS
+def test_decaying_oscillator_has_not_started():
+    assert not_started(startup.start_time(*run(lambda time: 1.0 * np.exp(-time / 2e-9))))
 
 
-def test_dead_run_gives_the_window_end():
+def test_dead_run_has_not_started():
     time = np.linspace(0, 22e-9, 20000)
     noise = 1e-4 * np.random.default_rng(3).standard_normal(time.size)
     found = startup.start_time(time, noise)
-    assert not found.started
-    assert found.t_start_ns == startup.WINDOW_NS
+    assert not_started(found)
+    assert found.end_ns == pytest.approx(22.0)
 
 
 def test_kick_that_dies_is_no_start():
     # a 0.3 mV kick settles to nothing: its own 90 % must not count as a start
-    found = startup.start_time(*run(lambda time: 3e-4 * np.exp(-time / 0.3e-9) + 1e-14))
-    assert found.t_start_ns == startup.WINDOW_NS
+    assert not_started(startup.start_time(*run(lambda time: 3e-4 * np.exp(-time / 0.3e-9) + 1e-14)))
 
 
 @pytest.mark.parametrize("step, started", [(0.019, True), (0.021, False)])
@@ -71,7 +83,8 @@ def test_settling_limit(step, started):
 
     def envelope(time):
         return logistic()(time) * np.where(time < edge, 1.0, 1.0 + step)
-    assert startup.start_time(*run(envelope)).started is started
+    found = startup.start_time(*run(envelope))
+    assert found.started if started else not_started(found)
 
 
 def test_garbled_waveform_fails():
@@ -79,6 +92,81 @@ def test_garbled_waveform_fails():
     value[100] = np.nan
     with pytest.raises(startup.ImptuneError):
         startup.start_time(time, value)
+
+
+# ---------------------------------------------------------------------------
+#  early end
+# ---------------------------------------------------------------------------
+
+def test_limit_is_the_startup_row():
+    rows = [row for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == "startup"]
+    assert len(rows) == 1
+    assert rows[0]["figure"] == "startup.t_start_ns"
+    assert startup.LIMIT_NS == rows[0]["max"]
+    assert startup.LIMIT_NS < startup.WINDOW_NS
+
+
+def point(loop_gain, loss_ms=1.6, c_ff=137.0):
+    return openend.Point("ss", -40, 1.08, 0.4, 24.0, (1 - loop_gain) * loss_ms, loss_ms, c_ff)
+
+
+def test_growth_bound_is_twice_the_tank_rate():
+    rate = 1.6e-3 * 0.3 / (2 * 137e-15)
+    assert startup.growth_bound(point(1.3)) == pytest.approx(2 * rate, rel=1e-9)
+
+
+@pytest.mark.parametrize("loop_gain", [0.7, 1.0, 1.04])
+def test_growth_bound_floor(loop_gain):
+    assert startup.growth_bound(point(loop_gain)) == pytest.approx(startup.growth_bound(point(1.05)), rel=1e-9)
+    assert startup.growth_bound(point(loop_gain)) > 0
+
+
+@pytest.mark.parametrize("low, high", [(1.05, 1.06), (1.2, 1.3)])
+def test_growth_bound_rises_with_loop_gain(low, high):
+    assert startup.growth_bound(point(low)) < startup.growth_bound(point(high))
+    assert startup.growth_bound(point(high)) > startup.growth_bound(point(low))
+
+
+@pytest.mark.parametrize("conductance, loss, capacitance",
+                         [(-0.4, 0.0, 137.0), (-0.4, 1.6, -1.0), (-0.4, math.nan, 137.0), (-0.4, 1.6, math.inf),
+                          (math.nan, 1.6, 137.0)])
+def test_growth_bound_of_a_garbled_point_fails(conductance, loss, capacitance):
+    with pytest.raises(startup.StartupError):
+        startup.growth_bound(openend.Point("ss", -40, 1.08, 0.4, 24.0, conductance, loss, capacitance))
+
+
+@pytest.mark.parametrize("code, name", sorted(startup.ENDINGS.items()))
+def test_ending_codes(code, name):
+    assert startup.ending(f"late = 0.1\nstartup_end = {code}\n") == name
+
+
+@pytest.mark.parametrize("log", ["", "startup_end = 5\n", "startup_end = 0\n", "startup_end = x\n",
+                                 "startup_end = 2\nstartup_end = 2\n", "startup_end = nan\n"])
+def test_missing_or_garbled_ending_fails(log):
+    with pytest.raises(startup.StartupError):
+        startup.ending(log)
+
+
+def deck_text(**values):
+    from imptune import design as design_file
+    design = design_file.load("designs/lo24.toml")
+    chosen = openend.Point("tt", 27, 1.08, 0.5, 24.0, -0.4, 1.6, 137.0)
+    return startup.deck(design, "header.spice", "cells.spice", 1.08, chosen, **values)
+
+
+def test_deck_holds_the_early_end():
+    text = deck_text()
+    assert "let tlimit = 20n" in text
+    assert f"let rate = {startup.growth_bound(point(1.25)):.6g}" in text
+    assert "ever < 0.54 & tb >= tlimit" in text
+    assert "abs(supply_late - supply_early) <= 0.01 * abs(supply_late)" in text
+    assert 'echo "startup_end = $&ended"' in text
+
+
+def test_deck_without_the_early_end():
+    text = deck_text(early_end=False)
+    assert "tlimit" not in text and "ended = 3" not in text and "ended = 4" not in text
+    assert "let tend = 21n" in text and 'echo "startup_end = $&ended"' in text
 
 
 # ---------------------------------------------------------------------------
@@ -118,6 +206,52 @@ def test_missing_netlist_fails(tmp_path):
     header.write_text(".temp 27\n")
     assert cli.main(["startup", "--folder", str(tmp_path), "--header", str(header),
                      "--netlist", str(tmp_path / "absent.spice"), "--vdd", "1.2"]) == cli.FAILURE
+
+
+def printed(monkeypatch, capsys, found, ended):
+    chosen = openend.Point("ss", -40, 1.08, 0.4, 24.0, -0.4, 1.6, 137.0)
+    monkeypatch.setattr(startup, "run", lambda *args: (chosen, found, ended))
+    status = cli.main(["startup", "--folder", "f", "--header", "h", "--netlist", "n", "--vdd", "1.08"])
+    lines = capsys.readouterr().out.splitlines()
+    return status, dict(line.split(" = ") for line in lines if " = " in line)
+
+
+def test_started_run_prints_its_start(monkeypatch, capsys):
+    status, values = printed(monkeypatch, capsys, startup.Start(True, 14.72, 0.88, 16.7), "settled")
+    assert status == cli.SUCCESS
+    assert values["t_start_ns"] == "14.72" and values["started"] == "1" and values["end_ns"] == "16.7"
+
+
+@pytest.mark.parametrize("end_ns, ended", [(21.0, "window"), (20.0, "limit"), (9.5, "growth")])
+def test_run_that_has_not_started_prints_no_start(monkeypatch, capsys, end_ns, ended):
+    status, values = printed(monkeypatch, capsys, startup.Start(False, None, 0.081, end_ns), ended)
+    assert status == cli.SUCCESS
+    assert "t_start_ns" not in values
+    assert values["started"] == "0" and float(values["end_ns"]) == end_ns and values["end_code"] == str(startup.CODES[ended])
+    assert {"vctrl_v", "loop_gain", "settled_vpp"} <= set(values)
+
+
+@pytest.mark.parametrize("scale", ["0", "-0.74", "nan", "x"])
+def test_bad_reference_scale_fails(tmp_path, scale):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    assert cli.main(["startup", "--folder", str(tmp_path), "--header", str(header), "--netlist", str(header),
+                     "--vdd", "1.2", "--reference-scale", scale]) == cli.FAILURE
+
+
+def test_reference_scale_reaches_the_deck():
+    from imptune import design as design_file
+    design = startup.scaled_reference(design_file.load("designs/lo24.toml"), 0.74)
+    assert design["mirror"]["reference_ua"] == pytest.approx(0.74 * 2.0)
+    chosen = openend.Point("tt", 27, 1.08, 0.5, 24.0, -0.2, 2.0, 150.0)
+    assert ".param iref    = 1.48u" in startup.deck(design, "header.spice", "cells.spice", 1.08, chosen)
+
+
+@pytest.mark.parametrize("scale", [0.0, -0.74, math.nan, math.inf])
+def test_bad_reference_scale_is_refused(scale):
+    from imptune import design as design_file
+    with pytest.raises(startup.StartupError):
+        startup.scaled_reference(design_file.load("designs/lo24.toml"), scale)
 
 
 def test_deck_holds_the_chosen_point():
