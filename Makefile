@@ -88,9 +88,13 @@ search-cases: | $(DEPS_STAMP)
 	    || { failed=$$((failed + 1)); echo "$$name: missed, see $(BUILD)/search_cases/$$name.log"; }; \
 	done; echo "search-cases: $$failed missed"; test $$failed -eq 0
 
-# shortest benches at the crossings, outside CI
+# Spec rows at the crossings of signoff/corners/crossings.toml and the seven
+# corners of the limits, on the views in build/, outside CI. Only spec runs,
+# because lock, drc, lvs, pex, lef, rebuilt and faults judge no corner and
+# the whole run covers them. SIGNOFF_FLAGS passes more options (-j 6).
 crossings: | $(DEPS_STAMP)
-	$(IMPTUNE) crossings $(DESIGN) --spec $(SPEC) --build $(BUILD)/crossings
+	signoff run signoff/swvco.toml -D corners=crossings --only spec \
+	    --out $(BUILD)/signoff/swvco-crossings $(SIGNOFF_FLAGS)
 
 # equation step and its 5 % check on every specification case
 size-cases: | $(DEPS_STAMP)

@@ -84,7 +84,7 @@ def parser():
     size.add_check_arguments(check_size_parser)
     check_size_parser.set_defaults(handler=size.check_command)
 
-    crossings_parser = commands.add_parser("crossings", help="tune bench and open-end sweep at the crossings")
+    crossings_parser = commands.add_parser("crossings", help="open-end sweep of the extracted cell at the crossings, figures only")
     crossings.add_arguments(crossings_parser)
     crossings_parser.set_defaults(handler=crossings.command)
 

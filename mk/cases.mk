@@ -20,9 +20,12 @@ size-corners: | $(DEPS_STAMP)
 	echo "size-corners: $(words $(SIZE_CASES)) cases, $$failed failed, $$((SECONDS - start)) s"; \
 	test $$failed -eq 0
 
-# One case: GDS and LVS netlists only, then drc, lvs and pex. Each run
-# writes its own --out folder, so it cannot collide with a sign-off of the
-# default design.
+# One case: GDS and LVS netlists only, then drc, lvs and pex, whose exit
+# status decides the case. Each run writes its own --out folder, so it cannot
+# collide with a sign-off of the default design. The core's area is read
+# from report.json as it stands.
+CASE_AREA = $(PYTHON) -c 'import json, sys; print("%.0f um2" % json.load(open(sys.argv[1]))["figures"]["swvco_core.area_um2"])'
+
 size-case: | $(DEPS_STAMP)
 	@test -n "$(CASE)" || { echo "size-case: CASE is not set" >&2; exit 1; }
 	@test -f tests/cases/$(CASE).toml || { echo "size-case: no tests/cases/$(CASE).toml" >&2; exit 1; }
@@ -32,15 +35,12 @@ size-case: | $(DEPS_STAMP)
 	     $(CASE_VIEWS) > $(CASE_BUILD)/views.log 2>&1; then \
 	  printf '%-22s FAIL  build, see %s\n' $(CASE) $(CASE_BUILD)/views.log; exit 1; \
 	fi; \
+	rm -f $(CASE_BUILD)/signoff/report.json; \
+	status=0; \
 	signoff run signoff/swvco.toml -D build=$(CASE_BUILD) -D reduced= --only drc,lvs,pex \
-	  --out $(CASE_BUILD)/signoff > $(CASE_BUILD)/signoff.log 2>&1 || true; \
-	box=$$(sed -n 's/^magic box: //p' $(CASE_BUILD)/magic/swvco_core/magic.log | tail -n 1); \
-	size=$$(echo "$$box" | awk 'NF == 4 { printf "%.2f x %.2f um", $$3 - $$1, $$4 - $$2 }'); \
-	verdict=PASS; checks=""; \
-	for check in drc lvs pex; do \
-	  if grep -qE "^PASS +$$check " $(CASE_BUILD)/signoff.log; then checks="$$checks $$check pass"; \
-	  else checks="$$checks $$check FAIL"; verdict=FAIL; fi; \
-	done; \
-	tail -n 1 $(CASE_BUILD)/signoff.log | grep -q '^SIGNOFF PARTIAL' || verdict=FAIL; \
-	printf '%-22s %-5s %-22s%s  %d s\n' $(CASE) $$verdict "$${size:-no box}" "$$checks" $$((SECONDS - start)); \
-	test $$verdict = PASS
+	  --out $(CASE_BUILD)/signoff > $(CASE_BUILD)/signoff.log 2>&1 || status=$$?; \
+	area=$$($(CASE_AREA) $(CASE_BUILD)/signoff/report.json 2>/dev/null) || area="no area"; \
+	if [ $$status -eq 0 ]; then result=pass; else result=FAIL; fi; \
+	printf '%-22s %-5s signoff exit %d  %-10s %5d s  %s\n' $(CASE) $$result $$status "$$area" \
+	  $$((SECONDS - start)) $(CASE_BUILD)/signoff.log; \
+	exit $$status

@@ -1,45 +1,109 @@
 # ---------------------------------------------------------------------------
-#  test_crossings.py : judging the core at the crossings
+#  test_crossings.py : crossing corners and their open-end figures
 # ---------------------------------------------------------------------------
+import argparse
+import json
+import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from imptune import crossings, openend, spec as spec_file, trial, tune
+from imptune import crossings, openend, spec as spec_file, trial
 
-ROOT = Path(__file__).resolve().parent.parent
-SPEC = spec_file.read(ROOT / "specs" / "lo24.toml")
-GOOD = {"fmin_ghz": 22.9, "fmax_ghz": 25.1, "range_pct": 8.8, "swing_vpp": 1.0, "idd_ma": 2.0}
-
-
-def worst(gain):
-    return openend.Point("ss", -40, 1.08, 0.4, 23.0, 1.0 - gain, 1.0, 100.0)
-
-
-def test_good_crossing_has_no_miss():
-    assert crossings.judge(GOOD, worst(1.3), SPEC) == ()
+ROOT     = Path(__file__).resolve().parent.parent
+CONFIG   = ROOT / crossings.CONFIG
+SIGNOFF  = ROOT / "signoff" / "swvco.toml"
+LIMITS   = ROOT / "signoff" / "swvco.limits.toml"
+SPEC     = spec_file.read(ROOT / "specs" / "lo24.toml")
+FOUND    = crossings.read(CONFIG)
 
 
-@pytest.mark.parametrize("change, word", [
-    ({"range_pct": 5.99}, "tuning range"), ({"swing_vpp": 0.599}, "swing"), ({"idd_ma": 3.001}, "core current"),
+def write(tmp_path, text):
+    path = tmp_path / "crossings.toml"
+    path.write_text(text)
+    return path
+
+
+def corner(**keys):
+    entry = {"name": "x", "process": "ss", "temp": -40, "vdd": 1.08, **keys}
+    lines = ["[[corner]]"] + [f"{key} = {json.dumps(value)}" for key, value in entry.items()]
+    return "\n".join(lines) + "\n"
+
+
+# ---- crossing list ----------------------------------------------------------
+
+def test_crossings_cover_both_processes_at_the_low_supply_and_both_mim_corners():
+    low = {(crossing.process, crossing.temp) for crossing in FOUND if crossing.vdd == SPEC.supply[0]}
+    assert low >= {("ss", -40), ("ff", 85)}
+    assert {(crossing.process, crossing.cap) for crossing in FOUND} >= {("ss", "bcs"), ("ff", "wcs")}
+
+
+def test_crossing_supplies_are_those_of_the_specification():
+    for crossing in FOUND:
+        expected = SPEC.supply[1] if crossing.cap in ("bcs", "wcs") else SPEC.supply[0]
+        assert crossing.vdd == expected, crossing.name
+
+
+def test_crossings_are_not_corners_of_the_limits():
+    limits = tomllib.loads(LIMITS.read_text())
+    named = {(entry["process"], entry["temp"], entry["vdd"], entry.get("cap", "typ")) for entry in limits["corner"]}
+    for crossing in FOUND:
+        assert (crossing.process, crossing.temp, crossing.vdd, crossing.cap) not in named
+
+
+# The crossings are a -D variant of the main configuration, so its name and
+# its pending rows cover them.
+def test_crossings_are_a_variant_of_the_main_configuration():
+    table = tomllib.loads(SIGNOFF.read_text())
+    assert table["name"] == "swvco"
+    assert table["include"] == ["signoff/swvco.limits.toml", "signoff/swvco.common.toml",
+                                "signoff/corners/$corners.toml"]
+    assert table["vars"]["corners"] == "none"
+    assert CONFIG == ROOT / "signoff" / "corners" / "crossings.toml"
+
+
+def test_default_variant_adds_no_corner():
+    assert "corner" not in tomllib.loads((ROOT / "signoff" / "corners" / "none.toml").read_text())
+
+
+@pytest.mark.parametrize("key", ["include", "name", "vars", "library", "cell", "spice", "bench", "spec"])
+def test_crossings_file_holds_corners_only(key):
+    assert key not in tomllib.loads(CONFIG.read_text())
+
+
+def test_signoff_accepts_the_configuration():
+    done = subprocess.run(["signoff", "validate", str(SIGNOFF.relative_to(ROOT))], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+# ---- reading the crossings --------------------------------------------------
+
+def test_capacitor_corner_defaults_to_typical(tmp_path):
+    found = crossings.read(write(tmp_path, corner() + corner(name="y", cap="wcs")))
+    assert [crossing.cap for crossing in found] == ["typ", "wcs"]
+    assert found[0] == crossings.Crossing("x", "ss", -40.0, 1.08, "typ")
+
+
+@pytest.mark.parametrize("text", [
+    "[[corner]\nname = 1",
+    "name = \"swvco-crossings\"\n",
+    corner().replace('vdd = 1.08\n', ''),
+    corner(vdd="1.08"),
+    corner(temp=True),
+    corner(name=3),
+    corner(res="bcs"),
+    "corner = [1]\n",
 ])
-def test_just_past_a_row_is_a_miss(change, word):
-    misses = crossings.judge(dict(GOOD, **change), worst(1.3), SPEC)
-    assert len(misses) == 1 and word in misses[0]
+def test_missing_or_garbled_corner_fails(tmp_path, text):
+    with pytest.raises(crossings.CrossingsError):
+        crossings.read(write(tmp_path, text))
 
 
-@pytest.mark.parametrize("change", [{"range_pct": 6.0}, {"swing_vpp": 0.6}, {"idd_ma": 3.0}])
-def test_at_a_row_is_no_miss(change):
-    assert crossings.judge(dict(GOOD, **change), worst(1.3), SPEC) == ()
-
-
-@pytest.mark.parametrize("gain, missed", [(1.0, True), (1.001, False)])
-def test_loop_gain_of_one_does_not_start(gain, missed):
-    assert bool(crossings.judge(GOOD, worst(gain), SPEC)) is missed
-
-
-def test_unsettled_crossing_is_a_miss():
-    assert crossings.judge(None, worst(1.3), SPEC) == ("a tune point did not settle",)
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(crossings.CrossingsError):
+        crossings.read(tmp_path / "none.toml")
 
 
 def test_unknown_capacitor_corner_fails():
@@ -47,31 +111,59 @@ def test_unknown_capacitor_corner_fails():
         openend.models("tt", 27, "nocap")
 
 
-def test_crossings_cover_both_supplies_and_both_mim_corners():
-    assert {(process, supply) for _, process, _, supply, _ in crossings.CROSSINGS} >= {("ss", "low"), ("ff", "low")}
-    assert {cap for *_, cap in crossings.CROSSINGS} >= {"bcs", "wcs"}
+# ---- open-end figures -------------------------------------------------------
+
+def point(vctrl, gain):
+    return openend.Point("ss", -40, 1.08, vctrl, 23.0 + vctrl, 1.0 - gain, 1.0, 100.0)
 
 
-def test_crossings_take_their_supplies_from_the_specification(monkeypatch, tmp_path):
-    text = (ROOT / "specs" / "lo24.toml").read_text()
-    assert "low  = 1.08" in text and "vdd  = 1.2" in text
-    spec_path = tmp_path / "spec.toml"
-    spec_path.write_text(text.replace("low  = 1.08", "low  = 1.1").replace("vdd  = 1.2", "vdd  = 1.25"))
-    tuned, swept = {}, {}
-
-    def run_tune(design, folder, netlist, line, process, temp, vdd, cap):
-        tuned[folder.parent.name] = vdd
-        return [tune.Point(vctrl, 23.0 + vctrl, 1.0, 2.0, 1.0, 1.0, True) for vctrl in (0.0, vdd / 2, vdd)]
+def stub(monkeypatch, tmp_path, gains):
+    """trial.build and openend.sweep replaced; each sweep returns gains at its first vctrl points."""
+    swept = {}
 
     def sweep(design, folder, cards, netlist, line, vdd, vctrl, process, temp):
-        swept[folder.parent.name] = (vdd, vctrl)
-        return [worst(1.3)]
+        swept[folder.name] = (cards, vdd, vctrl)
+        return [point(value, gain) for value, gain in zip(vctrl, gains)]
     monkeypatch.setattr(trial, "build", lambda design_path, folder: (tmp_path / "core.spice", tmp_path / "line.spice"))
-    monkeypatch.setattr(trial, "run_tune", run_tune)
     monkeypatch.setattr(openend, "sweep", sweep)
+    return swept
 
-    outcomes = crossings.run(ROOT / "designs" / "lo24.toml", spec_path, tmp_path / "build")
-    assert [outcome.name for outcome in outcomes] == [name for name, *_ in crossings.CROSSINGS]
-    assert tuned == {"ss_cold_low": 1.1, "ff_hot_low": 1.1, "ss_cap_best": 1.25, "ff_cap_worst": 1.25}
-    assert swept["ss_cold_low"] == (1.1, (0.0, 0.2, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0))
-    assert swept["ss_cap_best"] == (1.25, trial.VCTRL)
+
+def test_each_crossing_is_swept_with_its_own_models_and_supply(monkeypatch, tmp_path):
+    swept = stub(monkeypatch, tmp_path, (1.5, 1.4))
+    found = crossings.run(ROOT / "designs" / "lo24.toml", tmp_path / "build", FOUND)
+    assert [crossing for crossing, _ in found] == list(FOUND)
+    for crossing in FOUND:
+        cards, vdd, vctrl = swept[crossing.name]
+        assert cards == openend.models(crossing.process, crossing.temp, crossing.cap)
+        assert vdd == crossing.vdd and max(vctrl) <= crossing.vdd
+    assert swept["ss_cold_low"][2] == (0.0, 0.2, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0)
+    assert swept["ss_cap_best"][2] == trial.VCTRL
+
+
+@pytest.mark.parametrize("gains, vctrl", [((1.4, 1.6), 0.0), ((1.6, 1.4), 0.2)])
+def test_least_loop_gain_is_kept_in_either_order(monkeypatch, tmp_path, gains, vctrl):
+    stub(monkeypatch, tmp_path, gains)
+    found = crossings.run(ROOT / "designs" / "lo24.toml", tmp_path / "build", FOUND[:1])
+    assert found[0][1].vctrl == vctrl
+    assert found[0][1].loop_gain == pytest.approx(1.4)
+
+
+def test_failed_sweep_fails_the_command(monkeypatch, tmp_path):
+    def sweep(*args, **keys):
+        raise openend.OpenEndError("no resonance in the sweep")
+    monkeypatch.setattr(trial, "build", lambda design_path, folder: (tmp_path / "core.spice", tmp_path / "line.spice"))
+    monkeypatch.setattr(openend, "sweep", sweep)
+    with pytest.raises(openend.OpenEndError):
+        crossings.run(ROOT / "designs" / "lo24.toml", tmp_path / "build", FOUND)
+
+
+def test_command_prints_figures_without_a_verdict(monkeypatch, tmp_path, capsys):
+    stub(monkeypatch, tmp_path, (0.9, 1.2))
+    args = argparse.Namespace(design=str(ROOT / "designs" / "lo24.toml"), config=str(CONFIG),
+                              build=str(tmp_path / "build"))
+    assert crossings.command(args) is True
+    printed = capsys.readouterr().out
+    assert all(crossing.name in printed for crossing in FOUND)
+    assert "0.90" in printed
+    assert not any(word in printed.lower() for word in ("miss", "pass", "fail", "limit"))
