@@ -6,7 +6,7 @@ Design review
 
 The plan of the LO core was reviewed once before any cell was built. Every finding is a failing case of the plan, shown with short ngspice runs on the kit models or with a hand calculation, and the plan was changed for each of them. No requirement was eased. The findings are R1 to R6 and the added rows of *Design review of the plan*, and their fixes are carried into *Imptune architecture*, sections 3, 5, 6 and 10.
 
-Figures of the present design in this note come from the ``signoff run signoff/swvco.toml`` of commit 3c4c395, worst over the corners, unless a row names another run. The table below gives each finding with its fix and the test or run that covers it.
+Figures of the present design in this note come from the ``signoff run signoff/swvco.toml`` of commit c776b9d, worst over the corners, unless a row names another run. The table below gives each finding with its fix and the test or run that covers it.
 
 .. list-table:: Findings of the plan review
    :header-rows: 1
@@ -21,21 +21,21 @@ Figures of the present design in this note come from the ``signoff run signoff/s
    * - R1
      - A quarter-width pair at ss and 1.08 V settles near 1e-14 V, so the kick already exceeds 90 % of its own envelope and the start time reads 1.0 ns, a pass.
      - High
-     - A run counts as started only when its settled swing is 0.6 Vpp or more and its envelope reaches 90 % of it. Otherwise the figure is the end of the window.
-     - Start-time tests in ``tests/test_startup.py`` (decaying, dead, a kick that dies, and the 0.6 Vpp limit). The ``quarter_width_pair`` fault fails the ``startup`` row.
+     - A run counts as started only when its settled swing is 0.6 Vpp or more and its envelope reaches 90 % of it. Otherwise the bench prints no start time, so the row fails whatever the window (section 9, C6).
+     - Start-time tests in ``tests/test_startup.py`` (decaying, dead, a kick that dies, and the 0.6 Vpp limit). The ``quarter_width_pair`` fault fails the ``startup`` row at all 21 points with no value.
      - Covered
    * - R2
      - The varactor Cmax/Cmin is 2.86 to 2.91 at every corner, so half the fingers keep 0.55 to 0.58 of the range. The first cut kept 8.0 % with half its fingers, a pass.
      - High
      - The range is aimed at 8 to 10 % at the weakest corner, and the search earns nothing above that window. A design that still hides the fault is listed as a miss and is not narrowed.
-     - The ``halved_varactor_fingers`` fault (3 of 6 fingers) fails ``tuning_range`` at 5.25 % (ss_hot), with all seven corners under 6 %. The design itself gives 9.36 %. The sizing report predicts 4.46 % for the halved range.
+     - The ``halved_varactor_fingers`` fault (3 of 6 fingers) fails ``tuning_range`` at 5.28 % (ss_hot), with all seven corners between 5.28 and 5.51 %. The design itself gives 9.40 %. The sizing report predicts 4.44 % for the halved range.
      - Covered
    * - R3
      - A pair sized for a gm margin of 3 is so wide that its quarter still starts. The first-cut pair with the tail 35 % low gave 0.48 Vpp and a 22 ns start at ss_hot.
      - High
      - The tail is chosen between 1.25 and 2.0 mA nominal, and start-up is judged with the tail at its lowest budgeted value. A quarter-width pair that still starts is listed as a miss, and the pair is not shrunk.
-     - The ``startup`` row at every corner and supply, the ``quarter_width_pair`` fault and the quarter pair's conductance in the sizing report. In place of a sizing test at 0.9 mA, the sizing judges start-up with the reference scaled by ``bias_low_pct`` of the specification file.
-     - Covered. The row is met at 14.72 ns (ss_cold, 1.08 V), and the quarter pair (4 of 16 fingers) runs to the window end at all 21 points.
+     - The ``startup`` row at every corner and supply, the ``quarter_width_pair`` fault and the quarter pair's conductance in the sizing report. The sizing's open-end sweeps scale the reference by ``bias_low_pct`` of the specification file, but signoff runs the start-up bench on the nominal 2 uA only.
+     - Open. The row is met at 16.20 ns (ss_cold, 1.08 V) on 2 uA, and the quarter pair (4 of 16 fingers) fails it at all 21 points. With the reference at 0.74 x 2 uA the core has not started at 21 ns at ss_cold, 1.08 V (section 9, C1). The low reference is held once the bias cell feeds the tail (``imptune:bias:feeds_tail``).
    * - R4
      - A 5 uA reference into a 200:1 mirror settles in 13.5 to 34 ns, and the core started at 21.2 ns (tt) and 29.1 ns (ss_hot, 1.08 V) with the bias ramped. An operating point cannot show a broken start-up circuit.
      - High
@@ -52,14 +52,14 @@ Figures of the present design in this note come from the ``signoff run signoff/s
      - The benches are 21 tune and 21 start-up runs, which the faults repeat, and a search inside ``make`` would take about 100 minutes on 2 cores. A 12 ns tune window is shorter than a 10 to 20 ns start.
      - Medium
      - The search never runs in CI, which builds from the committed design file. Tune runs start from a current kick and are checked for settling, and the windows are cut to fit 40 minutes on 8 cores and 60 on 2.
-     - The timed whole run of commit 3c4c395 (17 min 6 s on 8 cores, 64 min of CPU), and the settling check of the tune figures in ``tests/test_tune.py``
-     - Met on 8 cores. Not run on 2 cores, where the CPU time alone gives about 32 minutes.
+     - The timed whole run of commit c776b9d (16 min 58 s on 8 cores, 74 min of CPU, with other jobs beside it), and the settling check of the tune figures in ``tests/test_tune.py``
+     - Met on 8 cores. Not run on 2 cores, where the CPU time alone gives about 37 minutes.
    * - Added rows
      - A small reference device gives 70 % 3-sigma tail spread and a swing under 0.6 Vpp on about 2 % of parts at tt, which no row held.
      - Not graded
      - Two binding mismatch rows at tt were added, the swing over 10 samples of the tune bench and the core current over 30 samples of the bias bench.
      - The ``swing_mismatch`` and ``core_current_mismatch`` rows
-     - ``swing_mismatch`` is met at 0.983 Vpp (tt, sample 8). ``core_current_mismatch`` is open, because no bias bench exists.
+     - ``swing_mismatch`` is met at 1.031 Vpp (tt, sample 8). ``core_current_mismatch`` is open, because no bias bench exists.
 
 2 Second review of the plan
 ---------------------------
@@ -128,7 +128,7 @@ The case below was found on the extracted ``swvco_active`` of the first layout, 
      - The extracted core did not start at tt and ``vctrl`` = 0, although the schematic had -0.68 mS at the open end. Series resistance in the AC paths raised the open-end conductance to +0.88 mS.
      - High
      - The routing gained contacts, cuts and wider straps. The core was then drawn in the RF form and re-sized on its extracted cell (findings F1 and F2).
-     - ``make openend`` on the re-sized core gives a loop gain above 1 at every point of its four corners, least 1.29 (ss, -40 C, 1.08 V, commit 3c4c395), and the ``startup`` row is met.
+     - ``make openend`` on the re-sized core gives a loop gain above 1 at every point of its four corners, least 1.23 (ss, -40 C, 1.08 V, on the netlist of the sign-off of commit c776b9d), and the ``startup`` row is met.
      - Covered
 
 4 Findings of the first layout
@@ -158,13 +158,13 @@ The table below gives each finding with its fix and the test or run that covers 
      - Extraction costs start-up margin and frequency. In the plain form the open end gave -0.30 mS extracted against -0.86 mS on the schematic, and the frequency fell 7.5 to 10 %.
      - High
      - The sizing extracts every trial.
-     - ``make size`` at commit a902337, which drew, extracted and simulated each of its 40 trials, and the 5 % check of the chosen design on its extracted cell (-1.64 % and -2.89 %). The equation step takes the wiring and routing loss from the extraction of a reference cell.
+     - ``make size`` at commit 53b5eae, which drew, extracted and simulated each of its 40 trials, and the 5 % check of the chosen design on its extracted cell (-1.58 % and -2.92 %). The equation step takes the wiring and routing loss from the extraction of a reference cell.
      - Covered
    * - F3
      - The tail current is the strongest single knob. With channel loss added at ss, 85 C and 1.08 V the open end gave -0.106 mS at 2.2 mA against +0.489 mS at 1.25 mA.
      - Medium
      - The tail is free up to 2.0 mA nominal, within 2.7 mA of core current with the bias spread.
-     - The tail-finger parameter of ``make size`` at commit a902337 (46 to 54 fingers, 52 chosen) and the current budget of the specification file
+     - The tail-finger parameter of ``make size`` at commit 53b5eae (40 to 48 fingers within the tail bounds and the budget, 48 chosen) and the current budget of the specification file
      - Covered
    * - F4
      - The closed-form line L is about 10 % high. At W = 6 um and S = 30 um it gave Z0 = 178.5 ohm against 157 ohm from a cross-section solve, so the predicted band was 4.7 % low.
@@ -176,7 +176,7 @@ The table below gives each finding with its fix and the test or run that covers 
      - Every bench runs at ``cap_typ`` and with a line model without corners.
      - Medium
      - The passive crossings include the MIM and metal corners.
-     - ``make crossings`` of commit 477bc68: ss with cap_bcs gave 23.630 to 26.050 GHz and ff with cap_wcs 22.680 to 24.907 GHz at 1.2 V, each with a range over 9.3 % and a loop gain of 1.47 or more. The line model has no metal corners.
+     - ``make crossings`` in signoff (section 9, C12), with the MIM at cap_bcs and cap_wcs against the ss and ff transistors. The line model has no metal corners.
      - Partly covered, metal corners open
 
 5 Review of the revised plan
@@ -200,14 +200,14 @@ The table below gives each finding with its fix and the test or run that covers 
      - A 10 ns power-up of the extracted core in the RF form took 509 s, about 26 times the figure that the old CI budget rested on.
      - High
      - One start-up run is made per corner and supply at the worst tuning point, each run stops once settled, and a reduced netlist is used where still needed.
-     - The merged-finger netlist as signoff's extracted netlist, and the timed whole run of commit 3c4c395 (17 min 6 s on 8 cores, 64 min of CPU)
-     - Met on 8 cores. No run was made on a 2-core machine, where the CPU time alone gives about 32 minutes.
+     - The merged-finger netlist as signoff's extracted netlist, and the timed whole run of commit c776b9d (16 min 58 s on 8 cores, 74 min of CPU, with other jobs beside it)
+     - Met on 8 cores. No run was made on a 2-core machine, where the CPU time alone gives about 37 minutes.
    * - V2
      - The pair is tail-limited, so at 0.93 mA a quarter-width pair kept 0.88 to 0.90 of the full pair's conductance at ss and still started.
      - High
      - The sizing reports the quarter pair's open-end conductance at ss, and a design whose quarter pair starts has the fault listed as a miss.
      - The quarter pair's conductance and loop gain in the sizing report, and the ``quarter_width_pair`` fault, which fails the ``startup`` row
-     - Covered. The sizing report of the committed design gives the 4-finger quarter pair a predicted loop gain of 0.52 at ss, so it is not expected to start, and the fault's result is in *Sizing*, section 6.
+     - Covered. The sizing report of the committed design gives the 4-finger quarter pair a predicted loop gain of 0.51 at ss, so it is not expected to start, and the fault's result is in *Sizing*, section 6.
    * - V3
      - The varactor bias is vdd - ``vctrl``, so the worst tuning point moves from 0.7 V at 1.2 V to 0.55 V at 1.08 V.
      - High
@@ -218,13 +218,13 @@ The table below gives each finding with its fix and the test or run that covers 
      - A 2.4 mA tail becomes 3.26 mA with the bias cell's +26 % and the mirror's 8 %, while the sizing with an ideal reference meets the row.
      - High
      - The nominal tail is at most 2.0 mA, and the sizing applies the bias cell's planning spread until the cell exists.
-     - The core current budget in the specification file, with the highest corner factor of 1.26 x 1.08, and the current margin of ``make size`` at commit a902337 (3.6 % for the client design, 1.913 mA at tt). The ``core_current`` row with an ideal reference is 2.193 mA (ff_hot). ``core_current`` with the bias cell in the benches is open.
+     - The core current budget in the specification file, with the highest corner factor of 1.26 x 1.08, and the current margin of ``make size`` at commit 53b5eae (9.9 % for the client design, 1.789 mA at tt). The ``core_current`` row with an ideal reference is 2.055 mA (ff_hot). ``core_current`` with the bias cell in the benches is open.
      - Covered in the sizing, open for the bias cell
    * - V5
      - On the first cut 10 % of MIM moved fmax by -3.0 % and fmin by +2.7 %, which the 3 % band margin does not cover.
      - Medium
      - The sizing reports the band at ``cap_wcs`` and ``cap_bcs``, fixed MIM loading is used only where it pays, and the MIM corners run as crossings.
-     - The predicted band at ``cap_wcs`` and ``cap_bcs`` in the sizing report (22.54 to 24.42 GHz at cap_wcs and 23.06 to 25.08 GHz at cap_bcs for the client design), and ``make crossings`` of commit 477bc68, where the MIM corners moved the simulated band to 22.680 to 24.907 GHz (ff, cap_wcs) and 23.630 to 26.050 GHz (ss, cap_bcs), both still holding 24.00 to 24.25 GHz
+     - The predicted band at ``cap_wcs`` and ``cap_bcs`` in the sizing report (22.48 to 24.34 GHz at cap_wcs and 23.01 to 25.02 GHz at cap_bcs for the client design), and ``make crossings`` (section 9, C12), where the MIM corners moved the simulated band to 22.621 to 24.848 GHz (ff, cap_wcs) and 23.557 to 25.988 GHz, both still holding 24.00 to 24.25 GHz (ss, cap_bcs)
      - Covered
 
 6 Changes made while building the benches
@@ -304,3 +304,189 @@ The table below gives each change with the failing case that caused it and the t
      - The deck stops only at half the tolerance of the post-check. The three points then read 11.50, 6.00 and 13.28 ns.
      - ``tests/test_startup.py`` and the ``startup`` row
      - Fixed
+
+7 Review of the sized core
+--------------------------
+
+The searched core was measured again after it met its binding rows. The findings are G1 to G5 of *Imptune architecture*, section 14. Where a later issue covers a finding, the row names it by its title.
+
+The table below gives each finding with its fix and the test or run that covers it.
+
+.. list-table:: Findings of the review of the sized core
+   :header-rows: 1
+   :widths: 7 26 8 24 25 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - G1
+     - Start-up holds only on the nominal reference. Signoff runs the start-up bench with an ideal 2 uA, and with the reference at 0.74 x 2 uA (``bias_low_pct``) the core at ss, -40 C, 1.08 V and ``vctrl`` = 0.4 V has not started by 21 ns.
+     - High
+     - The bias cell's spread becomes a design figure of the core, and the start-up row is held with the extracted bias cell feeding the tail.
+     - The record run below (section 9, C1), and the ``startup`` row once the bias cell feeds the tail (*Bias cell, part 2*). The measured miss is in the reason of ``imptune:bias:feeds_tail``.
+     - Open
+   * - G2
+     - ``swvco_core`` has no output pins, so no buffer can reach the LO.
+     - High
+     - ``outp`` and ``outn`` leave through an output element on nets of their own, and the LEF obstructs the line.
+     - LVS and the lef check of ``swvco_lo`` (*Hand-over, part 1*)
+     - Open, in ``imptune:handover:*`` of ``signoff/pending``
+   * - G3
+     - ``imptune crossings`` compared its own figures with the limits.
+     - Medium
+     - The crossings run in signoff as corners of the variant configuration ``signoff/swvco_crossings.toml``, and ``imptune crossings`` prints figures only.
+     - ``make crossings`` (section 9, C4)
+     - Fixed
+   * - G4
+     - The specification file aimed the range at 8 to 10 % partly because a wider range hides the halved-varactor fault, and ``imptune size-check`` missed a design whose report said it would hide a fault.
+     - Medium
+     - The window stands on Kvco (about 2 GHz/V at 10 % over 1.2 V) and the phase noise that the control line adds. ``size-check`` reports a hidden fault and exits on the 5 % check alone. A design that hides a fault is committed with ``swvco:faults:NAME`` in ``signoff/pending``.
+     - ``tests/test_size.py`` (a hidden fault is printed and the exit follows the 5 % check)
+     - Fixed
+   * - G5
+     - The line's resistance is 55 % of the open-end loss at ss, -40 C, 1.08 V, the varactors 27 % and the routing 13 %.
+     - High
+     - The tank's loss is measured by part and lowered with TopMetal1 under the strip, the varactor geometry and the tap routing.
+     - *Sizing, part 5*
+     - Open
+
+8 Third review of the plan
+--------------------------
+
+The plan was read once more after the sized core met its rows. The findings are W1 to W5 of *Design review of the plan*, section "Review of the sized core's plan (third round)".
+
+The table below gives each finding with its fix and the issue or run that covers it.
+
+.. list-table:: Findings of the third review of the plan
+   :header-rows: 1
+   :widths: 7 26 8 24 25 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - W1
+     - No plain beta multiplier fits the core's window of reference currents. The classic forms move 2.2 to 2.5 times between their adverse corners, against a window near 1.8.
+     - High
+     - The window is measured with an ideal reference first, a temperature-flat form joins the comparison, and margin that no form gives comes from the tank's loss.
+     - The window and comparison tables of *Bias cell, part 1*, then the ``startup`` and ``core_current`` rows with the cell feeding the tail
+     - Open
+   * - W2
+     - Labels on a line conductor merge with vdd in Magic's extraction, in xschem's netlist and in the LEF.
+     - High
+     - The outputs leave through an element, proved on a test cell before it is drawn, and the LEF obstructs every metal over the line.
+     - LVS and the lef check of ``swvco_lo`` (*Hand-over, part 1*)
+     - Open
+   * - W3
+     - A start-up run that cannot start never ended early, so the quarter-pair fault's 21 runs all reached the window end.
+     - High
+     - A run also ends once its result is decided, at the row's limit or once the small-signal growth cannot reach the 90 % point by it.
+     - ``tests/test_bench_stand_in.py`` and the run times of section 9, C6
+     - Fixed
+   * - W4
+     - A shield bar cut in the gap keeps its count and passes every planned check.
+     - Medium
+     - Each bar must be one polygon from the outer edge of conductor A to the outer edge of conductor B.
+     - The own line check and its split-bar layout (*Core completion, part 1*)
+     - Open, in ``imptune:core:line_check``
+   * - W5
+     - The planned passive crossings paired the resistor the kind way, so slow MOS and fast MOS were both softened.
+     - Medium
+     - The crossings pair slow MOS with the highest rppd at -40 C and 1.08 V, and fast MOS with the lowest at 85 C.
+     - The bias cell's crossings as corners of a variant configuration (*Bias cell, part 2*)
+     - Open, in ``imptune:corners:crossings``
+
+9 Repairs from the review of the sized core
+-------------------------------------------
+
+The same review found the claims and behaviours below untrue or unsafe. Each was mended with a test or a recorded run.
+
+The table below gives each repair with the test or run that covers it.
+
+.. list-table:: Repairs from the review of the sized core
+   :header-rows: 1
+   :widths: 7 26 8 24 25 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - R3 was marked covered, with start-up judged at the lowest budgeted tail, while signoff runs the start-up bench with the nominal 2 uA only.
+     - High
+     - R3's status is corrected, and the run at the low reference is recorded. ``imptune startup --vdd 1.08 --reference-scale 0.74 --no-early-end`` on the netlist and header of the ss_cold, 1.08 V start-up run of the sign-off of commit 160bccf chose ``vctrl`` = 0.4 V (loop gain 1.10) and had not started at 21 ns, with 0.081 Vpp at the window end, growing about 2.85 times every 2 ns. On 2 uA the same point started in 14.72 ns. The same command on the sign-off of commit c776b9d, the present design with 48 tail fingers, chose ``vctrl`` = 0.4 V (loop gain 1.04) and had 0.0085 Vpp at 21 ns, against 16.20 ns on 2 uA.
+     - The reason of ``imptune:bias:feeds_tail``, and the ``startup`` row once the bias cell feeds the tail
+     - Open (G1)
+   * - C2
+     - ``imptune:sizing:accuracy`` had left ``signoff/pending`` while the equation result of ``spec_lo26_low_current`` has a tune point that never settles, and *Sizing* said both that every chosen design passes and that the case searches miss.
+     - Medium
+     - The row is back in ``signoff/pending`` with the measured miss as its reason, and *Sizing*, sections 3 and 7, say what was run.
+     - ``make size-cases`` of commit 53b5eae (three cases within 5 %, ``spec_lo26_low_current`` missed)
+     - Open
+   * - C3
+     - *Resonator* gave 16 cells of 19.5 um for a design of 20.2 um.
+     - Low
+     - The note gives the present design's sizes.
+     - *Resonator*, sections 1 and 2
+     - Fixed
+   * - C4
+     - ``make size-case`` ran signoff with ``|| true``, read PASS lines from its log and the size from Magic's log, and printed its own verdict.
+     - Medium
+     - Each case is a signoff run of its own, decided by its exit status. The area is read from ``report.json`` and printed as a figure.
+     - ``make size-corners`` at commit b20abf8 (six cases, each exit 0, 108 s)
+     - Fixed
+   * - C5
+     - The design file's ``[sizing] tail_ma = 2.0389`` lay above the specification's ``tail_max_ma = 2.0`` and the allowed 1.922 mA of the budget, while ``[mirror] tail_ma`` said 1.56 mA. The search's tail range of 46 to 54 fingers reached past the budget on purpose.
+     - High
+     - The settled tail is ``settled_tail_tt_ma``, and the design file says over each table what its figures are. The search's tail stops at the equation step's count, and a trial outside the bounds is refused. The client case was searched again.
+     - ``tests/test_search.py`` (the tail range and the refusal at each edge, the old 52 fingers included), and ``make size`` at commit 53b5eae (48 fingers, 1.882 mA settled at tt)
+     - Fixed
+   * - C6
+     - A core that never started printed ``t_start_ns = 21``, the window end, which failed only because 21 > 20, and every such run reached the window end (W3).
+     - High
+     - A core that has not started prints no ``t_start_ns``, so signoff fails the row whatever the window. A run ends at 20 ns when its swing is still under 0.54 Vpp, or once the supply current has settled and growth at twice the tank's small-signal rate cannot reach 0.54 Vpp by 20 ns. The 20 ns is tied to the locked limit by a test.
+     - ``tests/test_startup.py`` and ``tests/test_bench_stand_in.py`` (stand-in tanks whose 90 % point falls just inside and just past 20 ns, and a dead one), and the ``quarter_width_pair`` fault, whose 21 runs in the sign-off of commit c776b9d ended by the growth rule at 8.6 to 14.1 ns, against 21 ns before. The faults took 642 s of that run, against 840 s in a run of commit 160bccf on the same machine, each with other jobs beside it.
+     - Fixed
+   * - C7
+     - ``imptune search`` exited 0 and overwrote the design file when no trial met the rows.
+     - High
+     - It exits 1, names each row that no trial met with its best figure, and leaves the design file alone. Only a trial that meets the rows is written.
+     - ``tests/test_search.py`` (all trials missing in either order, rows met only apart, one meeting trial, all trials failed)
+     - Fixed
+   * - C8
+     - ``imptune size`` wrote designs whose own report predicts a loop gain under 1 at ss, and their tune points never settled.
+     - High
+     - The report gives the loop gain at ss with the nominal tail, and the equation step refuses a design where it is not above 1, naming the row, the corner and the figure.
+     - ``tests/test_size.py`` (0.999, 1.0 and 1.001, in either order with the low-tail gain). ``spec_lo26_low_current`` is not refused (1.50 predicted) and still misses, C2.
+     - Fixed, with C2 open
+   * - C9
+     - The specification reader took a buffer load of 2 to 100 fF, and the design reader refused anything outside 6.32 to 20 fF after about a minute of characterisation, naming a design key.
+     - Medium
+     - The specification reader takes the design reader's range and refuses before any simulation, naming ``load.buffer_ff``.
+     - ``tests/test_spec.py`` (at and just past both ends)
+     - Fixed. Heavier loads are left to the tool's range.
+   * - C10
+     - ``imptune reduce`` read an unknown SPICE suffix as 1 (``"4x"`` was 4.0, ``"1g"`` 1.0, ``"5mil"`` 0.005).
+     - Medium
+     - ngspice's own table of scale factors is used, and anything else is refused.
+     - ``tests/test_reduce.py`` (every factor, ``"4x"``, a unit after the factor, and a netlist value with an unknown suffix). The merged netlist of the client design is unchanged byte for byte.
+     - Fixed
+   * - C11
+     - The equation step clamped the quarter pair at 2 fingers, the halved varactor at 1 and the routing loss at 0, without a word.
+     - Medium
+     - A pair that is no multiple of 4 or an odd varactor count is refused, and the routing loss is kept as measured, negative included.
+     - ``tests/test_size.py``
+     - Fixed
+   * - C12
+     - ``make crossings`` ran its own tune and open-end decks at the crossings and judged them against the limits (G3).
+     - Medium
+     - The crossings are the variant ``signoff run signoff/swvco.toml -D corners=crossings --only spec``, whose extra corners are in ``signoff/corners/crossings.toml``, so signoff judges them and the pending rows of ``swvco`` hold there too.
+     - ``make crossings`` at commit c776b9d: SIGNOFF PARTIAL with every measured row met at the four crossings (least range 9.38 % at ff_cap_worst, least swing 0.799 Vpp and the longest start, 16.19 ns at 1.08 V, at ss_cold_low, greatest core current 2.00 mA at ff_cap_worst) in 7 min 22 s on 8 cores. ``imptune crossings`` gave a least open-end loop gain of 1.23 (ss_cold_low, ``vctrl`` = 0.4 V).
+     - Fixed for the core. The bias cell's crossings and the line's metal corners are open.

@@ -4,7 +4,7 @@ Resonator
 1 Line
 ------
 
-The resonator is a shorted differential coplanar stripline on TopMetal2 over floating Metal1 shield bars. It is loaded at every cell by one ``sg13_lv_nmos`` varactor per conductor, simulated in the kit's RF form, and driven at its open end by the cross-coupled pair. The present design (``designs/lo24.toml``) has 16 cells of 19.5 um, with strips 8 um wide and 40 um apart.
+The resonator is a shorted differential coplanar stripline on TopMetal2 over floating Metal1 shield bars. It is loaded at every cell by one ``sg13_lv_nmos`` varactor per conductor, simulated in the kit's RF form, and driven at its open end by the cross-coupled pair. The present design (``designs/lo24.toml``) has 16 cells of 20.2 um, with strips 8 um wide and 40 um apart.
 
 No field solver is installed, so the per-unit-length values come from a closed form in ``imptune/line.py``. Every line report and model line prints its assumption:
 
@@ -93,9 +93,9 @@ The table below gives the unloaded line of the first cut (W = 6 um, S = 30 um) a
 
 The loaded line is a cascade of 16 cells, each a line section of one pitch with the varactors, the fixed cap_cmim load and the wiring of its tap at the open-end side. The resonance solves Y_line + Y_end = 0 at the open end, where the pair and the 10 fF buffer load sit. The varactor enters with its large-signal C and its RF-form Q from the committed varactor table (*Varactor*, section 2). The equation step of the sizing tool takes the wiring per tap and the routing loss from the extraction of a reference cell, and the sizing note compares its predicted tuning ends with the tune runs.
 
-The present design (*Sizing*, section 6) carries six varactor fingers of 1 um at L = 0.13 um per conductor per cell, 7.73 fF of fixed loading per tap on 16 cells of 20.2 um, and a pair of 16 fingers of 1 um at L = 0.13 um. The tail mirror has 52 tail fingers, and ``swvco_core`` measures 399.66 x 128 um.
+The present design (*Sizing*, section 6) carries six varactor fingers of 1 um at L = 0.13 um per conductor per cell, 7.96 fF of fixed loading per tap on 16 cells of 20.2 um, and a pair of 16 fingers of 1 um at L = 0.13 um. The tail mirror has 48 tail fingers, and ``swvco_core`` measures 399.66 x 128 um.
 
-The table below gives the tuning figures of the extracted core on the model line. The rows come from the tune testbench of ``signoff run signoff/swvco.toml`` at commit 3c4c395, as the worst over the seven corners.
+The table below gives the tuning figures of the extracted core on the model line. The rows come from the tune testbench of ``signoff run signoff/swvco.toml`` at commit c776b9d, as the worst over the seven corners.
 
 .. list-table:: Tuning on the extracted core, worst corner
    :header-rows: 1
@@ -105,34 +105,34 @@ The table below gives the tuning figures of the extracted core on the model line
      - Corner
      - Limit
    * - tuning_range
-     - 9.36 %
+     - 9.40 %
      - tt_hot
      - 6 % or more
    * - band_low (fmin)
-     - 23.196 GHz (23.116 to 23.196 over the corners)
+     - 23.133 GHz (23.041 to 23.133 over the corners)
      - tt_hot
      - 24.00 GHz or less
    * - band_high (fmax)
-     - 25.454 GHz (25.454 to 25.475 over the corners)
+     - 25.391 GHz (25.391 to 25.416 over the corners)
      - tt_cold
      - 24.25 GHz or more
    * - swing
-     - 1.184 Vpp
+     - 1.058 Vpp
      - ss_cold
      - 0.6 Vpp or more
    * - core_current
-     - 2.193 mA
+     - 2.055 mA
      - ff_hot
      - 3 mA or less
 
-At the worst corners 24.00 GHz lies 3.5 % above fmin and 24.25 GHz lies 4.7 % below fmax, so the 3 % band margin of each side holds. In the same run the peak varactor oxide voltage is 1.49 to 1.57 V over the corners, above the 1.5 V goal everywhere but ss_cold, and the peak drain-source voltage of the pair is 1.15 to 1.17 V.
+At the worst corners 24.00 GHz lies 3.7 % above fmin and 24.25 GHz lies 4.5 % below fmax, so the 3 % band margin of each side holds. In the same run the peak varactor oxide voltage is 1.46 to 1.54 V over the corners (1.56 V in the mismatch samples), above the 1.5 V goal at the tt and ff corners, and the peak drain-source voltage of the pair is 1.12 to 1.14 V.
 
 3 Start-up margin
 -----------------
 
 ``make openend`` injects a differential AC current at ``la[0]`` and ``lb[0]`` of the extracted core on the model line. It reports the real part G of the admittance at the resonance, the lowest frequency of the sweep where the imaginary part rises through zero, and steps ``vctrl`` from 0 to 1.2 V in 0.1 V steps at four corners. The loss G_loss is measured in the same deck with the reference off, where the tail carries no current and the pair adds no conductance. The loop gain is (G_loss - G) / G_loss, so a negative G gives a loop gain above 1 and the core can start.
 
-The table below gives the worst point of each corner for the present design, from ``make openend`` on the merged netlist of the signoff run of commit 3c4c395.
+The table below gives the worst point of each corner for the present design, from ``make openend`` on the merged netlist of the signoff run of commit c776b9d.
 
 .. list-table:: Worst open-end point of each corner, present design
    :header-rows: 1
@@ -143,24 +143,24 @@ The table below gives the worst point of each corner for the present design, fro
      - Loop gain
    * - tt, 27 C, 1.2 V
      - 0
-     - -0.922
-     - 1.58
+     - -0.811
+     - 1.51
    * - ss, 85 C, 1.08 V
      - 0
-     - -0.459
-     - 1.30
+     - -0.374
+     - 1.24
    * - ss, -40 C, 1.08 V
      - 0.4
-     - -0.480
-     - 1.29
+     - -0.384
+     - 1.23
    * - ff, 85 C, 1.08 V
      - 0
-     - -0.794
-     - 1.50
+     - -0.688
+     - 1.43
 
-The search's open-end sweeps of this design (trial 25 of ``make size`` at commit a902337), with the reference at 0.74 of its value, the low corner of the bias cell's planning spread, gave a least loop gain of 1.10. The loop gain of 1.5 that the specification file asks for at the lowest tail is therefore not reached, and the nominal reference already falls short of it at both ss corners (*Sizing*, section 6).
+The search's open-end sweeps of this design (trial 35 of ``make size`` at commit 53b5eae), with the reference at 0.74 of its value, the low corner of the bias cell's planning spread, gave a least loop gain of 1.04. At ss, -40 C and 1.08 V the start-up testbench with that reference has not started at 21 ns (*Design review*, section 9, C1). The loop gain of 1.5 that the specification file asks for at the lowest tail is therefore not reached, and the nominal reference already falls short of it at both ss corners (*Sizing*, section 6).
 
-The ``startup`` row of the same signoff run is met at every corner and supply, with start times of 3.49 to 14.72 ns and the worst at ss_cold and 1.08 V against the 20 ns limit.
+The ``startup`` row of the same signoff run is met at every corner and supply, with start times of 3.68 to 16.20 ns and the worst at ss_cold and 1.08 V against the 20 ns limit.
 
 4 First cut
 -----------

@@ -6,7 +6,7 @@ Sizing
 
 The sizing tool turns a specification file into a sized design file in two steps. The equation step (``imptune size SPEC``) chooses every size from the closed-form line, the loaded-line cascade and ngspice characterisation of the devices in the kit's RF form. The search (``imptune search SPEC``, run by ``make size``) then draws, extracts and simulates candidate designs around the equation result with Optuna and keeps the best. Both run on a developer's machine and never in CI, which builds every view from the committed design file.
 
-A specification file holds the band, the margin kept on each side of it, the tuning range and its target window, the current budget with the bias cell's and mirror's spread, the buffer load per side, the supplies and the loop gain wanted at start-up. The client case is ``specs/lo24.toml``. Three more cases in ``tests/cases/`` move the band (``spec_lo22``, 22.00 to 22.40 GHz), the current budget (``spec_lo26_low_current``, 25.80 to 26.10 GHz on 2.2 mA) and the load (``spec_lo24_heavy_load``, 20 fF a side). A malformed, incomplete or out-of-range file is refused with the name of the key, and nothing is written.
+A specification file holds the band, the margin kept on each side of it, the tuning range and its target window, the current budget with the bias cell's and mirror's spread, the buffer load per side, the supplies and the loop gain wanted at start-up. The client case is ``specs/lo24.toml``. Three more cases in ``tests/cases/`` move the band (``spec_lo22``, 22.00 to 22.40 GHz), the current budget (``spec_lo26_low_current``, 25.80 to 26.10 GHz on 2.2 mA) and the load (``spec_lo24_heavy_load``, 20 fF a side). A malformed, incomplete or out-of-range file is refused with the name of the key before any simulation, and nothing is written. The buffer load takes the range that the design reader can draw, 6.32 to 20 fF a side, so a heavier load is refused by the specification reader.
 
 2 Equation step
 ---------------
@@ -31,19 +31,21 @@ The table below gives the choices that the equation step does not search, with t
 The step then runs in this order. Every ngspice run uses one thread and its own folder.
 
 1. The varactor is characterised at the seven corners of the specification table, per finger, in the RF form.
-2. The tail takes the most even NMOS fingers whose settled current (``imptune mirror``'s testbench at tt) keeps the core within the budget at the highest corner, that is the budget over 1.26 x 1.08 for the client case.
+2. The tail takes the most even NMOS fingers whose settled current (``imptune mirror``'s testbench at tt) lies within the specification's tail bounds and keeps the core within the budget at the highest corner, that is the budget over 1.26 x 1.08 for the client case. That settled tail is the design file's ``settled_tail_tt_ma``. The ``tail_ma`` of the ``[mirror]`` table is the drawn ratio times the stage current, which the mirror exceeds at tt (1.44 mA drawn against 1.882 mA settled for 48 fingers).
 3. The pair takes the fewest fingers that reach 95 % of the largest negative conductance at ss, 85 C, the low supply and the lowest budgeted tail (0.74 x 0.92 of the nominal tail), because the pair is tail-limited and more fingers add only capacitance.
 4. For each line of W = 6, 8 or 10 um and S = 35 or 40 um, the varactor fingers (an even count, so that half of them is a whole design) are chosen so that the least range over the seven corners lies nearest the middle of the target window, and the fixed load and pitch centre the predicted band on the middle of the band goals. The longest pitch that keeps the core inside 400 um is tried first with the fixed load that centres the band. Where less than the smallest cap_cmim would do, the load is 0 or that cap and the pitch is shortened. The line with the least predicted loss at the varactor's least Q is kept.
 5. This first pass is drawn, extracted and merged (``imptune reduce``). Its wiring capacitance per tap, its wiring at the open end and its routing loss, the open-end loss of the extracted cell less the cascade's, are the reference of the second pass, which repeats step 4 with them. The design file names the reference cell.
 
-The prediction is the transverse resonance of the cascade with the large-signal varactor C (averaged over a 0.6 V peak swing), the fixed load and the reference wiring on every tap, and the pair's RF-form capacitance, the buffer load and the reference wiring at the open end. The design file's ``[sizing]`` table records the specification, the method, the predicted tuning ends and range, the range with half the varactor fingers, the predicted loop gain, the quarter-width pair's conductance at the weakest point, the band with every MIM at cap_wcs and cap_bcs, and the reference.
+The prediction is the transverse resonance of the cascade with the large-signal varactor C (averaged over a 0.6 V peak swing), the fixed load and the reference wiring on every tap, and the pair's RF-form capacitance, the buffer load and the reference wiring at the open end. The design file's ``[sizing]`` table records the specification, the method, the predicted tuning ends and range, the range with half the varactor fingers, the predicted loop gain at ss, 85 C and the low supply with the lowest budgeted tail and with the nominal one, the quarter-width pair's conductance at the weakest point, the settled tail at tt, the band with every MIM at cap_wcs and cap_bcs, and the reference. The routing loss of the reference is kept as measured, and a negative one means that the cascade overstates the cell's loss. A pair that is no multiple of 4 or an odd varactor count is refused, because the quarter-width pair or the halved varactor would then be no whole design.
+
+The equation step refuses a design whose predicted loop gain at ss, 85 C, the low supply and the nominal tail is not above 1. It exits 1 with the start-up row, the corner and the figure, and writes no file.
 
 3 Five per cent check of the equation step
 ------------------------------------------
 
-``imptune size-check DESIGN`` draws and extracts the design, runs the sign-off tune deck at tt, 27 C and 1.2 V on the merged netlist, and compares the predicted tuning ends with the simulated ones. A case passes when both ends are within 5 %. A tune point that does not settle leaves nothing to compare, and the case misses. The check also reads the design's sizing report and misses a design that would hide a fault: one whose predicted range with half the varactor fingers is at or above the tuning-range row, or whose quarter-width pair has a predicted loop gain above 1 at ss.
+``imptune size-check DESIGN`` draws and extracts the design, runs the sign-off tune deck at tt, 27 C and 1.2 V on the merged netlist, and compares the predicted tuning ends with the simulated ones. A case passes when both ends are within 5 %. A tune point that does not settle leaves nothing to compare, and the case misses. The check also prints the faults that the design's sizing report says it would hide: a predicted range with half the varactor fingers at or above the tuning-range row, or a quarter-width pair with a predicted loop gain above 1 at ss. A design is never made weaker so that a fault gets caught, so these are reported and the exit status follows the 5 % check alone. A committed design that hides a fault carries ``swvco:faults:NAME`` in ``signoff/pending``.
 
-The table below gives ``make size-cases`` of 2026-12-23 at commit a902337, one line per specification. Each error is predicted less simulated, over simulated.
+The table below gives ``make size-cases`` of 2026-12-23 at commit 53b5eae, one line per specification. The run of commit a902337 gave the same figures. Each error is predicted less simulated, over simulated.
 
 .. list-table:: Equation step against the tune deck at tt
    :header-rows: 1
@@ -80,9 +82,9 @@ The table below gives ``make size-cases`` of 2026-12-23 at commit a902337, one l
      - none
      - Miss, a tune point did not settle
 
-The equations predict every end low, and the top end by more, so the predicted range is narrower than the simulated one (10.1 % against 12.5 % for the client case). The prediction takes the large-signal varactor C averaged over a 0.6 V peak swing, while the extracted cell swings 0.6 to 1.4 Vpp. A likely cause, not tested by a run here, is that a larger swing near ``vctrl`` = vdd lowers the varactor's average C further than the 0.6 V average does. The low-current case has a predicted loop gain of 1.10, little margin for the extracted cell's further loss, and one of its three tune points did not settle. The 5 % check applies to the chosen design of each case, and every chosen design passes it (sections 6 and 7), so the sizing-accuracy item has left ``signoff/pending``. This miss of the equation step alone stays listed here. The run before the varactor was held to even counts (commit 148f621, 7 varactor fingers for the client case) missed ``spec_lo22`` as well, at fmax by -5.10 %.
+The equations predict every end low, and the top end by more, so the predicted range is narrower than the simulated one (10.1 % against 12.5 % for the client case). The prediction takes the large-signal varactor C averaged over a 0.6 V peak swing, while the extracted cell swings 0.6 to 1.4 Vpp. A likely cause, not tested by a run here, is that a larger swing near ``vctrl`` = vdd lowers the varactor's average C further than the 0.6 V average does. The low-current case has a predicted loop gain of 1.10, little margin for the extracted cell's further loss, and one of its three tune points did not settle. Its report predicts a loop gain of 1.50 at ss with the nominal tail, so the equation step does not refuse it, and the prediction of the loop gain is too kind for this case. The statement of work asks for the 5 % on every sized case, so ``imptune:sizing:accuracy`` stays in ``signoff/pending`` with this miss as its reason. The run before the varactor was held to even counts (commit 148f621, 7 varactor fingers for the client case) missed ``spec_lo22`` as well, at fmax by -5.10 %.
 
-The sizing report of each case, from the same run, is below. The loop gain is the equation step's: the pair's conductance at ss, 85 C, the low supply and the lowest budgeted tail over the predicted open-end loss at tt. The halved range is the predicted range at the weakest corner with half the varactor fingers. The quarter pair starts when its loop gain is above 1.
+The sizing report of each case, from the run of commit a902337, is below. The loop gain is the equation step's: the pair's conductance at ss, 85 C, the low supply and the lowest budgeted tail over the predicted open-end loss at tt. The run of commit 53b5eae gave the same loop gains and, at ss with the nominal tail, 1.73 (client case), 1.92 (``spec_lo22``), 1.67 (``spec_lo24_heavy_load``) and 1.50 (``spec_lo26_low_current``). The halved range is the predicted range at the weakest corner with half the varactor fingers. The quarter pair starts when its loop gain is above 1.
 
 .. list-table:: Sizing reports of the equation step
    :header-rows: 1
@@ -134,18 +136,18 @@ Every case puts its halved range under the 6 % of the tuning-range row, so no eq
 * the open-end sweep, ``vctrl`` at 0, 0.2, 0.4 to 0.8 in 0.1 V steps, 1.0 and 1.2 V, at tt, 27 C and 1.2 V; at ss, 85 C and -40 C and at ff, 85 C, all at the low supply with the reference at its lowest budgeted value (0.74 of nominal for the client case); at ff, -40 C and the high supply; and at ss, 85 C and the low supply with the nominal reference;
 * the sign-off tune deck at tt, 27 C and 1.2 V, at ``vctrl`` = 0, vdd/2 and vdd.
 
-A trial that does not draw, extract, simulate or settle is a failed trial and scores nothing. The searched parameters are the strip width (the equation result's, plus or minus 2 um, 5 to 10 um), the varactor fingers (the equation result's, rounded up to an even count, plus or minus 2, in even counts so that half of them is a whole design), the pair (16 to 40 fingers in steps of 8, so that a quarter of it is a whole number of fingers), the NMOS tail fingers (46 to 54 in steps of 2), and a shift of the band's target of -6 to +2 % in steps of 0.25 %. The gap stays at 40 um, the widest that the line model holds, because a wider gap gives less capacitance and less loss at the same frequency. The fixed load and the pitch are not searched: each trial centres its predicted band on the shifted target with the equation step, and the shift takes up the equations' error on the extracted cell.
+A trial that does not draw, extract, simulate or settle is a failed trial and scores nothing. The searched parameters are the strip width (the equation result's, plus or minus 2 um, 5 to 10 um), the varactor fingers (the equation result's, rounded up to an even count, plus or minus 2, in even counts so that half of them is a whole design), the pair (16 to 40 fingers in steps of 8, so that a quarter of it is a whole number of fingers), the NMOS tail fingers (from 8 under the equation step's count up to it, in steps of 2, so that the settled tail stays within the specification's bounds and the budget), and a shift of the band's target of -6 to +2 % in steps of 0.25 %. A trial whose settled tail at tt falls outside those bounds is refused as a failed trial. The gap stays at 40 um, the widest that the line model holds, because a wider gap gives less capacitance and less loss at the same frequency. The fixed load and the pitch are not searched: each trial centres its predicted band on the shifted target with the equation step, and the shift takes up the equations' error on the extracted cell.
 
 The objective is the least margin over the rows that the trial measures: the loop gain at the lowest budgeted tail against the specification's 1.5, the band ends at tt against the band with its 3 % margin, the range at the weakest corner (the tt range scaled by the least sweep span over the tt one) against the target window, earning nothing above its top, the core current times the highest corner factor against the budget, and the least swing against 0.6 Vpp. A trial that misses one of the last five scores -1 less its worst miss, below every trial that meets them. A trial that meets them scores its least margin, less a thousandth of its current over the budget. The quarter-width pair is never an objective.
 
-The sampler is Optuna's TPE with seed 24, the trial count is the only limit, and the trials run one after another, each with one ngspice thread for each of its six sweeps and its tune deck. The equation result is the first trial. The sized design file records the specification, the sampler, the seed, the trial count, the best trial and the first trial that met the rows the search measures, with the best trial's figures and the equation step's predictions for the chosen design.
+The sampler is Optuna's TPE with seed 24, the trial count is the only limit, and the trials run one after another, each with one ngspice thread for each of its six sweeps and its tune deck. The equation result is the first trial. The best trial that meets the rows the search measures is written. Where no trial meets them, the search exits 1, names each row that no trial met with its best figure, and leaves the design file alone. The sized design file records the specification, the sampler, the seed, the trial count, the best trial and the first trial that met the rows the search measures, with the best trial's figures and the equation step's predictions for the chosen design.
 
 A search reproduces its design only if each extraction of a layout gives the same netlist. Magic names the nodes of an extracted net in an order that follows its memory addresses. Two search runs of 2026-12-22 and 2026-12-23 extracted the same layout of trial 3 into merged netlists whose node names differed on 146 lines, and the objective of that trial moved by 1e-4 (-1.0234 against -1.0235). Two further extractions of that layout with ``signoff extract`` gave different netlists, and two with address randomisation off (``setarch -R``) gave the same netlist byte for byte. Trials are therefore built with address randomisation off. The build fails where ``setarch -R`` cannot run.
 
 5 Search against random sampling
 --------------------------------
 
-``make size`` and ``make size-random`` were run on the client case at commit a902337, 40 trials each with seed 24. Optuna's TPE draws its first 10 trials at random from the same seed, so both samplers share trials 0 to 9. The table below gives, for each sampler, the trials that failed (a tune point that did not settle), the first trial that met every row that the search measures (band, tuning range at the weakest corner, swing, core current and a loop gain above 1 at ss with the nominal tail), the first that also met every goal with a loop gain of 1.0 or more at the lowest tail, and the best objective after 10, 20, 30 and 40 trials. Trial numbers count from 0.
+``make size`` and ``make size-random`` were run on the client case at commit a902337, 40 trials each with seed 24, with the tail range of that commit (46 to 54 fingers), which reached past the budget. Only ``make size`` was run again with the tail held within the bounds (section 6). Optuna's TPE draws its first 10 trials at random from the same seed, so both samplers share trials 0 to 9. The table below gives, for each sampler, the trials that failed (a tune point that did not settle), the first trial that met every row that the search measures (band, tuning range at the weakest corner, swing, core current and a loop gain above 1 at ss with the nominal tail), the first that also met every goal with a loop gain of 1.0 or more at the lowest tail, and the best objective after 10, 20, 30 and 40 trials. Trial numbers count from 0.
 
 .. list-table:: TPE against random sampling on the client case
    :header-rows: 1
@@ -183,7 +185,7 @@ No trial reached the loop gain of 1.5 at the lowest tail that the specification 
 6 Client design
 ---------------
 
-``designs/lo24.toml`` is the result of ``make size`` at commit a902337 (trial 25 of 40). The table below gives its sizes.
+``designs/lo24.toml`` is the result of ``make size`` at commit 53b5eae (trial 35 of 40), the first search with the tail held within the specification's bounds and the budget. The table below gives its sizes.
 
 .. list-table:: Sizes of the client design
    :header-rows: 1
@@ -196,15 +198,17 @@ No trial reached the loop gain of 1.5 at the lowest tail that the specification 
    * - Varactor
      - 6 fingers of 1 um at L = 0.13 um per conductor per cell
    * - Fixed load
-     - 7.73 fF of cap_cmim per tap
+     - 7.96 fF of cap_cmim per tap
    * - Pair
      - 16 fingers of 1 um at L = 0.13 um per side
    * - Tail mirror
-     - 2 uA to 60 uA in the PMOS stage, 2 to 52 NMOS fingers of 3 um at L = 0.25 um
+     - 2 uA to 60 uA in the PMOS stage, 2 to 48 NMOS fingers of 3 um at L = 0.25 um, 1.882 mA settled at tt in the mirror testbench
    * - Core
      - 399.66 x 128 um
 
-The table below gives every binding row of the whole ``signoff run signoff/swvco.toml`` at commit 3c4c395, worst over the corners, and the start-up row over the three supplies. The run took 17 min 6 s on 8 cores, with the case searches of section 7 running beside it at a lower priority.
+The search took 48 min on 8 cores. Trials 1, 4, 7, 12, 13, 15 and 23 failed because a tune point did not settle, trial 3 was the first to meet the rows that the search measures, and the best objective was -0.467, -0.414, -0.339 and -0.306 after 10, 20, 30 and 40 trials. The design of commit 160bccf (trial 25 of the search of commit a902337) had the same sizes but 52 tail fingers, whose settled tail of 2.039 mA lies above the 1.922 mA that the budget allows, and 7.73 fF of fixed load.
+
+The table below gives every binding row of the whole ``signoff run signoff/swvco.toml`` at commit c776b9d, worst over the corners, and the start-up row over the three supplies. The run took 16 min 58 s on 8 cores, with the unit tests and other runs beside it.
 
 .. list-table:: Binding rows of the client design after extraction
    :header-rows: 1
@@ -215,31 +219,31 @@ The table below gives every binding row of the whole ``signoff run signoff/swvco
      - Where
      - Limit
    * - tuning_range
-     - 9.36 %
+     - 9.40 %
      - tt_hot
      - 6 % or more
    * - band_low (fmin)
-     - 23.196 GHz
+     - 23.133 GHz
      - tt_hot
      - 24.00 GHz or less
    * - band_high (fmax)
-     - 25.454 GHz
+     - 25.391 GHz
      - tt_cold
      - 24.25 GHz or more
    * - startup
-     - 14.72 ns
+     - 16.20 ns
      - ss_cold, 1.08 V
      - 20 ns or less
    * - swing
-     - 1.184 Vpp
+     - 1.058 Vpp
      - ss_cold
      - 0.6 Vpp or more
    * - core_current
-     - 2.193 mA
+     - 2.055 mA
      - ff_hot
      - 3 mA or less
    * - swing_mismatch
-     - 1.159 Vpp
+     - 1.031 Vpp
      - tt, sample 8
      - 0.6 Vpp or more
    * - core_width
@@ -255,18 +259,18 @@ The table below gives every binding row of the whole ``signoff run signoff/swvco
      - none
      - 3 mA or less, open until the bias bench exists
 
-At the worst corners 24.00 GHz lies 3.5 % above fmin and 24.25 GHz lies 4.7 % below fmax. The core width is the longest line that fits, so it has 0.34 um to spare. The tune bench reports a peak varactor gate-oxide voltage of 1.49 to 1.57 V over the seven corners (1.59 V in the mismatch samples), above the 1.5 V goal at every corner but ss_cold, and a peak pair drain-source voltage of 1.15 to 1.17 V. Neither is gated.
+At the worst corners 24.00 GHz lies 3.7 % above fmin and 24.25 GHz lies 4.5 % below fmax. The core width is the longest line that fits, so it has 0.34 um to spare. The tune bench reports a peak varactor gate-oxide voltage of 1.46 to 1.54 V over the seven corners (1.56 V in the mismatch samples), above the 1.5 V goal at the tt and ff corners, and a peak pair drain-source voltage of 1.12 to 1.14 V. Neither is gated.
 
-The faults of the same run fail their rows on this design. Half the varactor (3 fingers) gives a tuning range of 5.25 to 5.51 % over the seven corners, all under 6 %, against a predicted 4.46 % at the weakest corner. The quarter-width pair (4 fingers) runs to the 21 ns window end at all 21 corners and supplies, with 0.4 to 0.5 mV of settled noise, and its highest open-end loop gain is 1.008 (ff_cold, 1.32 V) against a predicted 0.52 at ss. The vctrl short fails LVS.
+The faults of the same run fail their rows on this design. Half the varactor (3 fingers) gives a tuning range of 5.28 to 5.51 % over the seven corners, all under 6 %, against a predicted 4.44 % at the weakest corner. The quarter-width pair (4 fingers) prints no start time at any of the 21 corners and supplies, each run ended by the growth rule at 8.6 to 14.1 ns with 0.5 to 3.5 mV of noise, and its highest open-end loop gain is 0.98 (ff_cold, 1.32 V) against a predicted 0.51 at ss. The vctrl short fails LVS.
 
-The 5 % check of the equation step on the client design (``imptune size-check designs/lo24.toml`` at commit 477bc68) gives fmin 22.792 GHz predicted against 23.173 GHz simulated (-1.64 %) and fmax 24.740 against 25.475 GHz (-2.89 %).
+The 5 % check of the equation step on the client design (``imptune size-check designs/lo24.toml`` at commit c776b9d) gives fmin 22.739 GHz predicted against 23.106 GHz simulated (-1.58 %) and fmax 24.674 against 25.416 GHz (-2.92 %). It reports no hidden fault.
 
-The loop gain of 1.5 at the lowest tail is a goal of the specification file, not a binding row, and the design misses it. The search measured 1.10 at the lowest tail and 1.30 at ss with the nominal tail. Three recorded attempts were made: the design sized on the extracted cell before the search (1.09 and 1.31 in ``imptune.trial`` sweeps), the search of the same day with odd varactor counts allowed (best 1.05 and 1.25), and this search (1.10 and 1.30). No run separated the losses that hold it there. The chosen design keeps 3.6 % of the 2.7 mA budget at the highest corner, and the search's trials with the next tail step (54 fingers) kept about 0.6 %. The best of them (trial 30) reached 1.11 but missed the upper band goal.
+The loop gain of 1.5 at the lowest tail is a goal of the specification file, not a binding row, and the design misses it. The search measured 1.04 at the lowest tail and 1.24 at ss with the nominal tail, against 1.10 and 1.30 for the 52-finger design that the tail bounds now exclude. Three recorded attempts before this search were made: the design sized on the extracted cell before the search (1.09 and 1.31 in ``imptune.trial`` sweeps), the search with odd varactor counts allowed (best 1.05 and 1.25), and the search of commit a902337 (1.10 and 1.30). No run separated the losses that hold it there. The chosen design keeps 9.9 % of the 2.7 mA budget at the highest corner. With the reference at 0.74 of its value the core has not started at 21 ns at ss, -40 C and 1.08 V (*Design review*, section 9, C1).
 
 7 Other cases
 -------------
 
-``make search-cases`` at commit 3c4c395 ran the search with 8 trials on each case of ``tests/cases/`` and repeated the 5 % check on its result. ``imptune size-check`` was run again on the three results after it learnt to read the hidden faults (commit 9b6673b), with the same figures, and now misses all three. The table below gives each result. Every case passes the 5 % check.
+``make search-cases`` at commit 3c4c395 ran the search with 8 trials on each case of ``tests/cases/`` and repeated the 5 % check on its result. ``imptune size-check`` was run again on the three results at commit 9b6673b, with the same figures. The table below gives each result. Every case meets the 5 % check, and the last column gives what each result lacks. Since commit 53b5eae ``size-check`` reports a hidden fault without missing for it, so its exit status on these results follows the 5 % check alone. The check was not rerun on them with that code.
 
 .. list-table:: Search results of the other cases, 8 trials each
    :header-rows: 1
@@ -278,27 +282,27 @@ The loop gain of 1.5 at the lowest tail is a goal of the specification file, not
      - Loop gain, lowest tail / ss
      - Halved range predicted
      - Quarter-pair loop gain predicted
-     - Result
+     - Lacks
    * - ``spec_lo22``
      - 20.431 / 23.357
      - -0.42 %, -2.64 %
      - 0.83 / 1.02
      - 6.34 %
      - 0.57
-     - Miss: the halved varactor would keep 6 %
+     - Would hide the halved-varactor fault, loop gain near 1 at ss
    * - ``spec_lo24_heavy_load``
      - 22.039 / 25.652
      - -0.33 %, -2.95 %
      - 0.81 / 1.00
      - 7.23 %
      - 0.64
-     - Miss: the halved varactor would keep 6 %
+     - Would hide the halved-varactor fault, loop gain of 1.00 at ss
    * - ``spec_lo26_low_current``
      - 23.914 / 27.943
      - -1.16 %, -4.14 %
      - 0.77 / 0.96
      - 7.26 %
      - 0.65
-     - Miss: over the current budget, loop gain under 1 at ss, and the halved varactor would keep 6 %
+     - Over the current budget, loop gain under 1 at ss, and would hide the halved-varactor fault
 
 With 8 trials every case ends within Optuna's 10 random start-up trials, and each took trial 2, a 10-finger varactor with a 24-finger pair. Such a range of 12.7 to 14.8 % hides the halved-varactor fault, and a loop gain near 1 at ss gives no start-up margin. These results are listed misses. The case searches were not run with the 40 trials of the client case.

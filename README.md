@@ -30,12 +30,12 @@ The commands below are run from the top of the repository. `PDK_ROOT` must name 
 |---|---|
 | `make` | Installs the Python dependencies (`pip install -e .[test]`) and builds every view of the default design, the merged-finger netlist and the rebuilt varactor table included |
 | `make test` | Builds the views, runs the unit tests (pytest), then runs `signoff run signoff/swvco.toml` whole, and fails when either fails |
-| `make size` | Runs the Optuna search on the extracted cell around the equation result of `SPEC` and overwrites the design file `DESIGN`. It runs on a developer's machine only, never in CI |
+| `make size` | Runs the Optuna search on the extracted cell around the equation result of `SPEC` and writes its best trial that meets the rows to the design file `DESIGN`. Where no trial meets them, it exits 1, names each row with its best figure and leaves the file alone. It runs on a developer's machine only, never in CI |
 | `make size-random` | The same search with Optuna's random sampler, written to `build/search/random.toml` for comparison |
 | `make size-cases` | Runs the equation step and its 5 % check at tt on `SPEC` and on every `tests/cases/spec_*.toml`, and fails when any case misses |
 | `make search-cases` | Runs the search with `CASE_TRIALS` trials and the 5 % check on every `tests/cases/spec_*.toml`, and fails when any case misses. It runs on a developer's machine only |
-| `make crossings` | Runs the tune bench and the open-end sweep on the extracted core at the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, MIM corners against the transistor corners) and prints a line each. It runs outside CI |
-| `make size-corners` | Draws every `tests/cases/size_*.toml` and runs drc, lvs and pex in signoff on each, one line a case |
+| `make crossings` | Runs the specification rows in signoff at the corners of the limits and at the crossings of `signoff/corners/crossings.toml` (slow and cold, fast and hot at the low supply, the MIM corners against the transistor corners), as `signoff run signoff/swvco.toml -D corners=crossings --only spec`. Signoff's exit status decides. It runs outside CI |
+| `make size-corners` | Draws every `tests/cases/size_*.toml` and runs drc, lvs and pex in signoff on each, one line a case. Each case is decided by the exit status of its signoff run |
 | `make openend` | Prints the open-end admittance and loop gain of the extracted core on the model line at four corners, `vctrl` from 0 to 1.2 V, and fails where the core cannot start. It reads the netlist of the last signoff run |
 | `make preview` | Simulates the schematic core on the model line at both tuning ends and prints the predicted against the simulated frequency |
 | `make preview-extracted` | The same on the extracted core of the last signoff run |
@@ -61,17 +61,30 @@ The make targets call `python3 -m imptune.cli`, which is also installed as the `
 | `mirror` | Tail mirror start-up from the ramped reference |
 | `reduce` | Merges the parallel fingers of an extracted netlist |
 | `size` | Sizes a design for a specification by equations |
-| `size-check` | Predicted tuning ends against the tune runs at tt, and the faults that the sizing report says the design would hide |
+| `size-check` | Predicted tuning ends against the tune runs at tt. It also prints the faults that the sizing report says the design would hide, and its exit status follows the 5 % check alone |
 | `search` | Optuna search on the extracted cell around the equations |
-| `crossings` | Tune bench and open-end sweep at the crossings |
-| `startup` | One run of the start-up testbench, called by signoff |
+| `crossings` | Least open-end loop gain at each crossing of `signoff/corners/crossings.toml`, figures only |
+| `startup` | One run of the start-up testbench, called by signoff. A core that has not started prints no `t_start_ns`. `--reference-scale` scales the reference and `--no-early-end` runs to the window end, for characterisation |
 | `tune-figures` | Figures of one run of the tune testbench, called by signoff |
 
 CI runs `.ci/run`. The script requires Magic, Netgen, xschem, ngspice, KLayout, signoff and the kit on the machine and stops when one is missing. It installs make, git, patch and util-linux (for `setarch`) with apt and the Python packages with `make deps`, and then calls `make test`.
 
 ## 3 Sign-off
 
-`signoff` is the project's sign-off and is required. Its last line decides. Only `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and the design is not yet signed off. Rows are removed from that list as they are met and are never added back. A whole run of commit 3c4c395 took 17 min 6 s on 8 cores (64 min of CPU).
+`signoff` is the project's sign-off and is required. Its last line decides. Only `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and the design is not yet signed off. Rows are removed from that list as they are met and are never added back.
+
+The configuration `signoff/swvco.toml` includes the locked specification table, `signoff/swvco.common.toml` with the cells and testbenches, and the corners of `signoff/corners/$corners.toml`, which adds none by default. `make crossings` runs it with `-D corners=crossings`, so the rows of `signoff/pending` hold for the crossings too.
+
+The table below gives the core-seconds of each kind of run in the whole `signoff run signoff/swvco.toml` of commit c776b9d on 8 cores, which took 16 min 58 s (74 min of CPU) with the unit tests and other runs beside it. Each run uses one core. A bench is timed and entered here before it joins CI.
+
+| Run | Runs | Core-seconds | Each (s) |
+|---|---|---|---|
+| `tune`, 7 corners and 10 mismatch samples at tt | 17 | 1193 | 59 to 84 |
+| `startup` with its open-end sweep, 7 corners at 3 supplies | 21 | 1553 | 35 to 115 |
+| `halved_varactor_fingers` fault, `tune` at 7 corners | 7 | 558 | 70 to 91 |
+| `quarter_width_pair` fault, `startup` at 21 points, each ended early | 21 | 1225 | 36 to 97 |
+| Fault builds, drc, lvs and pex | 6 | about 45 | 1 to 12 |
+
 
 ## 4 Tools
 
