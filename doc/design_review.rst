@@ -337,7 +337,7 @@ The table below gives each finding with its fix and the test or run that covers 
    * - G3
      - ``imptune crossings`` compared its own figures with the limits.
      - Medium
-     - The crossings run in signoff as corners of the variant configuration ``signoff/swvco_crossings.toml``, and ``imptune crossings`` prints figures only.
+     - The crossings run in signoff as corners of the variant ``-D corners=crossings`` of ``signoff/swvco.toml``, and ``imptune crossings`` prints figures only.
      - ``make crossings`` (section 9, C4)
      - Fixed
    * - G4
