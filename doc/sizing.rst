@@ -31,7 +31,7 @@ The table below gives the choices that the equation step does not search, with t
 The step then runs in this order. Every ngspice run uses one thread and its own folder.
 
 1. The varactor is characterised at the seven corners of the specification table, per finger, in the RF form.
-2. The tail takes the most even NMOS fingers whose settled current (``imptune mirror``'s testbench at tt) lies within the specification's tail bounds and keeps the core within the budget at the highest corner, that is the budget over 1.26 x 1.08 for the client case. That settled tail is the design file's ``settled_tail_tt_ma``. The ``tail_ma`` of the ``[mirror]`` table is the drawn ratio times the stage current, which the mirror exceeds at tt (1.44 mA drawn against 1.882 mA settled for 48 fingers).
+2. The tail takes the most even NMOS fingers whose settled current (``imptune mirror``'s testbench at tt) lies within the specification's tail bounds and keeps the core within the budget at the highest corner, that is the budget over 1.26 x 1.08 for the client case. That settled tail is the design file's ``settled_tail_tt_ma``. The ``tail_ma`` of the ``[mirror]`` table is the drawn ratio times the stage current, which the mirror exceeds at tt (1.44 mA drawn against 1.882 mA settled for 48 fingers in the equation step of ``make size-cases`` at commit 53b5eae).
 3. The pair takes the fewest fingers that reach 95 % of the largest negative conductance at ss, 85 C, the low supply and the lowest budgeted tail (0.74 x 0.92 of the nominal tail), because the pair is tail-limited and more fingers add only capacitance.
 4. For each line of W = 6, 8 or 10 um and S = 35 or 40 um, the varactor fingers (an even count, so that half of them is a whole design) are chosen so that the least range over the seven corners lies nearest the middle of the target window, and the fixed load and pitch centre the predicted band on the middle of the band goals. The longest pitch that keeps the core inside 400 um is tried first with the fixed load that centres the band. Where less than the smallest cap_cmim would do, the load is 0 or that cap and the pitch is shortened. The line with the least predicted loss at the varactor's least Q is kept.
 5. This first pass is drawn, extracted and merged (``imptune reduce``). Its wiring capacitance per tap, its wiring at the open end and its routing loss, the open-end loss of the extracted cell less the cascade's, are the reference of the second pass, which repeats step 4 with them. The design file names the reference cell.

@@ -2,7 +2,6 @@
 #  crossings.py : open-end sweep of the core at the crossings
 # ---------------------------------------------------------------------------
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -65,21 +64,18 @@ def read(path=CONFIG):
     return tuple(crossings)
 
 
+def corner(crossing):
+    """The crossing as a corner of trial.sweep, at the nominal reference."""
+    return (crossing.process, crossing.temp, crossing.vdd, 1.0, crossing.cap)
+
+
 def run(design_path, folder, crossings, workers=WORKERS):
     """Least loop gain of the open-end sweep at each crossing, as (crossing, point)."""
     design = design_file.load(design_path)
-    folder = Path(folder)
     netlist, line = trial.build(design_path, folder)
-
-    def one(crossing):
-        cards = openend.models(crossing.process, crossing.temp, crossing.cap)
-        vctrl = tuple(value for value in trial.VCTRL if value <= crossing.vdd + 1e-9)
-        points = openend.sweep(design, folder / crossing.name, cards, netlist.resolve(), line.resolve(),
-                               crossing.vdd, vctrl, crossing.process, crossing.temp)
-        return crossing, openend.worst(points)
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(one, crossings))
+    sweeps = trial.sweep(design, Path(folder) / "sweep", netlist, line, [corner(one) for one in crossings],
+                         workers=workers)
+    return [(one, openend.worst(sweeps[corner(one)])) for one in crossings]
 
 
 # ---------------------------------------------------------------------------

@@ -243,6 +243,14 @@ def check_bounds(design):
             raise DesignError(f"'{path}' is {_value(design, path):g} um, off the {DEVICE_GRID_UM} um grid")
 
 
+def scaled_reference(design, scale):
+    """The design with its reference current scaled, as a low or high bias cell would give."""
+    if not (isinstance(scale, (int, float)) and math.isfinite(scale) and scale > 0):
+        raise DesignError(f"the reference scale must be a positive number, not {scale}")
+    mirror = design["mirror"]
+    return dict(design, mirror=dict(mirror, reference_ua=mirror["reference_ua"] * scale))
+
+
 def load(path):
     path = Path(path)
     if not path.is_file():

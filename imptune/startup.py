@@ -147,16 +147,9 @@ def deck(design, header, netlist, vdd, chosen, window_ns=WINDOW_NS, early_end=Tr
         least_gain=f"{LEAST_GAIN:g}", endings=ENDINGS)
 
 
-def scaled_reference(design, scale):
-    if not (math.isfinite(scale) and scale > 0):
-        raise StartupError(f"the reference scale must be a positive number, not {scale}")
-    mirror = design["mirror"]
-    return dict(design, mirror=dict(mirror, reference_ua=mirror["reference_ua"] * scale))
-
-
 def run(design_path, folder, header, netlist, vdd, reference_scale=1.0, early_end=True):
     """Sweep, then power up at the point of lowest loop gain: chosen point, start and ending."""
-    design = scaled_reference(design_file.load(design_path), reference_scale)
+    design = design_file.scaled_reference(design_file.load(design_path), reference_scale)
     folder = Path(folder)
     for path, what in ((header, "header"), (netlist, "netlist")):
         if not Path(path).is_file():

@@ -66,26 +66,31 @@ def build(design_path, folder):
 
 
 # Corners of the open-end sweep: process, temperature, supply and the
-# reference scale. A scale below 1 gives the lowest tail that the bias
-# cell's spread allows.
+# reference scale, with the MIM corner as a fifth entry where it is not
+# typical. A scale below 1 gives the lowest tail that the bias cell's
+# spread allows.
+def corner_name(corner):
+    process, temp, vdd, scale, *cap = corner
+    return f"{process}_{temp:g}_{vdd:g}_{scale:g}" + "".join(f"_{value}" for value in cap)
+
+
 def sweep(design, folder, netlist, line, corners, vctrl=VCTRL, workers=None):
-    """Open-end sweep at each (process, temp, vdd, reference scale)."""
+    """Open-end sweep at each (process, temp, vdd, reference scale[, MIM corner])."""
     def one(corner):
-        process, temp, vdd, scale = corner
-        scaled = dict(design, mirror=dict(design["mirror"], reference_ua=design["mirror"]["reference_ua"] * scale))
+        process, temp, vdd, scale, *cap = corner
+        scaled = design_file.scaled_reference(design, scale)
         points = tuple(value for value in vctrl if value <= vdd + 1e-9)
-        name = f"{process}_{temp:g}_{vdd:g}_{scale:g}"
-        return corner, openend.sweep(scaled, Path(folder) / name, openend.models(process, temp),
+        return corner, openend.sweep(scaled, Path(folder) / corner_name(corner), openend.models(process, temp, *cap),
                                      Path(netlist).resolve(), Path(line).resolve(), vdd, points, process, temp)
     with ThreadPoolExecutor(max_workers=workers or len(corners)) as pool:
         return dict(pool.map(one, corners))
 
 
-def tune_deck(design, netlist, line, process="tt", temp=27, vdd=1.2, fractions=(0, 0.5, 1), cap="typ"):
-    """The sign-off tune deck with its own header, for runs outside signoff."""
+def tune_deck(design, netlist, line, fractions=(0, 0.5, 1)):
+    """The sign-off tune deck at tt, 27 C and 1.2 V with its own header, for runs outside signoff."""
     text = render.template("templates/benches/tune.sp.j2", design=design, design_path="trial",
                            generator="imptune trial")
-    header = "\n".join([*openend.models(process, temp, cap), f".param vdd={vdd:g}",
+    header = "\n".join([*openend.models("tt", 27), ".param vdd=1.2",
                         f".include {Path(line).resolve()}", f".include {Path(netlist).resolve()}"])
     text = text.replace("* swvco tune bench", f"* swvco tune bench\n{header}", 1)
     text = text.replace(".control", ".control\nset num_threads=1", 1)
@@ -94,9 +99,9 @@ def tune_deck(design, netlist, line, process="tt", temp=27, vdd=1.2, fractions=(
     return text
 
 
-def run_tune(design, folder, netlist, line, process="tt", temp=27, vdd=1.2, cap="typ"):
+def run_tune(design, folder, netlist, line):
     folder = Path(folder)
-    spice.run(folder, "tune.sp", tune_deck(design, netlist, line, process, temp, vdd, cap=cap))
+    spice.run(folder, "tune.sp", tune_deck(design, netlist, line))
     return tune.read_points(folder)
 
 

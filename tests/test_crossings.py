@@ -134,11 +134,11 @@ def test_each_crossing_is_swept_with_its_own_models_and_supply(monkeypatch, tmp_
     found = crossings.run(ROOT / "designs" / "lo24.toml", tmp_path / "build", FOUND)
     assert [crossing for crossing, _ in found] == list(FOUND)
     for crossing in FOUND:
-        cards, vdd, vctrl = swept[crossing.name]
+        cards, vdd, vctrl = swept[trial.corner_name(crossings.corner(crossing))]
         assert cards == openend.models(crossing.process, crossing.temp, crossing.cap)
         assert vdd == crossing.vdd and max(vctrl) <= crossing.vdd
-    assert swept["ss_cold_low"][2] == (0.0, 0.2, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0)
-    assert swept["ss_cap_best"][2] == trial.VCTRL
+    assert swept["ss_-40_1.08_1_typ"][2] == (0.0, 0.2, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0)
+    assert swept["ss_27_1.2_1_bcs"][2] == trial.VCTRL
 
 
 @pytest.mark.parametrize("gains, vctrl", [((1.4, 1.6), 0.0), ((1.6, 1.4), 0.2)])

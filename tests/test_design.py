@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from imptune import cli
-from imptune.design import DesignError, cmim_side_um, load
+from imptune.design import DesignError, cmim_side_um, load, scaled_reference
 
 ROOT = Path(__file__).resolve().parent.parent
 LO24 = ROOT / "designs" / "lo24.toml"
@@ -236,3 +236,18 @@ def test_cli_module_exit_codes():
     assert good.returncode == 0, good.stderr
     assert bad.returncode == 1
     assert "nokit" in bad.stderr
+
+
+@pytest.mark.parametrize("scale", [0.74, 1e-6, 1.26])
+def test_scaled_reference(scale):
+    design = load(Path(__file__).resolve().parent.parent / "designs" / "lo24.toml")
+    scaled = scaled_reference(design, scale)
+    assert scaled["mirror"]["reference_ua"] == pytest.approx(scale * design["mirror"]["reference_ua"])
+    assert design["mirror"]["reference_ua"] == 2.0
+
+
+@pytest.mark.parametrize("scale", [0.0, -1e-6, math.nan, math.inf, "0.74", None])
+def test_scaled_reference_that_is_no_positive_number_fails(scale):
+    design = load(Path(__file__).resolve().parent.parent / "designs" / "lo24.toml")
+    with pytest.raises(DesignError, match="reference scale"):
+        scaled_reference(design, scale)

@@ -124,7 +124,6 @@ def test_growth_bound_floor(loop_gain):
 @pytest.mark.parametrize("low, high", [(1.05, 1.06), (1.2, 1.3)])
 def test_growth_bound_rises_with_loop_gain(low, high):
     assert startup.growth_bound(point(low)) < startup.growth_bound(point(high))
-    assert startup.growth_bound(point(high)) > startup.growth_bound(point(low))
 
 
 @pytest.mark.parametrize("conductance, loss, capacitance",
@@ -149,7 +148,7 @@ def test_missing_or_garbled_ending_fails(log):
 
 def deck_text(**values):
     from imptune import design as design_file
-    design = design_file.load("designs/lo24.toml")
+    design = design_file.load(ROOT / "designs" / "lo24.toml")
     chosen = openend.Point("tt", 27, 1.08, 0.5, 24.0, -0.4, 1.6, 137.0)
     return startup.deck(design, "header.spice", "cells.spice", 1.08, chosen, **values)
 
@@ -241,7 +240,7 @@ def test_bad_reference_scale_fails(tmp_path, scale):
 
 def test_reference_scale_reaches_the_deck():
     from imptune import design as design_file
-    design = startup.scaled_reference(design_file.load("designs/lo24.toml"), 0.74)
+    design = design_file.scaled_reference(design_file.load(ROOT / "designs" / "lo24.toml"), 0.74)
     assert design["mirror"]["reference_ua"] == pytest.approx(0.74 * 2.0)
     chosen = openend.Point("tt", 27, 1.08, 0.5, 24.0, -0.2, 2.0, 150.0)
     assert ".param iref    = 1.48u" in startup.deck(design, "header.spice", "cells.spice", 1.08, chosen)
@@ -250,13 +249,13 @@ def test_reference_scale_reaches_the_deck():
 @pytest.mark.parametrize("scale", [0.0, -0.74, math.nan, math.inf])
 def test_bad_reference_scale_is_refused(scale):
     from imptune import design as design_file
-    with pytest.raises(startup.StartupError):
-        startup.scaled_reference(design_file.load("designs/lo24.toml"), scale)
+    with pytest.raises(design_file.DesignError):
+        design_file.scaled_reference(design_file.load(ROOT / "designs" / "lo24.toml"), scale)
 
 
 def test_deck_holds_the_chosen_point():
     from imptune import design as design_file
-    design = design_file.load("designs/lo24.toml")
+    design = design_file.load(ROOT / "designs" / "lo24.toml")
     chosen = openend.Point("tt", 27, 1.08, 0.5, 24.0, -0.2, 2.0, 150.0)
     text = startup.deck(design, "header.spice", "cells.spice", 1.08, chosen)
     assert ".param vtune   = 0.5" in text
@@ -266,7 +265,7 @@ def test_deck_holds_the_chosen_point():
 
 def test_deck_stops_at_half_the_settling_tolerance():
     from imptune import design as design_file
-    design = design_file.load("designs/lo24.toml")
+    design = design_file.load(ROOT / "designs" / "lo24.toml")
     chosen = openend.Point("tt", 27, 1.08, 0.5, 24.0, -0.2, 2.0, 150.0)
     text = startup.deck(design, "header.spice", "cells.spice", 1.08, chosen)
     assert startup.STOP_TOLERANCE == startup.TOLERANCE / 2

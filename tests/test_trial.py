@@ -2,10 +2,13 @@
 #  test_trial.py : the build of a trial runs with fixed addresses or fails
 # ---------------------------------------------------------------------------
 import subprocess
+from pathlib import Path
 
 import pytest
 
-from imptune import trial
+from imptune import design as design_file, openend, trial
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_fixed_addresses_runs_setarch_here():
@@ -26,3 +29,32 @@ def test_setarch_missing_fails(monkeypatch):
     monkeypatch.setattr(trial.subprocess, "run", missing)
     with pytest.raises(trial.TrialError, match="cannot run"):
         trial.fixed_addresses()
+
+
+# ---------------------------------------------------------------------------
+#  open-end sweep corners
+# ---------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("corner, name", [(("ss", -40, 1.08, 0.74), "ss_-40_1.08_0.74"),
+                                          (("ff", 27, 1.2, 1.0, "wcs"), "ff_27_1.2_1_wcs")])
+def test_corner_name(corner, name):
+    assert trial.corner_name(corner) == name
+
+
+def test_sweep_takes_the_scale_and_the_mim_corner_of_each_corner(monkeypatch, tmp_path):
+    seen = {}
+
+    def sweep(design, folder, cards, netlist, line, vdd, vctrl, process, temp):
+        seen[folder.name] = (design["mirror"]["reference_ua"], cards, vdd, vctrl)
+        return [folder.name]
+    monkeypatch.setattr(openend, "sweep", sweep)
+    design = design_file.load(ROOT / "designs" / "lo24.toml")
+    corners = [("ss", -40, 1.08, 0.74), ("ff", 27, 1.2, 1.0, "wcs")]
+    found = trial.sweep(design, tmp_path, tmp_path / "core.spice", tmp_path / "line.spice", corners)
+    assert found == {corner: [trial.corner_name(corner)] for corner in corners}
+    low, wcs = seen["ss_-40_1.08_0.74"], seen["ff_27_1.2_1_wcs"]
+    assert low[0] == pytest.approx(0.74 * design["mirror"]["reference_ua"]) and low[1] == openend.models("ss", -40)
+    assert max(low[3]) <= 1.08
+    assert wcs[0] == design["mirror"]["reference_ua"] and wcs[1] == openend.models("ff", 27, "wcs")
+    assert design["mirror"]["reference_ua"] == 2.0
