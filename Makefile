@@ -76,17 +76,15 @@ size-random: | $(DEPS_STAMP)
 	$(IMPTUNE) search $(SPEC) --trials $(SEARCH_TRIALS) --seed $(SEARCH_SEED) --sampler random \
 	    --out $(BUILD)/search/random.toml --build $(BUILD)/search_random
 
-# search and 5 % check on every specification case of tests/cases, fewer trials
+# search and 5 % check on every specification case of tests/cases, fewer
+# trials, CASE_JOBS cases at a time
 CASE_TRIALS ?= 8
+CASE_JOBS   ?= 3
+CASE_SPECS  := $(sort $(wildcard tests/cases/spec_*.toml))
 
 search-cases: | $(DEPS_STAMP)
-	@mkdir -p $(BUILD)/search_cases; failed=0; for spec in $(sort $(wildcard tests/cases/spec_*.toml)); do \
-	  name=$$(basename $$spec .toml); \
-	  $(IMPTUNE) search $$spec --trials $(CASE_TRIALS) --seed $(SEARCH_SEED) --out $(BUILD)/search_cases/$$name.toml \
-	    --build $(BUILD)/search_cases > $(BUILD)/search_cases/$$name.log 2>&1 \
-	    && $(IMPTUNE) size-check $(BUILD)/search_cases/$$name.toml --build $(BUILD)/size_check \
-	    || { failed=$$((failed + 1)); echo "$$name: missed, see $(BUILD)/search_cases/$$name.log"; }; \
-	done; echo "search-cases: $$failed missed"; test $$failed -eq 0
+	$(IMPTUNE) cases $(CASE_SPECS) --search --trials $(CASE_TRIALS) --seed $(SEARCH_SEED) \
+	    --jobs $(CASE_JOBS) --build $(BUILD)/search_cases
 
 # Spec rows at the crossings of signoff/corners/crossings.toml and the seven
 # corners of the limits, on the views in build/, outside CI. Only spec runs,
@@ -98,12 +96,7 @@ crossings: | $(DEPS_STAMP)
 
 # equation step and its 5 % check on every specification case
 size-cases: | $(DEPS_STAMP)
-	@failed=0; for spec in $(SIZE_CASES_SPECS); do \
-	  name=$$(basename $$spec .toml); \
-	  $(IMPTUNE) size $$spec --out $(BUILD)/size/$$name.toml --build $(BUILD)/size \
-	    && $(IMPTUNE) size-check $(BUILD)/size/$$name.toml --build $(BUILD)/size_check \
-	    || failed=$$((failed + 1)); \
-	done; echo "size-cases: $(words $(SIZE_CASES_SPECS)) cases, $$failed missed"; test $$failed -eq 0
+	$(IMPTUNE) cases $(SIZE_CASES_SPECS) --jobs $(CASE_JOBS) --build $(BUILD)/size_cases
 
 clean:
 	rm -rf $(BUILD)

@@ -6,7 +6,7 @@ import sys
 
 from . import design as design_file
 from . import loaded as loaded_line
-from . import crossings, mirror, model_line, openend, preview, reduce, render, search, size, startup, tune, varactor
+from . import cases, crossings, mirror, model_line, openend, preview, reduce, render, search, size, startup, tune, varactor
 from .errors import ImptuneError
 
 SUCCESS = 0
@@ -83,6 +83,10 @@ def parser():
     check_size_parser = commands.add_parser("size-check", help="predicted tuning ends against the tune runs at tt")
     size.add_check_arguments(check_size_parser)
     check_size_parser.set_defaults(handler=size.check_command)
+
+    cases_parser = commands.add_parser("cases", help="size and check specification cases, one line each")
+    cases.add_arguments(cases_parser)
+    cases_parser.set_defaults(handler=cases.command)
 
     crossings_parser = commands.add_parser("crossings", help="open-end sweep of the extracted cell at the crossings, figures only")
     crossings.add_arguments(crossings_parser)

@@ -17,6 +17,9 @@ CMIM_MAX_UM  = 30.0
 
 GRID_UM = 0.005
 
+# buffer load per side that the open end can draw (fF)
+BUFFER_RANGE_FF = (0.0, 30.0)
+
 # The kit generators draw finger widths and lengths on a 10 nm grid, and
 # finger columns off that grid break the Via1 enclosures.
 DEVICE_GRID_UM = 0.01

@@ -2,7 +2,8 @@
 #  search.py : Optuna search on the extracted cell around the equations
 # ---------------------------------------------------------------------------
 import copy
-from dataclasses import dataclass
+import hashlib
+from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
 import optuna
@@ -17,7 +18,8 @@ TRIALS    = 40
 
 # Open-end corners of every trial, as (process, temp, vdd, reference
 # scale): the weakest start-up points at the low supply with the tail at
-# its lowest, the typical and fast ends, and ss at the nominal tail.
+# its lowest, the typical and fast ends, and ss at both temperatures with
+# the nominal tail.
 # Only the reference is scaled, by the bias cell's low spread (0.74 for
 # lo24). The tail mirror is part of the extracted cell and runs at the
 # corner's process, so its own spread comes from the simulation; the
@@ -27,7 +29,7 @@ def corners(spec):
     low, nominal, high = spec.supply
     scale = round(1 + spec.bias[0] / 100, 6)
     return [("tt", 27, nominal, 1.0), ("ss", 85, low, scale), ("ss", -40, low, scale),
-            ("ff", 85, low, scale), ("ff", -40, high, 1.0), ("ss", 85, low, 1.0)]
+            ("ff", 85, low, scale), ("ff", -40, high, 1.0), ("ss", 85, low, 1.0), ("ss", -40, low, 1.0)]
 
 
 class SearchError(ImptuneError):
@@ -44,6 +46,7 @@ class Figures:
     idd_ma:         float
     loop_gain_low:  float    # least over the scaled corners and tt at the nominal tail
     loop_gain_ss:   float    # least over ss at the nominal tail
+    ss_corner:      str = "" # where loop_gain_ss falls
 
 
 def figures(result):
@@ -71,10 +74,12 @@ def figures(result):
     weakest = min(spans.values()) / spans[tt]
     low_tail = [openend.worst(points).loop_gain for corner, points in result.sweeps.items()
                 if corner[3] != 1.0 or corner[0] == "tt"]
-    nominal_ss = [openend.worst(points).loop_gain for corner, points in result.sweeps.items()
-                  if corner[0] == "ss" and corner[3] == 1.0]
+    nominal_ss = {corner: openend.worst(points).loop_gain for corner, points in result.sweeps.items()
+                  if corner[0] == "ss" and corner[3] == 1.0}
+    ss_worst = min(nominal_ss, key=nominal_ss.get)
     return Figures(found["fmin_ghz"], found["fmax_ghz"], found["range_pct"], found["range_pct"] * weakest,
-                   found["swing_vpp"], found["idd_ma"], min(low_tail), min(nominal_ss))
+                   found["swing_vpp"], found["idd_ma"], min(low_tail), nominal_ss[ss_worst],
+                   f"ss, {ss_worst[1]:g} C, {ss_worst[2]:g} V")
 
 
 def margins(found, spec):
@@ -138,6 +143,7 @@ def missed_rows(found_list, spec):
 def missed_by(found, spec):
     """Lines naming the rows that one trial missed, with its figure."""
     return [f"{name}: {label} {_amount(getattr(found, figure), unit)} against {_amount(limit, unit, 'g')}"
+            + (f" at {found.ss_corner}" if name == "startup" and found.ss_corner else "")
             for name, (figure, label, unit, limit, sense) in rows(spec).items()
             if not SENSES[sense](getattr(found, figure), limit)]
 
@@ -166,22 +172,22 @@ def objective_value(found, spec):
 #  Search space
 # ---------------------------------------------------------------------------
 
-# The line width and the varactor fingers are searched within a spread
-# around the equation result. The pair is searched over a fixed range, and
-# params_of clamps the equation result into it for the first trial. The
-# tail stops at the equation step's count, the most fingers whose settled
-# tail at tt keeps within the tail bounds and the budget, and place refuses
-# a trial whose tail falls under the bounds. The fixed load and pitch are
-# not searched: each trial centres its band with the equations, on a
-# target moved by the searched shift, which takes up the model's error on
-# the extracted cell. The gap stays at the widest that the line model
-# holds, because a wider gap lowers the tank's capacitance and loss at the
-# same frequency.
+# The cell count, the line width and the varactor fingers are searched
+# within a spread around the equation result; fewer cells than the equation
+# step's would need a pitch past its bound. The pair is searched over a
+# fixed range, and params_of clamps the equation result into it for the
+# first trial. The tail is the equation step's, the most fingers whose
+# settled tail at tt keeps within the tail bounds and the budget, because
+# the pair is tail-limited. The fixed load and pitch are not searched: each
+# trial centres its band with the equations, on a target moved by the
+# searched shift, which takes up the model's error on the extracted cell.
+# The gap stays at the widest that the line model holds, because a wider
+# gap lowers the tank's capacitance and loss at the same frequency.
+CELL_SPREAD    = 4
 WIDTH_SPREAD   = 2
 SPACING_UM     = 40.0
 FINGER_SPREAD  = 2
 PAIR_RANGE     = (16, 40)
-TAIL_SPREAD    = 8
 SHIFT_RANGE    = (-6.0, 2.0)
 
 
@@ -195,11 +201,10 @@ def _around(value, spread, low, high):
     return max(low, value - spread), min(high, value + spread)
 
 
-def tail_range(base):
-    """Even tail fingers from TAIL_SPREAD under the equation result up to it."""
-    top = base["mirror"]["nmos_tail_fingers"]
-    low = design_file.BOUNDS["mirror.nmos_tail_fingers"][0]
-    return max(low + low % 2, top - TAIL_SPREAD), top
+def cell_range(base):
+    """Cell counts from the equation result's up to CELL_SPREAD more, within the bounds."""
+    cells = base["line"]["cells"]
+    return cells, min(design_file.BOUNDS["line.cells"][1], cells + CELL_SPREAD)
 
 
 def hold_tail(spec, fingers, tail_ma):
@@ -233,14 +238,11 @@ def suggest(trial_, base, spec, context):
     bounds = design_file.BOUNDS
     width = _around(int(round(base["line"]["width_um"])), WIDTH_SPREAD, 5, 10)
     fingers = _around(_even(base["varactor"]["fingers"]), FINGER_SPREAD, *bounds["varactor.fingers"])
+    line["cells"] = trial_.suggest_int("cells", *cell_range(base))
     line["width_um"] = float(trial_.suggest_int("width_um", *width))
     line["spacing_um"] = SPACING_UM
     design["varactor"]["fingers"] = trial_.suggest_int("varactor_fingers", *fingers, step=2)
     design["pair"]["fingers"] = trial_.suggest_int("pair_fingers", *PAIR_RANGE, step=8)
-    tail = trial_.suggest_int("tail_fingers", *tail_range(base), step=2)
-    mirror = design["mirror"]
-    mirror["nmos_tail_fingers"] = tail
-    mirror["tail_ma"] = round(mirror["stage_ua"] * tail / mirror["nmos_input_fingers"] / 1e3, 6)
     shift = trial_.suggest_float("centre_shift_pct", *SHIFT_RANGE, step=0.25)
     return place(design, spec, context, shift)
 
@@ -248,107 +250,193 @@ def suggest(trial_, base, spec, context):
 def params_of(design):
     """The search parameters of the equation result, for the first trial."""
     return {
+        "cells": design["line"]["cells"],
         "width_um": int(round(design["line"]["width_um"])),
         "varactor_fingers": _even(design["varactor"]["fingers"]),
         "pair_fingers": min(PAIR_RANGE[1], max(PAIR_RANGE[0], 8 * round(design["pair"]["fingers"] / 8))),
-        "tail_fingers": tail_range(design)[1],
         "centre_shift_pct": 0.0,
     }
+
+
+# ---------------------------------------------------------------------------
+#  Study storage
+# ---------------------------------------------------------------------------
+# The study lives in Optuna's storage, so that a stopped search resumes
+# where it stopped. Each trial gets a sampler seeded from the search's seed
+# and the trial's place in the search, so a resumed search draws what an
+# uninterrupted one would. A trial that was running when the search
+# stopped is closed as failed without a "failure" note, and its place is
+# drawn again.
+PLACE   = "place"
+FAILURE = "failure"
+FOUND   = "figures"
+MET     = "meets_rows"
+
+
+def storage_url(folder):
+    return f"sqlite:///{(Path(folder) / 'study.db').resolve()}"
+
+
+def study_name(spec, sampler, seed, mark):
+    return f"{spec.name}-{sampler}-{seed}-{mark}"
+
+
+def sampler_for(sampler, seed, place_):
+    if sampler == "tpe":
+        return optuna.samplers.TPESampler(seed=seed + place_)
+    if sampler == "random":
+        return optuna.samplers.RandomSampler(seed=seed + place_)
+    raise SearchError(f"unknown sampler '{sampler}'")
+
+
+def fingerprint(spec_path, base):
+    text = Path(spec_path).read_bytes() + size.dumps(base).encode()
+    return hashlib.sha256(text).hexdigest()[:16]
+
+
+def counted(study):
+    """Finished trials by their place: complete ones and those that failed in the objective."""
+    done = {}
+    for one in study.get_trials(deepcopy=False):
+        if one.state == optuna.trial.TrialState.COMPLETE or (
+                one.state == optuna.trial.TrialState.FAIL and FAILURE in one.user_attrs):
+            done[one.user_attrs[PLACE]] = one
+    return done
+
+
+def open_study(spec, spec_path, base, folder, sampler, seed, storage=None):
+    """Create the study, or load it and close the trials that a stopped search left running.
+
+    The study is named by the specification file and the equation result
+    as well as the sampler and seed, so a changed specification starts a
+    study of its own in the same storage.
+    """
+    url = storage or storage_url(folder)
+    name = study_name(spec, sampler, seed, fingerprint(spec_path, base))
+    study = optuna.create_study(storage=url, study_name=name, direction="maximize", load_if_exists=True,
+                                sampler=sampler_for(sampler, seed, 0))
+    for stale in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,)):
+        study.tell(stale.number, state=optuna.trial.TrialState.FAIL)
+    return study, url
 
 
 # ---------------------------------------------------------------------------
 #  Search
 # ---------------------------------------------------------------------------
 
-def search(spec_path, out_path, folder, trials=TRIALS, seed=SEED, sampler="tpe", log=print):
+def search(spec_path, out_path, folder, trials=TRIALS, seed=SEED, sampler="tpe", log=print, storage=None):
     spec = spec_file.read(spec_path)
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     equations_path = folder / "equations.toml"
+    sampler_for(sampler, seed, 0)
     # The search starts from the equation result even where its report
     # says it would not start, because the trials measure their own loop gain.
-    _, base, context = size.size(spec_path, equations_path, folder / "equations", refuse_startup=False)
-    miss = size.startup_miss(base.pop("sizing"), spec)
-    if miss:
-        log(f"equation result: {miss}")
+    _, base, context = size.size(spec_path, equations_path, folder / "equations", refuse=False)
+    sizing = base.pop("sizing")
+    for miss in (size.startup_miss(sizing, spec), size.range_miss(sizing, spec)):
+        if miss:
+            log(f"equation result: {miss}")
 
-    samplers = {"tpe": optuna.samplers.TPESampler(seed=seed),
-                "random": optuna.samplers.RandomSampler(seed=seed)}
-    if sampler not in samplers:
-        raise SearchError(f"unknown sampler '{sampler}'")
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    study = optuna.create_study(direction="maximize", sampler=samplers[sampler])
-    study.enqueue_trial(params_of(base))
-    records = []
+    study, url = open_study(spec, spec_path, base, folder, sampler, seed, storage)
+    done = counted(study)
+    if done:
+        log(f"resuming {study.study_name} from {url}: {len(done)} of {trials} trials finished")
 
-    def objective(trial_):
-        trial_folder = folder / sampler / f"trial_{trial_.number:03d}"
+    def objective(trial_, place_):
+        trial_folder = folder / sampler / f"trial_{place_:03d}"
         trial_folder.mkdir(parents=True, exist_ok=True)
         path = trial_folder / "design.toml"
+        design = suggest(trial_, base, spec, context)
+        design["origin"] = f"{GENERATOR} {spec_path}, trial {place_}"
+        path.write_text(size.dumps(design))
+        design_file.load(path)
+        result = trial.run(path, trial_folder, corners(spec))
+        return figures(result)
+
+    # one trial at a time, each from its own seeded sampler
+    for place_ in range(trials):
+        if place_ in done:
+            continue
+        study.sampler = sampler_for(sampler, seed, place_)
+        waiting = study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.WAITING,))
+        if place_ == 0 and not waiting:
+            study.enqueue_trial(params_of(base))
+        trial_ = study.ask()
+        trial_.set_user_attr(PLACE, place_)
         try:
-            design = suggest(trial_, base, spec, context)
-            design["origin"] = f"{GENERATOR} {spec_path}, trial {trial_.number}"
-            path.write_text(size.dumps(design))
-            design_file.load(path)
-            result = trial.run(path, trial_folder, corners(spec))
-            found = figures(result)
+            found = objective(trial_, place_)
         except ImptuneError as error:
-            log(f"trial {trial_.number:3d}: failed, {error}")
-            records.append((trial_.number, None, False))
-            raise
+            log(f"trial {place_:3d}: failed, {error}")
+            trial_.set_user_attr(FAILURE, str(error))
+            study.tell(trial_, state=optuna.trial.TrialState.FAIL)
+            continue
         value = objective_value(found, spec)
         met = meets_rows(found, spec)
-        records.append((trial_.number, found, met))
+        trial_.set_user_attr(FOUND, asdict(found))
+        trial_.set_user_attr(MET, met)
+        study.tell(trial_, value)
         margin = margins(found, spec)
         missed = {name: margin[name] for name in HARD if margin[name] < 0}
         least = min(missed or margin, key=(missed or margin).get)
-        log(f"trial {trial_.number:3d}: {value:+.4f}  band {found.fmin_ghz:.3f}-{found.fmax_ghz:.3f} GHz  "
+        log(f"trial {place_:3d}: {value:+.4f}  band {found.fmin_ghz:.3f}-{found.fmax_ghz:.3f} GHz  "
             f"range {found.range_weak_pct:.2f} %  swing {found.swing_vpp:.3f} Vpp  idd {found.idd_ma:.3f} mA  "
-            f"loop gain {found.loop_gain_low:.2f} ({found.loop_gain_ss:.2f} at ss)  "
+            f"loop gain {found.loop_gain_low:.2f} ({found.loop_gain_ss:.2f} at {found.ss_corner})  "
             f"least margin {least}  rows {'met' if met else 'missed'}")
-        trial_.set_user_attr("meets_rows", met)
-        return value
 
-    study.optimize(objective, n_trials=trials, catch=(ImptuneError,))
-    complete = [one for one in study.trials if one.state == optuna.trial.TrialState.COMPLETE]
+    done = counted(study)
+    complete = sorted((one for place_, one in done.items() if place_ < trials
+                       and one.state == optuna.trial.TrialState.COMPLETE), key=lambda one: one.user_attrs[PLACE])
     if not complete:
         raise SearchError(f"no trial of {trials} completed, {out_path} not written")
-    figures_of = {number: found for number, found, _ in records if found is not None}
+    names = {field.name for field in fields(Figures)}
+    figures_of = {one.user_attrs[PLACE]: Figures(**{key: value for key, value in one.user_attrs[FOUND].items()
+                                                      if key in names}) for one in complete}
 
     # Only a trial that meets the rows is written. Where none does, the
     # rows that no trial met are named, or else those of the best trial.
-    meeting = [one for one in complete if one.user_attrs.get("meets_rows")]
+    meeting = [one for one in complete if one.user_attrs.get(MET)]
     if not meeting:
         best = max(complete, key=lambda one: one.value)
-        lines = missed_rows([figures_of[one.number] for one in complete], spec)
+        best_place = best.user_attrs[PLACE]
+        lines = missed_rows(list(figures_of.values()), spec)
         if not lines:
-            lines = [f"trial {best.number}, the best, misses " + line
-                     for line in missed_by(figures_of[best.number], spec)]
-        raise SearchError(f"no trial of {trials} met the rows, {out_path} not written\n  " + "\n  ".join(lines))
+            lines = [f"trial {best_place}, the best, misses " + line
+                     for line in missed_by(figures_of[best_place], spec)]
+        row = lines[0].split(":")[0].split()[-1]
+        raise size.Refusal(row, f"no trial of {trials} met the rows, {out_path} not written\n  "
+                           + "\n  ".join(lines))
     best = max(meeting, key=lambda one: one.value)
+    best_place = best.user_attrs[PLACE]
     design = suggest(optuna.trial.FixedTrial(best.params), base, spec, context)
-    found = figures_of[best.number]
-    first_met = min(one.number for one in meeting)
+    found = figures_of[best_place]
+    first_met = min(one.user_attrs[PLACE] for one in meeting)
 
     # the equation step's prediction for the chosen design, for the 5 % check
     predicted = size.report(spec, design, context)
     design["origin"] = f"{GENERATOR} {spec_path}"
     design["sizing"] = {
         "spec": str(spec_path), "method": f"equations, then Optuna ({sampler})",
-        "seed": seed, "trials": trials, "best_trial": best.number,
+        "seed": seed, "trials": trials, "best_trial": best_place,
         "first_trial_meeting_rows": first_met,
         **predicted,
         "objective": round(best.value, 5),
         **{f"margin_{key}": round(value, 5) for key, value in margins(found, spec).items()},
         "trial_fmin_ghz": round(found.fmin_ghz, 4), "trial_fmax_ghz": round(found.fmax_ghz, 4),
         "trial_weakest_range_pct": round(found.range_weak_pct, 3),
+        "trial_idd_ma": round(found.idd_ma, 4),
         "trial_loop_gain_low_tail": round(found.loop_gain_low, 3),
         "trial_loop_gain_ss_nominal_tail": round(found.loop_gain_ss, 3),
+        "trial_startup_corner": found.ss_corner,
     }
     header = size.HEADER.format(name=spec.name, spec=spec_path, generator=GENERATOR)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(size.dumps(design, header))
     design_file.load(out_path)
+    records = [(place_, figures_of.get(place_), bool(one.user_attrs.get(MET)))
+               for place_, one in sorted(done.items()) if place_ < trials]
     return out_path, design, records
 
 
@@ -362,6 +450,7 @@ def add_arguments(parser):
     parser.add_argument("--trials", type=int, default=TRIALS)
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--sampler", choices=("tpe", "random"), default="tpe")
+    parser.add_argument("--storage", help="Optuna storage URL of the study (default sqlite:///BUILD/study.db)")
 
 
 def command(args):
@@ -370,7 +459,7 @@ def command(args):
     spec = spec_file.read(args.spec)
     out = args.out or f"designs/{spec.name}.toml"
     path, design, records = search(args.spec, out, Path(args.build) / spec.name, args.trials, args.seed,
-                                   args.sampler, log=lambda line: print(line, flush=True))
+                                   args.sampler, log=lambda line: print(line, flush=True), storage=args.storage)
     print(f"{path}: best of {args.trials} trials")
     size.print_sizing(design["sizing"])
     return True

@@ -13,6 +13,7 @@ from scipy.optimize import brentq
 from . import design as design_file
 from . import loaded, mirror, openend, preview, reduce, spec as spec_file, spice, trial, tune, varactor
 from .errors import ImptuneError
+from . import line as line_model
 from .line import LineError
 
 GENERATOR = "imptune size"
@@ -21,12 +22,10 @@ METHOD    = "equations"
 # ---------------------------------------------------------------------------
 #  Fixed choices
 # ---------------------------------------------------------------------------
-# Sixteen cells keep the Bragg cut-off far above the band. The shortest
-# gates give the varactor its best RF-form Q and the pair its most gm, and
-# 1 um fingers keep the varactor's gate resistance small against its
-# channel. The mirror is the short-gate form that settles within the
-# start-up budget (Tail mirror settling, candidate B).
-CELLS    = 16
+# The shortest gates give the varactor its best RF-form Q and the pair its
+# most gm, and 1 um fingers keep the varactor's gate resistance small
+# against its channel. The mirror is the short-gate form that settles
+# within the start-up budget (Tail mirror settling, candidate B).
 LINES    = [(width, spacing) for width in (6.0, 8.0, 10.0) for spacing in (35.0, 40.0)]
 VARACTOR = {"finger_width_um": 1.0, "length_um": 0.13}
 PAIR     = {"finger_width_um": 1.0, "length_um": 0.13}
@@ -46,12 +45,27 @@ MIM_CORNERS = {"cap_wcs": 1.1, "cap_bcs": 0.9}
 
 PREDICT_GHZ = 24.0
 
+# The periodic line stays close to a uniform one while its Bragg cut-off
+# is at least this many times the highest oscillation frequency.
+BRAGG_FACTOR = 3.0
+
+# slow corners of the start-up prediction, as varactor rows and temperature
+SLOW_CORNERS = (("ss_hot", 85), ("ss_cold", -40))
+
 # The resonance is sought from 5 to 60 GHz on a coarse grid, then refined.
 SCAN = {"low_hz": 5e9, "high_hz": 60e9, "points": 60}
 
 
 class SizeError(ImptuneError):
     pass
+
+
+class Refusal(SizeError):
+    """A specification that the tool cannot meet: the row, the corner and the best figure reached."""
+    def __init__(self, row, message, sizing=None):
+        super().__init__(f"{row}: {message}")
+        self.row = row
+        self.sizing = sizing
 
 
 @dataclass(frozen=True)
@@ -78,12 +92,12 @@ class Prediction:
 #  Design skeleton
 # ---------------------------------------------------------------------------
 
-def skeleton(spec, width, spacing, pitch, fingers, fixed_ff, pair_fingers, tail_fingers):
+def skeleton(spec, width, spacing, pitch, fingers, fixed_ff, pair_fingers, tail_fingers, cells=16):
     stage = MIRROR["stage_ua"]
     tail_ma = stage * tail_fingers / MIRROR["nmos_input_fingers"] / 1e3
     return {
         "name": spec.name, "kit": design_file.KIT, "origin": f"{GENERATOR} {spec.path}, {METHOD}",
-        "line": {"cells": CELLS, "pitch_um": pitch, "width_um": width, "spacing_um": spacing},
+        "line": {"cells": cells, "pitch_um": pitch, "width_um": width, "spacing_um": spacing},
         "shield": dict(SHIELD),
         "varactor": {"fingers": fingers, **VARACTOR},
         "load": {"fixed_ff": fixed_ff, "buffer_ff": spec.buffer_ff},
@@ -106,6 +120,28 @@ def longest_pitch(design):
     """Longest pitch on the 0.05 um grid within the core width and the pitch bound."""
     pitch = math.floor(line_length_max(design) / design["line"]["cells"] * 20) / 20
     return min(pitch, design_file.BOUNDS["line.pitch_um"][1])
+
+
+def cell_counts(design):
+    """Cell counts, fewest first, whose pitch on the longest line stays within the pitch bound.
+
+    Every tap costs its routing loss and wiring capacitance, so the fewest
+    cells that the pitch bound, the varactor row and the Bragg cut-off allow
+    are taken first.
+    """
+    low, high = design_file.BOUNDS["line.cells"]
+    pitch_max = design_file.BOUNDS["line.pitch_um"][1]
+    longest = line_length_max(design)
+    return [cells for cells in range(low, high + 1) if longest / cells <= pitch_max + 1e-9]
+
+
+def bragg_ghz(design, rows, reference, freq_ghz):
+    """Bragg cut-off of the periodic line with its largest cell capacitance, at vctrl = 0."""
+    line, load = design["line"], design["load"]
+    bar_fill = design["shield"]["bar_width_um"] / design["shield"]["bar_pitch_um"]
+    cell_ff = design["varactor"]["fingers"] * at(rows, 0.0, "c_eff_ff") + load["fixed_ff"] + reference.tap_ff
+    per_length = line_model.line(line["width_um"], line["spacing_um"], freq_ghz * 1e9, bar_fill=bar_fill)
+    return loaded.bragg_hz(per_length.l, per_length.c, line["pitch_um"], cell_ff) / 1e9
 
 
 # ---------------------------------------------------------------------------
@@ -150,11 +186,13 @@ def tail_fingers(spec, folder):
         if current > allowed:
             break
         found = (fingers, current)
+    factor = spec.highest_current_factor
     if found is None:
-        raise SizeError(f"even {low} tail fingers exceed the allowed tail of {allowed:.3f} mA")
+        raise Refusal("core_current", f"even {low} tail fingers settle above the {allowed:.3f} mA of tail at tt "
+                      f"that the {spec.budget:g} mA budget allows at the highest corner (x {factor:.3f})")
     if found[1] < spec.tail[0]:
-        raise SizeError(f"the tail reaches only {found[1]:.3f} mA within the budget, below "
-                        f"the specification's {spec.tail[0]:g} mA")
+        raise Refusal("core_current", f"the {spec.budget:g} mA budget at the highest corner (x {factor:.3f}) "
+                      f"leaves {found[1]:.3f} mA of tail at tt, below the specification's {spec.tail[0]:g} mA")
     return found
 
 
@@ -179,7 +217,9 @@ def pair_fingers(spec, tail_ma, folder):
         conductances = dict(zip(PAIRS, pool.map(one, PAIRS)))
     best = min(conductances.values())
     if not best < 0:
-        raise SizeError("no pair size gives a negative conductance at the weakest point")
+        raise Refusal("startup", f"no pair of {PAIRS[0]} to {PAIRS[-1]} fingers gives a negative conductance at "
+                      f"ss, 85 C, {vdd:g} V and the lowest budgeted tail of {low_tail:.3f} mA "
+                      f"(best {best:+.4f} mS)")
     chosen = next(fingers for fingers in PAIRS if conductances[fingers] <= 0.95 * best)
     return chosen, conductances
 
@@ -248,7 +288,10 @@ def centre(design, rows, reference, pair_ff, target_ghz, vdd, pitch_max):
     if middle(0.0, pitch_max) <= 0:
         fixed = 0.0
     elif middle(design_file.BOUNDS["load.fixed_ff"][1], pitch_max) > 0:
-        raise SizeError(f"the largest fixed load cannot bring the band down to {target_ghz:.3f} GHz")
+        most = design_file.BOUNDS["load.fixed_ff"][1]
+        raise Refusal("band_low", f"the largest fixed load ({most:g} fF) on the longest line leaves the band "
+                      f"centred at {middle(most, pitch_max) + target_ghz:.3f} GHz at tt, above the "
+                      f"{target_ghz:.3f} GHz target")
     else:
         fixed = brentq(lambda value: middle(value, pitch_max), 0.0, design_file.BOUNDS["load.fixed_ff"][1], xtol=1e-3)
         if fixed >= smallest:
@@ -257,7 +300,8 @@ def centre(design, rows, reference, pair_ff, target_ghz, vdd, pitch_max):
     if middle(fixed, pitch_max) > 0:
         return fixed, pitch_max
     if middle(fixed, low_pitch) < 0:
-        raise SizeError(f"even a {low_pitch:g} um pitch leaves the band below {target_ghz:.3f} GHz")
+        raise Refusal("band_high", f"even a {low_pitch:g} um pitch leaves the band centred at "
+                      f"{middle(fixed, low_pitch) + target_ghz:.3f} GHz at tt, below the {target_ghz:.3f} GHz target")
     pitch = brentq(lambda value: middle(fixed, value), low_pitch, pitch_max, xtol=1e-3)
     # a shorter pitch raises the band, so round down to the grid
     return fixed, math.floor(pitch * 20) / 20
@@ -278,17 +322,25 @@ def solve(spec, base, all_rows, reference, pair_ff):
     low, high = design_file.BOUNDS["varactor.fingers"]
     for _ in range(2):
         ranges = {}
+        refusals = []
         # even counts, so that the halved-varactor fault is a whole design
         for fingers in range(low + low % 2, high + 1, 2):
             trial_design = _with(design, varactor__fingers=fingers)
             try:
                 fixed, pitch = centre(trial_design, rows, reference, pair_ff, target_ghz, vdd, longest)
-            except (SizeError, LineError):
+                centred = _with(trial_design, load__fixed_ff=fixed, line__pitch_um=pitch)
+                design_file.check_bounds(centred)
+                design_file.derive(centred)
+            except Refusal as refusal:
+                refusals.append(refusal)
                 continue
-            centred = _with(trial_design, load__fixed_ff=fixed, line__pitch_um=pitch)
+            except (SizeError, LineError, design_file.DesignError):
+                continue
             ranges[fingers] = (weakest_range(centred, all_rows, reference, pair_ff, vdd), centred)
         if not ranges:
-            raise SizeError("no varactor finger count lets the band be centred")
+            if refusals:
+                raise refusals[0]
+            raise SizeError(f"no varactor finger count of {design['line']['cells']} cells lets the band be centred")
         fingers = min(ranges, key=lambda count: abs(ranges[count][0] - target_range))
         design = ranges[fingers][1]
     return design
@@ -339,18 +391,24 @@ def report(spec, design, context):
                               "tt", 27, vdd)[0]
     low_tail = tail_ma * spec.lowest_current_factor
 
-    # pair conductance at ss, 85 C and the low supply
-    def weak(count, tail, name):
-        return pair_admittance(count, tail, context.folder / "pair_chosen" / f"{name}_{count}", "ss", 85,
+    # pair conductance at the slow corners and the low supply
+    def weak(count, tail, name, temp):
+        return pair_admittance(count, tail, context.folder / "pair_chosen" / f"{name}_{temp:g}_{count}", "ss", temp,
                                low_vdd)[1]
-    pair_ms = weak(fingers, low_tail, "weak")
-    nominal_ms = weak(fingers, tail_ma, "nominal")
-    quarter_ms = weak(quarter, low_tail, "weak")
 
     found = predict(design, all_rows["tt"], reference, pair_ff, vdd)
-    if not found.loss_ms > 0:
-        raise SizeError(f"the predicted open-end loss is {found.loss_ms:.4f} mS with a routing loss of "
-                        f"{reference.routing_ms:.4f} mS, so no loop gain can be given")
+    start = {}
+    for corner, temp in SLOW_CORNERS:
+        loss = predict(design, all_rows[corner], reference, pair_ff, vdd).loss_ms
+        if not (loss > 0 and found.loss_ms > 0):
+            raise SizeError(f"the predicted open-end loss is {min(loss, found.loss_ms):.4f} mS with a routing "
+                            f"loss of {reference.routing_ms:.4f} mS, so no loop gain can be given")
+        low_ms, nominal_ms = weak(fingers, low_tail, "weak", temp), weak(fingers, tail_ma, "nominal", temp)
+        start[corner] = (temp, loss, low_ms, nominal_ms)
+    worst = min(start, key=lambda corner: -start[corner][3] / start[corner][1])
+    temp, loss, pair_ms, nominal_ms = start[worst]
+    quarter_ms = weak(quarter, low_tail, "weak", temp)
+    needed = needed_tail(tail_ma, low_tail, pair_ms, nominal_ms, loss)
     halved = _with(design, varactor__fingers=half)
     values = {
         "predicted_fmin_ghz":                  round(found.fmin_ghz, 4),
@@ -359,14 +417,20 @@ def report(spec, design, context):
         "predicted_weakest_range_pct":         round(weakest_range(design, all_rows, reference, pair_ff, vdd), 3),
         "predicted_halved_range_pct":          round(weakest_range(halved, all_rows, reference, pair_ff, vdd), 3),
         "predicted_loss_ms":                   round(found.loss_ms, 4),
-        "predicted_loop_gain_low_tail":        round(-pair_ms / found.loss_ms, 3),
-        "predicted_loop_gain_ss_nominal_tail": round(-nominal_ms / found.loss_ms, 3),
+        "bragg_ghz":                           round(bragg_ghz(design, all_rows["tt"], reference,
+                                                               found.fmax_ghz), 1),
+        "startup_corner":                      f"{worst}, {low_vdd:g} V",
+        "startup_loss_ms":                     round(loss, 4),
+        "predicted_loop_gain_low_tail":        round(-pair_ms / loss, 3),
+        "predicted_loop_gain_ss_nominal_tail": round(-nominal_ms / loss, 3),
         "pair_conductance_low_tail_ms":        round(pair_ms, 4),
         "pair_conductance_nominal_tail_ms":    round(nominal_ms, 4),
+        "tail_for_unit_loop_gain_ma":          round(needed, 4),
         "quarter_pair_fingers":                quarter,
         "quarter_pair_conductance_ms":         round(quarter_ms, 4),
-        "quarter_pair_loop_gain":              round(-quarter_ms / found.loss_ms, 3),
+        "quarter_pair_loop_gain":              round(-quarter_ms / loss, 3),
         "settled_tail_tt_ma":                  round(tail_ma, 4),
+        "highest_corner_tail_ma":              round(tail_ma * spec.highest_current_factor, 4),
     }
     for name, factor in MIM_CORNERS.items():
         moved = predict(design, all_rows["tt"], reference, pair_ff, vdd, mim=factor)
@@ -376,24 +440,43 @@ def report(spec, design, context):
     return values
 
 
-class StartupError(SizeError):
-    """A sized design whose own report says it would not start, with that report."""
-    def __init__(self, message, sizing):
-        super().__init__(message)
-        self.sizing = sizing
+def needed_tail(tail_ma, low_tail_ma, low_ms, nominal_ms, loss_ms):
+    """Settled tail at tt that would give a loop gain of 1, by a power law through the two tails."""
+    if not (low_ms < 0 and nominal_ms < 0 and loss_ms > 0 and tail_ma > low_tail_ma > 0):
+        return float("nan")
+    exponent = math.log(nominal_ms / low_ms) / math.log(tail_ma / low_tail_ma)
+    if not exponent > 0:
+        return float("nan")
+    return tail_ma * (loss_ms / -nominal_ms) ** (1 / exponent)
 
 
 def startup_miss(sizing, spec):
-    """Why the report's loop gain at ss with the nominal tail cannot start the core, or None."""
+    """Why the report's loop gain at the worst slow corner and the nominal tail cannot start the core, or None."""
     try:
         gain = float(sizing["predicted_loop_gain_ss_nominal_tail"])
         tail = float(sizing["settled_tail_tt_ma"])
+        corner = str(sizing["startup_corner"])
+        needed = float(sizing["tail_for_unit_loop_gain_ma"])
     except (KeyError, TypeError, ValueError) as error:
         raise SizeError(f"the sizing report lacks a usable {error}") from None
     if gain > 1.0:
         return None
-    return (f"startup: the predicted loop gain at ss, 85 C, {spec.supply[0]:g} V and the nominal tail "
-            f"({tail:.3f} mA settled at tt) is {gain:.3f}, not above 1, so the tune points would not settle")
+    need = (f"about {needed:.3f} mA of tail would reach 1" if math.isfinite(needed)
+            else "no tail found by the power law reaches 1")
+    return (f"the predicted loop gain at {corner} and the nominal tail ({tail:.3f} mA settled at tt, "
+            f"the most that the {spec.budget:g} mA budget allows) is {gain:.3f}, not above 1; {need}")
+
+
+def range_miss(sizing, spec):
+    """Why the report's range at the weakest corner misses the tuning-range row, or None."""
+    try:
+        weakest = float(sizing["predicted_weakest_range_pct"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizeError(f"the sizing report lacks a usable {error}") from None
+    if weakest >= spec.tuning_min:
+        return None
+    return (f"the predicted range at the weakest corner is {weakest:.2f} %, under the row's "
+            f"{spec.tuning_min:g} %")
 
 
 # ---------------------------------------------------------------------------
@@ -459,8 +542,11 @@ NOTES = {
         "settled_tail_tt_ma is the mirror testbench's tail at tt, 27 C and vdd, held",
         "within the specification's tail bounds and the budget."),
     ("sizing", "predicted_loop_gain_ss_nominal_tail"): (
-        "Predicted loop gains are the pair's conductance at ss, 85 C and the low",
-        "supply, at the lowest budgeted tail or the nominal one, over the loss at tt."),
+        "Predicted loop gains are the pair's conductance at the low supply, at the",
+        "lowest budgeted tail or the nominal one, over the tank's loss with the",
+        "varactor of the same corner, at the slow corner (85 or -40 C) where the",
+        "nominal one is least. tail_for_unit_loop_gain_ma follows a power law",
+        "through the two tails."),
     ("sizing", "reference_routing_ms"): (
         "reference_routing_ms is the extracted cell's open-end loss less the cascade's.",
         "A negative value means that the cascade overstates the cell's loss."),
@@ -501,12 +587,33 @@ def characterise(spec, folder):
     return Context(folder, all_rows, fingers, tail, pair, conductances, pair_ff)
 
 
-def size(spec_path, out_path, folder, refuse_startup=True):
+def solve_cells(spec, base, all_rows, reference, pair_ff):
+    """The fewest cells that solve within the bounds and keep the Bragg cut-off clear of the band."""
+    vdd = spec.supply[1]
+    refusals = []
+    for cells in cell_counts(base):
+        try:
+            design = solve(spec, _with(base, line__cells=cells), all_rows, reference, pair_ff)
+        except Refusal as refusal:
+            refusals.append(refusal)
+            continue
+        except (SizeError, LineError, design_file.DesignError):
+            continue
+        fmax = predict(design, all_rows["tt"], reference, pair_ff, vdd).fmax_ghz
+        if bragg_ghz(design, all_rows["tt"], reference, fmax) >= BRAGG_FACTOR * fmax:
+            return design
+    if refusals:
+        raise refusals[0]
+    raise SizeError(f"no cell count of {cell_counts(base)} lets the band be centred")
+
+
+def size(spec_path, out_path, folder, refuse=True):
     """Equation step: a design file for the specification, with its predictions.
 
-    A design whose report says it would not start at ss with the nominal
-    tail is refused before the file is written, unless refuse_startup is
-    off, as for the search, which starts from it and measures its own.
+    A design whose report says it would not start at the slow corners with
+    the nominal tail, or whose range at the weakest corner misses the row,
+    is refused before the file is written, unless refuse is off, as for the
+    search, which starts from it and measures its own.
     """
     spec = spec_file.read(spec_path)
     folder = Path(folder)
@@ -517,16 +624,22 @@ def size(spec_path, out_path, folder, refuse_startup=True):
     # The first pass has no wiring; its own extraction gives the wiring and
     # routing loss of the second.
     best = None
+    refusals = []
     for width, spacing in LINES:
-        base = skeleton(spec, width, spacing, 20.0, 6, 0.0, context.pair_fingers, context.tail_fingers)
+        base = skeleton(spec, width, spacing, 20.0, 6, 0.0, context.pair_fingers, context.tail_fingers, 16)
         try:
-            design = solve(spec, base, context.all_rows, NO_REFERENCE, context.pair_ff)
+            design = solve_cells(spec, base, context.all_rows, NO_REFERENCE, context.pair_ff)
+        except Refusal as refusal:
+            refusals.append(refusal)
+            continue
         except (SizeError, LineError, design_file.DesignError):
             continue
         loss = predict(design, context.all_rows["tt"], NO_REFERENCE, context.pair_ff, vdd).loss_ms
         if best is None or loss < best[0]:
             best = (loss, design)
     if best is None:
+        if refusals:
+            raise refusals[0]
         raise SizeError(f"no line of {LINES} lets {spec.path} be sized")
     first = best[1]
     first_path = folder / "first_pass.toml"
@@ -537,9 +650,11 @@ def size(spec_path, out_path, folder, refuse_startup=True):
 
     design = solve(spec, first, context.all_rows, context.reference, context.pair_ff)
     design["sizing"] = {"spec": str(spec_path), "method": METHOD, **report(spec, design, context)}
-    miss = startup_miss(design["sizing"], spec)
-    if miss and refuse_startup:
-        raise StartupError(f"{miss}; {out_path} not written", design["sizing"])
+    if refuse:
+        for row, miss in (("startup", startup_miss(design["sizing"], spec)),
+                          ("tuning_range", range_miss(design["sizing"], spec))):
+            if miss:
+                raise Refusal(row, f"{miss}; {out_path} not written", design["sizing"])
     header = HEADER.format(name=spec.name, spec=spec_path, generator=GENERATOR)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
@@ -646,9 +761,10 @@ def command(args):
     out = args.out or f"designs/{spec.name}.toml"
     try:
         path, design, _ = size(args.spec, out, Path(args.build) / spec.name)
-    except StartupError as error:
+    except Refusal as error:
         print(f"{out}: refused by the equation step")
-        print_sizing(error.sizing)
+        if error.sizing:
+            print_sizing(error.sizing)
         raise
     print(f"{path}: written by the equation step")
     print_sizing(design["sizing"])

@@ -7,39 +7,62 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .design import BOUNDS, KIT
+from .design import BUFFER_RANGE_FF, KIT
 from .errors import ImptuneError
+
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "swvco.limits.toml"
 
 
 class SpecError(ImptuneError):
     pass
 
 
-# Every key with its type and the range that the sizing can serve. The
-# buffer load is the design reader's range, so that a load it would refuse
-# is refused here, before any characterisation.
+# ---------------------------------------------------------------------------
+#  Range of the tool
+# ---------------------------------------------------------------------------
+# Every key with its type and the range that the sizing serves. A band
+# edge may lie a little outside the range of the band centre, which is
+# held on its own. The buffer load is the design reader's range, so that a
+# load it would refuse is refused here, before any characterisation.
+CENTRE_GHZ = (20.0, 28.0)
+
 KEYS = {
-    "name":                  (str,   None),
-    "kit":                   (str,   None),
-    "band.low_ghz":          (float, (10.0, 40.0)),
-    "band.high_ghz":         (float, (10.0, 40.0)),
-    "band.margin_pct":       (float, (0.0, 10.0)),
-    "tuning.min_pct":        (float, (1.0, 30.0)),
-    "tuning.target_low_pct": (float, (1.0, 30.0)),
-    "tuning.target_high_pct": (float, (1.0, 30.0)),
-    "current.core_max_ma":   (float, (0.5, 10.0)),
-    "current.budget_ma":     (float, (0.5, 10.0)),
-    "current.tail_min_ma":   (float, (0.2, 5.0)),
-    "current.tail_max_ma":   (float, (0.2, 5.0)),
-    "current.bias_low_pct":  (float, (-60.0, 0.0)),
-    "current.bias_high_pct": (float, (0.0, 60.0)),
-    "current.mirror_pct":    (float, (0.0, 30.0)),
-    "load.buffer_ff":        (float, BOUNDS["load.buffer_ff"]),
-    "supply.vdd":            (float, (0.9, 1.5)),
-    "supply.low":            (float, (0.9, 1.5)),
-    "supply.high":           (float, (0.9, 1.5)),
-    "startup.loop_gain":     (float, (1.0, 5.0)),
+    "name":                   (str,   None),
+    "kit":                    (str,   None),
+    "band.low_ghz":           (float, (19.0, 29.0)),
+    "band.high_ghz":          (float, (19.0, 29.0)),
+    "band.margin_pct":        (float, (0.0, 5.0)),
+    "tuning.min_pct":         (float, (6.0, 12.0)),
+    "tuning.target_low_pct":  (float, (6.0, 12.0)),
+    "tuning.target_high_pct": (float, (6.0, 12.0)),
+    "current.core_max_ma":    (float, (1.5, 3.0)),
+    "current.budget_ma":      (float, (1.2, 3.0)),
+    "current.tail_min_ma":    (float, (0.5, 2.5)),
+    "current.tail_max_ma":    (float, (0.5, 2.5)),
+    "current.bias_low_pct":   (float, (-40.0, 0.0)),
+    "current.bias_high_pct":  (float, (0.0, 40.0)),
+    "current.mirror_pct":     (float, (0.0, 15.0)),
+    "load.buffer_ff":         (float, BUFFER_RANGE_FF),
+    "supply.vdd":             (float, (0.9, 1.5)),
+    "supply.low":             (float, (0.9, 1.5)),
+    "supply.high":            (float, (0.9, 1.5)),
+    "startup.loop_gain":      (float, (1.0, 3.0)),
 }
+
+
+def table_supplies(path=LIMITS):
+    """Low, nominal and high supply of the specification table."""
+    try:
+        limits = tomllib.loads(Path(path).read_text())
+        nominal = {float(corner["vdd"]) for corner in limits["corner"]}
+        startup = next(row for row in limits["spec"] if row.get("name") == "startup")
+        swept = sorted(float(value) for value in startup["at"]["vdd"])
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError, KeyError, TypeError, ValueError,
+            StopIteration) as error:
+        raise SpecError(f"cannot read the supplies from {path}: {error!r}") from None
+    if len(nominal) != 1 or len(swept) < 2:
+        raise SpecError(f"{path} must give one corner supply and a low and high start-up supply")
+    return swept[0], nominal.pop(), swept[-1]
 
 # The name becomes the design file and build folder, so it is a plain file name.
 NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]*")
@@ -146,6 +169,18 @@ def read(path):
         a, b = values[first], values[second]
         if (order == "below" and not a < b) or (order == "at most" and not a <= b):
             raise SpecError(f"'{first}' = {a:g} must be {order} '{second}' = {b:g}")
+
+    # band centre
+    centre = (values["band.low_ghz"] + values["band.high_ghz"]) / 2
+    if not CENTRE_GHZ[0] <= centre <= CENTRE_GHZ[1]:
+        raise SpecError(f"'band.low_ghz' and 'band.high_ghz' centre the band at {centre:g} GHz, outside "
+                        f"the {CENTRE_GHZ[0]:g} to {CENTRE_GHZ[1]:g} GHz that the tool sizes")
+
+    # supplies of the specification table
+    for key, wanted in zip(("supply.low", "supply.vdd", "supply.high"), table_supplies()):
+        if abs(values[key] - wanted) > 1e-9:
+            raise SpecError(f"'{key}' = {values[key]:g} V, but the specification table runs the core at "
+                            f"{wanted:g} V there")
 
     return Spec(
         path=str(path), name=values["name"],
