@@ -6,7 +6,57 @@ Sizing
 
 The sizing tool turns a specification file into a sized design file in two steps. The equation step (``imptune size SPEC``) chooses every size from the closed-form line, the loaded-line cascade and ngspice characterisation of the devices in the kit's RF form. The search (``imptune search SPEC``, run by ``make size``) then draws, extracts and simulates candidate designs around the equation result with Optuna and keeps the best. Both run on a developer's machine and never in CI, which builds every view from the committed design file.
 
-A specification file holds the band, the margin kept on each side of it, the tuning range and its target window, the current budget with the bias cell's and mirror's spread, the buffer load per side, the supplies and the loop gain wanted at start-up. The client case is ``specs/lo24.toml``. Three more cases in ``tests/cases/`` move the band (``spec_lo22``, 22.00 to 22.40 GHz), the current budget (``spec_lo26_low_current``, 25.80 to 26.10 GHz on 2.2 mA) and the load (``spec_lo24_heavy_load``, 20 fF a side). A malformed, incomplete or out-of-range file is refused with the name of the key before any simulation, and nothing is written. The buffer load takes the range that the design reader can draw, 6.32 to 20 fF a side, so a heavier load is refused by the specification reader.
+A specification file holds the band, the margin kept on each side of it, the tuning range and its target window, the current budget with the bias cell's and mirror's spread, the buffer load per side, the supplies and the loop gain wanted at start-up. The client case is ``specs/lo24.toml``.
+
+The table below gives the range of specifications that the tool sizes. A malformed or incomplete file, or one outside this range, is refused with the name of the key before any simulation, and nothing is written. The supplies are read from the specification table (the corners' supply and the start-up row's three supplies), and the corners are always its seven.
+
+.. list-table:: Range of the sizing tool
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Key
+     - Range
+   * - Band centre, the mean of ``band.low_ghz`` and ``band.high_ghz``
+     - 20 to 28 GHz, each edge within 19 to 29 GHz
+   * - ``band.margin_pct``
+     - 0 to 5 %
+   * - ``tuning.min_pct``, ``tuning.target_low_pct``, ``tuning.target_high_pct``
+     - 6 to 12 %
+   * - ``current.core_max_ma``
+     - 1.5 to 3 mA
+   * - ``current.budget_ma``
+     - 1.2 to 3 mA, at most ``core_max_ma``
+   * - ``current.tail_min_ma``, ``current.tail_max_ma``
+     - 0.5 to 2.5 mA
+   * - ``current.bias_low_pct``, ``current.bias_high_pct``, ``current.mirror_pct``
+     - -40 to 0 %, 0 to 40 % and 0 to 15 %
+   * - ``load.buffer_ff``
+     - 0 to 30 fF per side
+   * - ``supply.low``, ``supply.vdd``, ``supply.high``
+     - 1.08, 1.2 and 1.32 V
+   * - ``startup.loop_gain``
+     - 1 to 3
+
+The buffer load is drawn as one or more cap_cmim per side. No cap is drawn for 0 fF, equal caps in parallel carry a load from the smallest cap_cmim (6.32 fF) up, and two equal caps in series carry a load from 3.16 to 6.32 fF. No cap_cmim is small enough for a load above 0 and under 3.16 fF, so the design reader refuses it with the key's name.
+
+Within the range, each specification gets a design or a refusal. A refusal names the row that cannot be met, the corner and the best figure reached, and no design file is written. The table below gives the refusals.
+
+.. list-table:: Refusals of the sizing tool
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Row
+     - Refused where
+   * - ``core_current``
+     - the tail that the budget allows at the highest corner lies below the specification's ``tail_min_ma``, or even the fewest tail fingers exceed it
+   * - ``startup``
+     - no pair size gives a negative conductance at ss, 85 C, the low supply and the lowest budgeted tail, or the equation step predicts a loop gain of 1 or less at the worse slow corner with the nominal tail (the report gives the tail that a loop gain of 1 would need)
+   * - ``band_low``, ``band_high``
+     - the largest fixed load cannot bring the band down to its target, or the shortest pitch cannot bring it up
+   * - ``tuning_range``
+     - the equation step predicts a range at the weakest corner under the row
+   * - any binding row
+     - a search none of whose trials meets the rows that it measures, each named with its best figure
 
 2 Equation step
 ---------------
@@ -19,8 +69,6 @@ The table below gives the choices that the equation step does not search, with t
 
    * - Choice
      - Reason
-   * - 16 cells
-     - The Bragg cut-off stays far above the band.
    * - Varactor fingers of 1 um at L = 0.13 um
      - The shortest gate gives the best RF-form Q near threshold (13.6 against 3.6 at 0.25 um). Fingers of 0.5 um lose Q to the gate contact, and fingers of 2 um gain under 10 % (*Varactor*).
    * - Pair fingers of 1 um at L = 0.13 um
@@ -28,17 +76,20 @@ The table below gives the choices that the equation step does not search, with t
    * - Short-gate tail mirror, 2 uA to 60 uA to the tail
      - It settles within the start-up budget (*Tail mirror settling within the start-up budget*, candidate B).
 
-The step then runs in this order. Every ngspice run uses one thread and its own folder.
+The step then runs in this order. Every ngspice run uses one thread and its own folder. The cell count, the tail and the pair are chosen by the rules below, and the line, the varactor, the fixed load and the pitch by the cascade.
 
 1. The varactor is characterised at the seven corners of the specification table, per finger, in the RF form.
 2. The tail takes the most even NMOS fingers whose settled current (``imptune mirror``'s testbench at tt) lies within the specification's tail bounds and keeps the core within the budget at the highest corner, that is the budget over 1.26 x 1.08 for the client case. That settled tail is the design file's ``settled_tail_tt_ma``. The ``tail_ma`` of the ``[mirror]`` table is the drawn ratio times the stage current, which the mirror exceeds at tt (1.44 mA drawn against 1.882 mA settled for 48 fingers in the equation step of ``make size-cases`` at commit 53b5eae).
 3. The pair takes the fewest fingers that reach 95 % of the largest negative conductance at ss, 85 C, the low supply and the lowest budgeted tail (0.74 x 0.92 of the nominal tail), because the pair is tail-limited and more fingers add only capacitance.
-4. For each line of W = 6, 8 or 10 um and S = 35 or 40 um, the varactor fingers (an even count, so that half of them is a whole design) are chosen so that the least range over the seven corners lies nearest the middle of the target window, and the fixed load and pitch centre the predicted band on the middle of the band goals. The longest pitch that keeps the core inside 400 um is tried first with the fixed load that centres the band. Where less than the smallest cap_cmim would do, the load is 0 or that cap and the pitch is shortened. The line with the least predicted loss at the varactor's least Q is kept.
-5. This first pass is drawn, extracted and merged (``imptune reduce``). Its wiring capacitance per tap, its wiring at the open end and its routing loss, the open-end loss of the extracted cell less the cascade's, are the reference of the second pass, which repeats step 4 with them. The design file names the reference cell.
+4. The cell count is the fewest whose pitch on the longest line that fits the core stays within the 25 um pitch bound, whose varactor row fits its cell and whose Bragg cut-off, with the largest cell capacitance, is at least three times the predicted fmax. Each tap costs its own routing loss and wiring capacitance (6.2 fF per tap on the client's first pass), so fewer taps leave more of the tank to the varactor. For the client case that is 13 cells. The Bragg cut-off of a uniformly loaded quarter-wave line is 4 N / pi times its resonance, so any count from 3 holds it, and the pitch bound is what sets the count in this range.
+5. For each line of W = 6, 8 or 10 um and S = 35 or 40 um, and the cell count of step 4, the varactor fingers (an even count, so that half of them is a whole design) are chosen so that the least range over the seven corners lies nearest the middle of the target window, and the fixed load and pitch centre the predicted band on the middle of the band goals. The longest pitch that keeps the core inside 400 um is tried first with the fixed load that centres the band. Where less than the smallest cap_cmim would do, the load is 0 or that cap and the pitch is shortened. The line with the least predicted loss at the varactor's least Q is kept.
+6. This first pass is drawn, extracted and merged (``imptune reduce``). Its wiring capacitance per tap, its wiring at the open end and its routing loss, the open-end loss of the extracted cell less the cascade's, are the reference of the second pass, which repeats step 4 with them. The design file names the reference cell.
 
 The prediction is the transverse resonance of the cascade with the large-signal varactor C (averaged over a 0.6 V peak swing), the fixed load and the reference wiring on every tap, and the pair's RF-form capacitance, the buffer load and the reference wiring at the open end. The design file's ``[sizing]`` table records the specification, the method, the predicted tuning ends and range, the range with half the varactor fingers, the predicted loop gain at ss, 85 C and the low supply with the lowest budgeted tail and with the nominal one, the quarter-width pair's conductance at the weakest point, the settled tail at tt, the band with every MIM at cap_wcs and cap_bcs, and the reference. The routing loss of the reference is kept as measured, and a negative one means that the cascade overstates the cell's loss. A pair that is no multiple of 4 or an odd varactor count is refused, because the quarter-width pair or the halved varactor would then be no whole design.
 
-The equation step refuses a design whose predicted loop gain at ss, 85 C, the low supply and the nominal tail is not above 1. It exits 1 with the start-up row, the corner and the figure, and writes no file.
+The start-up prediction is made at both slow corners, ss at 85 C and at -40 C with the low supply. At each, the pair's conductance is taken at the lowest budgeted tail and at the nominal one, and the tank's loss with the varactor rows of that corner (characterised at 1.2 V). The corner with the lower loop gain at the nominal tail is reported as ``startup_corner``. The design file also holds the tail at tt that would give a loop gain of 1 there, from a power law through the two tails, the Bragg cut-off and the tail at the highest corner.
+
+The equation step refuses a design whose predicted loop gain at the worse slow corner and the nominal tail is not above 1, or whose predicted range at the weakest corner is under the row. It exits 1 with the row, the corner and the figure, and writes no file.
 
 3 Five per cent check of the equation step
 ------------------------------------------
@@ -133,14 +184,14 @@ Every case puts its halved range under the 6 % of the tuning-range row, so no eq
 
 ``imptune search SPEC`` (``make size`` for the client case) starts from the equation result and asks Optuna for designs around it. Each trial writes its design file into its own folder, renders it, draws ``swvco_active`` with Magic, extracts it with ``signoff extract``, merges its fingers with ``imptune reduce`` and runs, on that netlist with the model line in the RF form:
 
-* the open-end sweep, ``vctrl`` at 0, 0.2, 0.4 to 0.8 in 0.1 V steps, 1.0 and 1.2 V, at tt, 27 C and 1.2 V; at ss, 85 C and -40 C and at ff, 85 C, all at the low supply with the reference at its lowest budgeted value (0.74 of nominal for the client case); at ff, -40 C and the high supply; and at ss, 85 C and the low supply with the nominal reference;
+* the open-end sweep, ``vctrl`` at 0, 0.2, 0.4 to 0.8 in 0.1 V steps, 1.0 and 1.2 V, at tt, 27 C and 1.2 V; at ss, 85 C and -40 C and at ff, 85 C, all at the low supply with the reference at its lowest budgeted value (0.74 of nominal for the client case); at ff, -40 C and the high supply; and at ss, 85 C and -40 C, both at the low supply with the nominal reference;
 * the sign-off tune deck at tt, 27 C and 1.2 V, at ``vctrl`` = 0, vdd/2 and vdd.
 
-A trial that does not draw, extract, simulate or settle is a failed trial and scores nothing. The searched parameters are the strip width (the equation result's, plus or minus 2 um, 5 to 10 um), the varactor fingers (the equation result's, rounded up to an even count, plus or minus 2, in even counts so that half of them is a whole design), the pair (16 to 40 fingers in steps of 8, so that a quarter of it is a whole number of fingers), the NMOS tail fingers (from 8 under the equation step's count up to it, in steps of 2, so that the settled tail stays within the specification's bounds and the budget), and a shift of the band's target of -6 to +2 % in steps of 0.25 %. A trial whose settled tail at tt falls outside those bounds is refused as a failed trial. The gap stays at 40 um, the widest that the line model holds, because a wider gap gives less capacitance and less loss at the same frequency. The fixed load and the pitch are not searched: each trial centres its predicted band on the shifted target with the equation step, and the shift takes up the equations' error on the extracted cell.
+A trial that does not draw, extract, simulate or settle is a failed trial and scores nothing. The searched parameters are the cell count (the equation result's up to 4 more, because fewer cells would need a pitch past its bound), the strip width (the equation result's, plus or minus 2 um, 5 to 10 um), the varactor fingers (the equation result's, rounded up to an even count, plus or minus 2, in even counts so that half of them is a whole design), the pair (16 to 40 fingers in steps of 8, so that a quarter of it is a whole number of fingers), and a shift of the band's target of -6 to +2 % in steps of 0.25 %. The tail is not searched. It stays at the equation step's count, the most fingers whose settled tail at tt keeps within the specification's bounds and the budget at the highest corner, because the pair is tail-limited and its loop gain follows the tail. The gap stays at 40 um, the widest that the line model holds, because a wider gap gives less capacitance and less loss at the same frequency. The fixed load and the pitch are not searched: each trial centres its predicted band on the shifted target with the equation step, and the shift takes up the equations' error on the extracted cell.
 
 The objective is the least margin over the rows that the trial measures: the loop gain at the lowest budgeted tail against the specification's 1.5, the band ends at tt against the band with its 3 % margin, the range at the weakest corner (the tt range scaled by the least sweep span over the tt one) against the target window, earning nothing above its top, the core current times the highest corner factor against the budget, and the least swing against 0.6 Vpp. A trial that misses one of the last five scores -1 less its worst miss, below every trial that meets them. A trial that meets them scores its least margin, less a thousandth of its current over the budget. The quarter-width pair is never an objective.
 
-The sampler is Optuna's TPE with seed 24, the trial count is the only limit, and the trials run one after another, each with one ngspice thread for each of its six sweeps and its tune deck. The equation result is the first trial. The best trial that meets the rows the search measures is written. Where no trial meets them, the search exits 1, names each row that no trial met with its best figure, and leaves the design file alone. The sized design file records the specification, the sampler, the seed, the trial count, the best trial and the first trial that met the rows the search measures, with the best trial's figures and the equation step's predictions for the chosen design.
+The sampler is Optuna's TPE with seed 24, the trial count is the only limit, and the trials run one after another, each with one ngspice thread for each of its seven sweeps and its tune deck. The study is kept in Optuna's storage, a SQLite file in the build folder, and each trial draws from a sampler seeded by the seed and the trial's place, so a stopped search resumes without repeating a finished trial and writes the design that an uninterrupted one would (README, section 2). The equation result is the first trial. The best trial that meets the rows the search measures is written. Where no trial meets them, the search exits 1, names each row that no trial met with its best figure, and leaves the design file alone. The sized design file records the specification, the sampler, the seed, the trial count, the best trial and the first trial that met the rows the search measures, with the best trial's figures and the equation step's predictions for the chosen design.
 
 A search reproduces its design only if each extraction of a layout gives the same netlist. Magic names the nodes of an extracted net in an order that follows its memory addresses. Two search runs of 2026-12-22 and 2026-12-23 extracted the same layout of trial 3 into merged netlists whose node names differed on 146 lines, and the objective of that trial moved by 1e-4 (-1.0234 against -1.0235). Two further extractions of that layout with ``signoff extract`` gave different netlists, and two with address randomisation off (``setarch -R``) gave the same netlist byte for byte. Trials are therefore built with address randomisation off. The build fails where ``setarch -R`` cannot run.
 

@@ -91,7 +91,8 @@ def line(case):
     hides = ", ".join(["halved varactor" if "varactor" in miss else "quarter pair" for miss in case.hidden]) or "none"
     return (f"{case.name:22s} sized    {ends}  {'within 5 %' if case.within else 'MISSED 5 %'}  "
             f"range {found.range_weak_pct:5.2f} %  loop gain {found.loop_gain_ss:4.2f} nominal at "
-            f"{found.ss_corner}, {found.loop_gain_low:4.2f} lowest tail  idd {case.idd_high:5.3f} mA highest  "
+            f"{found.ss_corner}, {found.loop_gain_low:4.2f} lowest tail  start about {found.start_ns:5.1f} ns  "
+            f"idd {case.idd_high:5.3f} mA highest  "
             f"rows {'met' if case.met else 'missed'}  hides {hides}")
 
 

@@ -3,13 +3,14 @@
 # ---------------------------------------------------------------------------
 import copy
 import hashlib
+import math
 from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
 import optuna
 
 from . import design as design_file
-from . import fom, openend, size, spec as spec_file, trial, tune
+from . import fom, openend, size, spec as spec_file, startup, trial, tune
 from .errors import ImptuneError
 
 GENERATOR = "imptune search"
@@ -47,6 +48,7 @@ class Figures:
     loop_gain_low:  float    # least over the scaled corners and tt at the nominal tail
     loop_gain_ss:   float    # least over ss at the nominal tail
     ss_corner:      str = "" # where loop_gain_ss falls
+    start_ns:       float = math.inf    # estimated from the open-end point there
 
 
 def figures(result):
@@ -77,9 +79,10 @@ def figures(result):
     nominal_ss = {corner: openend.worst(points).loop_gain for corner, points in result.sweeps.items()
                   if corner[0] == "ss" and corner[3] == 1.0}
     ss_worst = min(nominal_ss, key=nominal_ss.get)
+    start_ns = max(startup.estimate_ns(openend.worst(result.sweeps[corner])) for corner in nominal_ss)
     return Figures(found["fmin_ghz"], found["fmax_ghz"], found["range_pct"], found["range_pct"] * weakest,
                    found["swing_vpp"], found["idd_ma"], min(low_tail), nominal_ss[ss_worst],
-                   f"ss, {ss_worst[1]:g} C, {ss_worst[2]:g} V")
+                   f"ss, {ss_worst[1]:g} C, {ss_worst[2]:g} V", start_ns)
 
 
 def margins(found, spec):
@@ -114,7 +117,7 @@ def rows(spec):
         "tuning_range": ("range_weak_pct", "weakest range",             "%",   spec.tuning_min,    "at least"),
         "swing":        ("swing_vpp",      "swing",                     "Vpp", tune.SWING_MIN_VPP, "at least"),
         "core_current": ("idd_ma",         "idd",                       "mA",  spec.core_max,      "at most"),
-        "startup":      ("loop_gain_ss",   "ss nominal-tail loop gain", "",    1.0,                "above"),
+        "startup":      ("start_ns",       "estimated ss nominal-tail start", "ns", startup.LIMIT_NS, "at most"),
     }
 
 
@@ -264,9 +267,10 @@ def params_of(design):
 # The study lives in Optuna's storage, so that a stopped search resumes
 # where it stopped. Each trial gets a sampler seeded from the search's seed
 # and the trial's place in the search, so a resumed search draws what an
-# uninterrupted one would. A trial that was running when the search
-# stopped is closed as failed without a "failure" note, and its place is
-# drawn again.
+# uninterrupted one would. In the default file, a trial that was running
+# when the search stopped is closed as failed without a "failure" note, and
+# its place is drawn again. A storage named with --storage may be shared by
+# searches on other machines, so its running trials are left alone.
 PLACE   = "place"
 FAILURE = "failure"
 FOUND   = "figures"
@@ -315,9 +319,18 @@ def open_study(spec, spec_path, base, folder, sampler, seed, storage=None):
     name = study_name(spec, sampler, seed, fingerprint(spec_path, base))
     study = optuna.create_study(storage=url, study_name=name, direction="maximize", load_if_exists=True,
                                 sampler=sampler_for(sampler, seed, 0))
-    for stale in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,)):
-        study.tell(stale.number, state=optuna.trial.TrialState.FAIL)
+    if storage is None:
+        for stale in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,)):
+            study.tell(stale.number, state=optuna.trial.TrialState.FAIL)
     return study, url
+
+
+def next_place(study, trials):
+    """Lowest place under trials that is neither finished nor running, or None."""
+    running = {one.user_attrs.get(PLACE)
+               for one in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,))}
+    done = counted(study)
+    return next((place_ for place_ in range(trials) if place_ not in done and place_ not in running), None)
 
 
 # ---------------------------------------------------------------------------
@@ -356,9 +369,7 @@ def search(spec_path, out_path, folder, trials=TRIALS, seed=SEED, sampler="tpe",
         return figures(result)
 
     # one trial at a time, each from its own seeded sampler
-    for place_ in range(trials):
-        if place_ in done:
-            continue
+    while (place_ := next_place(study, trials)) is not None:
         study.sampler = sampler_for(sampler, seed, place_)
         waiting = study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.WAITING,))
         if place_ == 0 and not waiting:
@@ -382,7 +393,8 @@ def search(spec_path, out_path, folder, trials=TRIALS, seed=SEED, sampler="tpe",
         least = min(missed or margin, key=(missed or margin).get)
         log(f"trial {place_:3d}: {value:+.4f}  band {found.fmin_ghz:.3f}-{found.fmax_ghz:.3f} GHz  "
             f"range {found.range_weak_pct:.2f} %  swing {found.swing_vpp:.3f} Vpp  idd {found.idd_ma:.3f} mA  "
-            f"loop gain {found.loop_gain_low:.2f} ({found.loop_gain_ss:.2f} at {found.ss_corner})  "
+            f"loop gain {found.loop_gain_low:.2f} ({found.loop_gain_ss:.2f} at {found.ss_corner}, "
+            f"start about {found.start_ns:.1f} ns)  "
             f"least margin {least}  rows {'met' if met else 'missed'}")
 
     done = counted(study)
@@ -429,6 +441,7 @@ def search(spec_path, out_path, folder, trials=TRIALS, seed=SEED, sampler="tpe",
         "trial_loop_gain_low_tail": round(found.loop_gain_low, 3),
         "trial_loop_gain_ss_nominal_tail": round(found.loop_gain_ss, 3),
         "trial_startup_corner": found.ss_corner,
+        "trial_start_estimate_ns": round(found.start_ns, 2),
     }
     header = size.HEADER.format(name=spec.name, spec=spec_path, generator=GENERATOR)
     out_path = Path(out_path)

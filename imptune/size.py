@@ -11,7 +11,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import design as design_file
-from . import loaded, mirror, openend, preview, reduce, spec as spec_file, spice, trial, tune, varactor
+from . import loaded, mirror, openend, preview, reduce, spec as spec_file, spice, startup, trial, tune, varactor
 from .errors import ImptuneError
 from . import line as line_model
 from .line import LineError
@@ -467,6 +467,37 @@ def startup_miss(sizing, spec):
             f"the most that the {spec.budget:g} mA budget allows) is {gain:.3f}, not above 1; {need}")
 
 
+def measured_startup(design_path, design, spec, folder):
+    """Least open-end loop gain of the extracted design at the slow corners, the low supply and the nominal
+    tail, its corner, and the longest start estimated from those points."""
+    netlist, line = trial.build(design_path, folder)
+    low = spec.supply[0]
+    corners = [("ss", temp, low, 1.0) for _, temp in SLOW_CORNERS]
+    sweeps = trial.sweep(design, Path(folder) / "sweep", netlist, line, corners)
+    worst_points = {corner: openend.worst(points) for corner, points in sweeps.items()}
+    worst = min(worst_points, key=lambda corner: worst_points[corner].loop_gain)
+    longest = max(startup.estimate_ns(point) for point in worst_points.values())
+    return worst_points[worst].loop_gain, f"ss, {worst[1]:g} C, {worst[2]:g} V", longest
+
+
+def measured_miss(sizing, spec):
+    """Why the extracted design's estimated start at the slow corners misses the start-up row, or None."""
+    try:
+        gain = float(sizing["extracted_loop_gain_ss_nominal_tail"])
+        corner = str(sizing["extracted_startup_corner"])
+        start = sizing["extracted_start_estimate_ns"]
+        start = math.inf if start == "none" else float(start)
+        tail = float(sizing["settled_tail_tt_ma"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizeError(f"the sizing report lacks a usable {error}") from None
+    if start <= startup.LIMIT_NS:
+        return None
+    return (f"the extracted design's start at the slow corners, the low supply and the nominal tail "
+            f"({tail:.3f} mA settled at tt, the most that the {spec.budget:g} mA budget allows) is estimated "
+            f"at {start:.1f} ns from its open-end loop gain, least {gain:.3f} at {corner}, over the "
+            f"{startup.LIMIT_NS:g} ns row")
+
+
 def range_miss(sizing, spec):
     """Why the report's range at the weakest corner misses the tuning-range row, or None."""
     try:
@@ -655,6 +686,18 @@ def size(spec_path, out_path, folder, refuse=True):
                           ("tuning_range", range_miss(design["sizing"], spec))):
             if miss:
                 raise Refusal(row, f"{miss}; {out_path} not written", design["sizing"])
+
+        # The predicted loop gain has been kinder than the extracted cell's,
+        # so the design is drawn and extracted before it is written.
+        final_path = folder / "final.toml"
+        final_path.write_text(dumps(design))
+        gain, corner, start = measured_startup(final_path, design_file.load(final_path), spec, folder / "final")
+        design["sizing"]["extracted_loop_gain_ss_nominal_tail"] = round(gain, 3)
+        design["sizing"]["extracted_startup_corner"] = corner
+        design["sizing"]["extracted_start_estimate_ns"] = round(start, 2) if math.isfinite(start) else "none"
+        miss = measured_miss(design["sizing"], spec)
+        if miss:
+            raise Refusal("startup", f"{miss}; {out_path} not written", design["sizing"])
     header = HEADER.format(name=spec.name, spec=spec_path, generator=GENERATOR)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)

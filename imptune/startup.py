@@ -90,6 +90,25 @@ def growth_bound(point):
     return GROWTH_MARGIN * point.loss_ms * 1e-3 * excess / (2 * point.c_ff * 1e-15)
 
 
+# Bias and tail settle within this of the ramp (the start-up budget), and
+# the envelope then grows from the injected noise at the small-signal rate.
+SETTLE_NS = 8.0
+
+
+def estimate_ns(point, settle_ns=SETTLE_NS):
+    """Start time from an open-end point: settling, then small-signal growth from the noise to 90 % of the
+    started swing. A point that cannot grow gives infinity."""
+    values = (point.g_ms, point.loss_ms, point.c_ff)
+    if not (all(map(math.isfinite, values)) and point.loss_ms > 0 and point.c_ff > 0):
+        raise StartupError(f"no start estimate from G = {point.g_ms} mS, a loss of {point.loss_ms} mS "
+                           f"and C = {point.c_ff} fF")
+    rate = point.loss_ms * 1e-3 * (point.loop_gain - 1) / (2 * point.c_ff * 1e-15)
+    if not rate > 0:
+        return math.inf
+    noise_vpp = 2 * math.sqrt(2) * NOISE_UV * 1e-6
+    return settle_ns + math.log(THRESHOLD * STARTED / noise_vpp) / rate * 1e9
+
+
 def start_time(time, differential, periods=PERIODS, tolerance=TOLERANCE, started_vpp=STARTED,
                threshold=THRESHOLD):
     """Time from the ramp start until the envelope first reaches 90 % of its settled value.

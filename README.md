@@ -4,7 +4,15 @@ Imptune is a 24 GHz standing-wave LO core on the IHP SG13G2 open PDK, together w
 
 Every view is built from one sized design file. `imptune render` turns it into the Magic Tcl, the xschem sizes and the model line, and xschem and Magic build the netlists and the GDS from these. `signoff extract` extracts `swvco_active`, and `imptune reduce` merges its parallel fingers into the netlist that signoff takes as the cell's extracted netlist. `signoff run` then checks the cells and runs the tune and start-up testbenches on that netlist with the model line.
 
-A specification file (TOML) gives the band, tuning range, current budget, load per side, supplies and start-up loop gain of one case. The client case is in `specs/`, and further cases for the sizing checks are `tests/cases/spec_*.toml`. `imptune size` turns a specification into a design file by equations, and `imptune search` refines that result with Optuna on the extracted cell.
+A specification file (TOML) gives the band, tuning range, current budget, load per side, supplies and start-up loop gain of one case. The client case is in `specs/`, and further cases for the sizing checks are `tests/cases/spec_*.toml`. `imptune size` turns a specification into a design file by equations, and `imptune search` refines that result with Optuna on the extracted cell. Within the tool's range each specification gets a design or a refusal that names the row that cannot be met, the corner and the best figure reached. A file outside the range is refused before any simulation, with the key's name. The table below gives the range.
+
+| Key | Range |
+|---|---|
+| Band centre, `(band.low_ghz + band.high_ghz) / 2` | 20 to 28 GHz |
+| `tuning.min_pct`, `tuning.target_low_pct`, `tuning.target_high_pct` | 6 to 12 % |
+| `current.core_max_ma` | 1.5 to 3 mA |
+| `load.buffer_ff` | 0 to 30 fF per side |
+| `supply.low`, `supply.vdd`, `supply.high` | 1.08, 1.2 and 1.32 V, those of the specification table |
 
 ## 1 Ports
 
@@ -32,8 +40,8 @@ The commands below are run from the top of the repository. `PDK_ROOT` must name 
 | `make test` | Builds the views, runs the unit tests (pytest), then runs `signoff run signoff/swvco.toml` whole, and fails when either fails |
 | `make size` | Runs the Optuna search on the extracted cell around the equation result of `SPEC` and writes its best trial that meets the rows to the design file `DESIGN`. Where no trial meets them, it exits 1, names each row with its best figure and leaves the file alone. It runs on a developer's machine only, never in CI |
 | `make size-random` | The same search with Optuna's random sampler, written to `build/search/random.toml` for comparison |
-| `make size-cases` | Runs the equation step and its 5 % check at tt on `SPEC` and on every `tests/cases/spec_*.toml`, and fails when any case misses |
-| `make search-cases` | Runs the search with `CASE_TRIALS` trials and the 5 % check on every `tests/cases/spec_*.toml`, and fails when any case misses. It runs on a developer's machine only |
+| `make size-cases` | Runs the equation step on `SPEC` and on every `tests/cases/spec_*.toml`, then draws and extracts each design and runs the tune deck at tt and the open-end sweeps of a search trial on it. It prints one line a case (predicted against simulated tuning ends, range at the weakest corner, loop gain at ss with the nominal tail and at the lowest budgeted tail, core current at the highest corner, rows met, hidden faults) or the refusal, and fails when a sized case misses the 5 % or a case cannot be sized or checked. A refusal is no miss |
+| `make search-cases` | The same with the search of `CASE_TRIALS` trials on every `tests/cases/spec_*.toml`. It runs on a developer's machine only |
 | `make crossings` | Runs the specification rows in signoff at the corners of the limits and at the crossings of `signoff/corners/crossings.toml` (slow and cold, fast and hot at the low supply, the MIM corners against the transistor corners), as `signoff run signoff/swvco.toml -D corners=crossings --only spec`. Signoff's exit status decides. It runs outside CI |
 | `make size-corners` | Draws every `tests/cases/size_*.toml` and runs drc, lvs and pex in signoff on each, one line a case. Each case is decided by the exit status of its signoff run |
 | `make openend` | Prints the open-end admittance and loop gain of the extracted core on the model line at four corners, `vctrl` from 0 to 1.2 V, and fails where the core cannot start. It reads the netlist of the last signoff run |
@@ -46,7 +54,11 @@ The commands below are run from the top of the repository. `PDK_ROOT` must name 
 | `make clean` | Removes the build folder |
 | `make lock` | Copies the locked specification table from the shared lock folder beside the repository |
 
-`DESIGN` selects another sized design file (default `designs/lo24.toml`), `BUILD` another build folder (default `build`) and `SPEC` another specification (default `specs/lo24.toml`). `SEARCH_TRIALS` and `SEARCH_SEED` set the search, 40 trials with seed 24 by default, and `CASE_TRIALS` the trials of each case of `make search-cases`, 8 by default.
+`DESIGN` selects another sized design file (default `designs/lo24.toml`), `BUILD` another build folder (default `build`) and `SPEC` another specification (default `specs/lo24.toml`). `SEARCH_TRIALS` and `SEARCH_SEED` set the search, 40 trials with seed 24 by default, `CASE_TRIALS` the trials of each case of `make search-cases`, 8 by default, and `CASE_JOBS` the cases run at a time by both case targets, 3 by default.
+
+A search keeps its study in Optuna's storage, by default the SQLite file `study.db` in its build folder (`build/search/lo24/study.db` for `make size`). Each trial is written there as it finishes, so a search that is stopped or crashes resumes when the same command is run again: finished trials are not repeated, and a trial that was running is drawn again. Every trial draws from a sampler seeded by the search's seed and the trial's place, so a resumed search gives the same design as an uninterrupted one. The study is named by the specification file, the equation result, the sampler and the seed, so a changed specification starts a new study in the same file. Removing `study.db` starts every study afresh.
+
+Several machines can share one study through Optuna's database storage. A server that every machine reaches holds the study (for example PostgreSQL or MySQL, with its Python driver installed beside Optuna), and each machine runs the same command with `--storage URL`, such as `imptune search specs/lo24.toml --storage postgresql://USER@HOST/imptune`. Each search takes the lowest place that is neither finished nor running, so the machines share out the trials. Trials that run at once see different finished trials, so a shared search does not reproduce a single machine's design trial for trial. A named storage may hold other machines' running trials, so a trial left running by a machine that stopped is not drawn again on its own: it must be marked failed in the storage (for example with `optuna.Study.tell`) before its place is redrawn. A single machine with its SQLite file stays the default, and the project runs no database server.
 
 The make targets call `python3 -m imptune.cli`, which is also installed as the `imptune` command. Each subcommand exits with status 1 on any failure. The table below gives the subcommands.
 
@@ -62,7 +74,8 @@ The make targets call `python3 -m imptune.cli`, which is also installed as the `
 | `reduce` | Merges the parallel fingers of an extracted netlist |
 | `size` | Sizes a design for a specification by equations |
 | `size-check` | Predicted tuning ends against the tune runs at tt. It also prints the faults that the sizing report says the design would hide, and its exit status follows the 5 % check alone |
-| `search` | Optuna search on the extracted cell around the equations |
+| `search` | Optuna search on the extracted cell around the equations, kept in Optuna's storage (`--storage URL`) |
+| `cases` | Sizes each specification given, by the equations or with `--search`, checks it on the extracted cell and prints one line a case |
 | `crossings` | Least open-end loop gain at each crossing of `signoff/corners/crossings.toml`, figures only |
 | `startup` | One run of the start-up testbench, called by signoff. A core that has not started prints no `t_start_ns`. `--reference-scale` scales the reference and `--no-early-end` runs to the window end, for characterisation |
 | `tune-figures` | Figures of one run of the tune testbench, called by signoff |
