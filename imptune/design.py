@@ -4,6 +4,7 @@
 import math
 import tomllib
 from pathlib import Path
+from typing import NamedTuple
 
 from .errors import ImptuneError
 
@@ -19,6 +20,11 @@ GRID_UM = 0.005
 
 # buffer load per side that the open end can draw (fF)
 BUFFER_RANGE_FF = (0.0, 30.0)
+
+# Largest buffer cap, twice the smallest cap_cmim, so that a load just above
+# it splits into caps that can still be drawn. Up to 2.85 um a side the caps
+# keep the open end of the client design within the core width.
+BUFFER_CAP_MAX_FF = 12.64
 
 # The kit generators draw finger widths and lengths on a 10 nm grid, and
 # finger columns off that grid break the Via1 enclosures.
@@ -85,7 +91,7 @@ BOUNDS = {
     "varactor.finger_width_um":    (0.5,         2.0),
     "varactor.length_um":          (0.13,        0.5),
     "load.fixed_ff":               (CMIM_MIN_FF, 40.0),
-    "load.buffer_ff":              (CMIM_MIN_FF, 20.0),
+    "load.buffer_ff":              BUFFER_RANGE_FF,
     "pair.fingers":                (4,           40),
     "pair.finger_width_um":        (0.5,         2.0),
     "pair.length_um":              (0.13,        0.2),
@@ -151,7 +157,17 @@ LOAD_OFFSET     = 4.5
 LOAD_CLEARANCE  = 2.63
 TAP0_OFFSET     = 7.0
 TAP0_CLEARANCE  = 5.13
+TAP0_RISER_GAP  = 7.0
 TAP0_X_MIN      = 60.0
+
+# buffer caps in a column toward the centre line
+MIM_GAP          = 1.2
+PLATE_OFFSET     = 1.0
+PLATE_STACK      = 0.45
+PLATE_REACH      = 0.87
+SERIES_PLATE_GAP = 0.5
+TOP_METAL1_SPACE = 1.64
+CENTRE_CLEARANCE = 0.5
 
 # varactor row: straps either side of the gate stack, reach of its Metal1
 STRAP_OFFSET   = 2.26
@@ -269,7 +285,7 @@ def load(path):
     _positive(design, "line.cells", "line.pitch_um", "line.width_um", "line.spacing_um",
               "shield.bar_width_um", "shield.bar_pitch_um", "shield.row_gap_um",
               "varactor.fingers", "varactor.finger_width_um", "varactor.length_um",
-              "load.buffer_ff", "pair.fingers", "pair.finger_width_um", "pair.length_um",
+              "pair.fingers", "pair.finger_width_um", "pair.length_um",
               "mirror.reference_ua", "mirror.stage_ua", "mirror.tail_ma",
               "mirror.pmos_input_fingers", "mirror.pmos_output_fingers",
               "mirror.nmos_input_fingers", "mirror.nmos_tail_fingers",
@@ -301,13 +317,13 @@ def load(path):
 #  cap_cmim sizing
 # ---------------------------------------------------------------------------
 
-def cmim_side_um(capacitance_ff, key="cap_cmim"):
-    """Side of a square cap_cmim of the given value, on the manufacturing grid."""
+def cmim_side_um(capacitance_ff, key="cap_cmim", grid=GRID_UM):
+    """Side of a square cap_cmim of the given value, on the manufacturing grid or a coarser one."""
     if not math.isfinite(capacitance_ff) or capacitance_ff <= 0:
         raise DesignError("a cap_cmim must have a positive value")
     a, b = CMIM_AREA_FF, 4 * CMIM_EDGE_FF
     side = (-b + math.sqrt(b * b + 4 * a * capacitance_ff)) / (2 * a)
-    side = round(side / GRID_UM) * GRID_UM
+    side = round(side / grid) * grid
     if not CMIM_MIN_UM <= side <= CMIM_MAX_UM:
         raise DesignError(f"'{key}': a {capacitance_ff:g} fF cap_cmim needs a side of {side:.3f} um, "
                           f"outside {CMIM_MIN_UM} to {CMIM_MAX_UM} um")
@@ -317,6 +333,47 @@ def cmim_side_um(capacitance_ff, key="cap_cmim"):
 def cmim_outline_um(side_um):
     """Half of the bottom plate of a cap_cmim, 0.6 um beyond the MIM."""
     return side_um / 2.0 + 0.6
+
+
+class BufferCaps(NamedTuple):
+    """Caps of one open end: form is none, parallel or series."""
+    count:   int
+    form:    str
+    side_um: float
+    cap_ff:  float
+
+    @property
+    def total_ff(self):
+        if self.form == "series":
+            return self.cap_ff / self.count
+        return self.cap_ff * self.count
+
+
+def buffer_caps(buffer_ff):
+    """Caps that draw a buffer load of one side, within BUFFER_RANGE_FF."""
+    key = "load.buffer_ff"
+    if isinstance(buffer_ff, bool) or not isinstance(buffer_ff, (int, float)) or not math.isfinite(buffer_ff):
+        raise DesignError(f"'{key}' must be a finite number of fF, not {buffer_ff!r}")
+    low, high = BUFFER_RANGE_FF
+    if not low <= buffer_ff <= high + 1e-9:
+        raise DesignError(f"'{key}' is {buffer_ff:g} fF, outside the range {low:g} to {high:g} fF")
+    if buffer_ff == 0:
+        return BufferCaps(0, "none", 0.0, 0.0)
+
+    # Below the smallest cap_cmim, two caps of twice the load go in series.
+    if buffer_ff >= CMIM_MIN_FF - 1e-9:
+        count = math.ceil(buffer_ff / BUFFER_CAP_MAX_FF - 1e-9)
+        form, each = "parallel", buffer_ff / count
+    elif 2 * buffer_ff >= CMIM_MIN_FF - 1e-9:
+        count, form, each = 2, "series", 2 * buffer_ff
+    else:
+        raise DesignError(
+            f"'{key}' is {buffer_ff:g} fF, but no cap_cmim is that small: the smallest is {CMIM_MIN_FF:g} fF "
+            f"(a {CMIM_MIN_UM:g} um square), so the least load that two in series give is {CMIM_MIN_FF / 2:g} fF")
+    # Magic's cap_cmim generator draws the MIM on the 10 nm grid, so the
+    # side is taken on that grid for LVS to see the drawn value.
+    side = cmim_side_um(each, key, DEVICE_GRID_UM)
+    return BufferCaps(count, form, side, round(cmim_ff(side), 4))
 
 
 # ---------------------------------------------------------------------------
@@ -409,7 +466,24 @@ def bypass_plan(bypass, x_short):
     }
 
 
-def floorplan(design, buffer_side, fixed_side):
+def buffer_column(buffer, line_width):
+    """Pitch of the column and offsets toward the centre line of the lower series cap and the vss stack."""
+    if not buffer.count:
+        return {"buffer_pitch": 0.0, "buffer_series_dy": 0.0, "buffer_plate_dy": 0.0}
+    half = cmim_outline_um(buffer.side_um)
+    pitch = buffer.side_um + MIM_GAP
+    if buffer.form == "parallel":
+        return {"buffer_pitch": pitch, "buffer_series_dy": 0.0,
+                "buffer_plate_dy": (buffer.count - 1) * pitch + half + PLATE_OFFSET}
+
+    # The lower cap's top plate is vss on TopMetal1, so it keeps the
+    # TopMetal1 space from the conductor.
+    series = max(line_width / 2.0, half) + TOP_METAL1_SPACE + half
+    return {"buffer_pitch": pitch, "buffer_series_dy": series,
+            "buffer_plate_dy": series + half + SERIES_PLATE_GAP + PLATE_REACH}
+
+
+def floorplan(design, buffer, fixed_side):
     line, varactor, pair = design["line"], design["varactor"], design["pair"]
     shield = design["shield"]
     plan = mirror_plan(design["mirror"])
@@ -420,10 +494,16 @@ def floorplan(design, buffer_side, fixed_side):
                   plan["nmos_gate_x"] + TAIL_CLEARANCE + TAIL_OFFSET,
                   plan["mirror_right"] + PAIR_CLEARANCE - pair_span)
     pair_end = pair_x0 + pair_span
-    buffer_half = cmim_outline_um(buffer_side)
     riser_x = pair_end + RISER_OFFSET
-    load_x = riser_x + max(LOAD_OFFSET, LOAD_CLEARANCE + buffer_half)
-    x_tap0 = max(TAP0_X_MIN, load_x + max(TAP0_OFFSET, buffer_half + TAP0_CLEARANCE))
+
+    # buffer column, with no room kept where there is none
+    if buffer.count:
+        buffer_half = cmim_outline_um(buffer.side_um)
+        load_x = riser_x + max(LOAD_OFFSET, LOAD_CLEARANCE + buffer_half)
+        x_tap0 = max(TAP0_X_MIN, load_x + max(TAP0_OFFSET, buffer_half + TAP0_CLEARANCE))
+    else:
+        load_x = riser_x
+        x_tap0 = max(TAP0_X_MIN, riser_x + TAP0_RISER_GAP)
     length = line["cells"] * line["pitch_um"]
     x_short = x_tap0 + length
     plan.update({
@@ -437,6 +517,13 @@ def floorplan(design, buffer_side, fixed_side):
     half = line["width_um"] / 2.0
     y_a = Y_CENTRE + (line["spacing_um"] + line["width_um"]) / 2.0
     y_b = Y_CENTRE - (line["spacing_um"] + line["width_um"]) / 2.0
+    column = buffer_column(buffer, line["width_um"])
+    buffer_reach = column["buffer_plate_dy"] + PLATE_REACH + CENTRE_CLEARANCE
+    if buffer.count and buffer_reach > y_a - Y_CENTRE + 1e-9:
+        raise DesignError(
+            f"'load.buffer_ff': {buffer.count} buffer caps in {buffer.form} reach {buffer_reach:.2f} um toward the "
+            f"centre line, past the {y_a - Y_CENTRE:.2f} um that 'line.spacing_um' and 'line.width_um' leave")
+    plan.update(column)
     reach = varactor_reach_um(varactor)
     if shield["row_gap_um"] < 2 * (reach + METAL1_SPACE) - 1e-9:
         raise DesignError(
@@ -476,11 +563,12 @@ def floorplan(design, buffer_side, fixed_side):
 
 def derive(design):
     line, load = design["line"], design["load"]
-    buffer_side = cmim_side_um(load["buffer_ff"], "load.buffer_ff")
+    buffer = buffer_caps(load["buffer_ff"])
     fixed_side = cmim_side_um(load["fixed_ff"], "load.fixed_ff") if load["fixed_ff"] > 0 else 0.0
     return {
         "line_length_um": line["cells"] * line["pitch_um"],
-        "buffer_side_um": buffer_side,
+        "buffer": buffer,
+        "buffer_side_um": buffer.side_um,
         "fixed_side_um": fixed_side,
-        "floorplan": floorplan(design, buffer_side, fixed_side),
+        "floorplan": floorplan(design, buffer, fixed_side),
     }

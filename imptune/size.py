@@ -442,7 +442,8 @@ def report(spec, design, context):
 
 def needed_tail(tail_ma, low_tail_ma, low_ms, nominal_ms, loss_ms):
     """Settled tail at tt that would give a loop gain of 1, by a power law through the two tails."""
-    if not (low_ms < 0 and nominal_ms < 0 and loss_ms > 0 and tail_ma > low_tail_ma > 0):
+    if not (low_ms < 0 and nominal_ms < 0 and loss_ms > 0 and tail_ma > 0 and low_tail_ma > 0
+            and tail_ma != low_tail_ma):
         return float("nan")
     exponent = math.log(nominal_ms / low_ms) / math.log(tail_ma / low_tail_ma)
     if not exponent > 0:

@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .design import BUFFER_RANGE_FF, KIT
+from .design import BUFFER_RANGE_FF, KIT, buffer_caps
 from .errors import ImptuneError
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "swvco.limits.toml"
@@ -169,6 +169,12 @@ def read(path):
         a, b = values[first], values[second]
         if (order == "below" and not a < b) or (order == "at most" and not a <= b):
             raise SpecError(f"'{first}' = {a:g} must be {order} '{second}' = {b:g}")
+
+    # buffer load that the open end can draw
+    try:
+        buffer_caps(values["load.buffer_ff"])
+    except ImptuneError as error:
+        raise SpecError(str(error)) from None
 
     # band centre
     centre = (values["band.low_ghz"] + values["band.high_ghz"]) / 2

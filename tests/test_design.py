@@ -11,7 +11,9 @@ from pathlib import Path
 import pytest
 
 from imptune import cli
-from imptune.design import DesignError, cmim_side_um, load, scaled_reference
+from imptune.design import (BOUNDS, BUFFER_CAP_MAX_FF, BUFFER_RANGE_FF, CMIM_MIN_FF, CORE_WIDTH_MAX_UM,
+                            DEVICE_GRID_UM, TAP0_RISER_GAP, TAP0_X_MIN, BufferCaps, DesignError,
+                            buffer_caps, cmim_ff, cmim_side_um, load, scaled_reference)
 
 ROOT = Path(__file__).resolve().parent.parent
 LO24 = ROOT / "designs" / "lo24.toml"
@@ -142,12 +144,22 @@ def test_sizing_with_a_nested_value_fails(tmp_path, tail):
 
 @pytest.mark.parametrize("key", [
     "line__cells", "line__pitch_um", "shield__bar_width_um", "varactor__fingers",
-    "pair__finger_width_um", "mirror__tail_ma", "bypass__count", "load__buffer_ff",
+    "pair__finger_width_um", "mirror__tail_ma", "bypass__count",
 ])
 @pytest.mark.parametrize("value", [0, -1])
 def test_zero_or_negative_size_fails(variant, key, value):
     with pytest.raises(DesignError, match=key.replace("__", r"\.")):
         load(variant(**{key: value}))
+
+
+def test_no_buffer_load_loads(variant):
+    design = load(variant(load__buffer_ff=0.0))
+    assert design["derived"]["buffer"].count == 0
+
+
+def test_negative_buffer_load_fails(variant):
+    with pytest.raises(DesignError, match=r"'load\.buffer_ff' must not be negative"):
+        load(variant(load__buffer_ff=-1.0))
 
 
 def test_shield_bar_just_under_pitch_loads(variant):
@@ -202,6 +214,83 @@ def test_cmim_side_gives_10ff():
 def test_cmim_side_rejects_zero_or_negative(capacitance):
     with pytest.raises(DesignError, match="positive"):
         cmim_side_um(capacitance)
+
+
+# ---------------------------------------------------------------------------
+#  Buffer caps
+# ---------------------------------------------------------------------------
+
+def grid_error_ff(plan):
+    """Most that the drawn caps can miss the load by, from the 10 nm grid of the side."""
+    step = cmim_ff(plan.side_um + DEVICE_GRID_UM / 2) - plan.cap_ff
+    return plan.count * step if plan.form == "parallel" else step / plan.count
+
+
+def test_no_buffer_load_draws_no_cap():
+    assert buffer_caps(0.0) == BufferCaps(0, "none", 0.0, 0.0)
+
+
+@pytest.mark.parametrize("load_ff, count, form, side_um", [
+    (CMIM_MIN_FF, 1, "parallel", 2.0),
+    (6.31, 2, "series", 2.85),
+    (CMIM_MIN_FF / 2, 2, "series", 2.0),
+    (BUFFER_CAP_MAX_FF, 1, "parallel", 2.85),
+    (BUFFER_CAP_MAX_FF + 0.01, 2, "parallel", 2.0),
+    (2 * BUFFER_CAP_MAX_FF, 2, "parallel", 2.85),
+    (2 * BUFFER_CAP_MAX_FF + 0.01, 3, "parallel", 2.32),
+    (30.0, 3, "parallel", 2.53),
+])
+def test_buffer_caps_plan(load_ff, count, form, side_um):
+    plan = buffer_caps(load_ff)
+    assert (plan.count, plan.form) == (count, form)
+    assert plan.side_um == pytest.approx(side_um)
+    assert round(plan.side_um / DEVICE_GRID_UM, 6).is_integer()
+    assert plan.cap_ff >= CMIM_MIN_FF - 1e-9
+
+
+@pytest.mark.parametrize("load_ff", [3.16, 4.0, 6.31, 6.32, 10.0, 12.64, 12.65, 20.0, 25.29, 29.99, 30.0])
+def test_buffer_caps_total_is_the_load(load_ff):
+    plan = buffer_caps(load_ff)
+    assert plan.total_ff == pytest.approx(load_ff, abs=grid_error_ff(plan) + 1e-6)
+
+
+@pytest.mark.parametrize("load_ff, message", [
+    (3.15, "no cap_cmim is that small"),
+    (0.01, "no cap_cmim is that small"),
+    (30.01, "outside the range 0 to 30 fF"),
+    (-0.01, "outside the range"),
+    (math.nan, "finite number"),
+    (math.inf, "finite number"),
+    ("10", "finite number"),
+    (None, "finite number"),
+    (True, "finite number"),
+])
+def test_buffer_load_that_cannot_be_drawn_fails(load_ff, message):
+    with pytest.raises(DesignError, match=r"'load\.buffer_ff'.*" + message):
+        buffer_caps(load_ff)
+
+
+def test_buffer_range_is_the_bound():
+    assert BUFFER_RANGE_FF == (0.0, 30.0)
+    assert BOUNDS["load.buffer_ff"] == BUFFER_RANGE_FF
+
+
+def test_buffer_load_below_two_caps_in_series_fails_on_reading(variant):
+    with pytest.raises(DesignError, match=r"'load\.buffer_ff' is 3\.15 fF.*no cap_cmim"):
+        load(variant(load__buffer_ff=3.15))
+
+
+@pytest.mark.parametrize("load_ff", [0.0, 4.0, 10.0, 30.0])
+def test_buffer_column_keeps_the_first_tap_of_the_client_design(variant, load_ff):
+    plan = load(variant(load__buffer_ff=load_ff))["derived"]["floorplan"]
+    assert plan["core_width"] <= CORE_WIDTH_MAX_UM
+    if load_ff:
+        assert plan["x_tap0"] == load(LO24)["derived"]["floorplan"]["x_tap0"]
+
+
+def test_no_buffer_load_keeps_no_room(variant):
+    none = load(variant(load__buffer_ff=0.0))["derived"]["floorplan"]
+    assert none["x_tap0"] == max(TAP0_X_MIN, none["riser_x"] + TAP0_RISER_GAP)
 
 
 # ---------------------------------------------------------------------------

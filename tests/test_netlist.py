@@ -174,6 +174,38 @@ def test_fixed_loads_on_every_tap(lo24):
 
 
 # ---------------------------------------------------------------------------
+#  buffer loads
+# ---------------------------------------------------------------------------
+def buffer_loads(elements):
+    return {name: tokens[1:3] for name, tokens in elements.items() if name.startswith(("CLA", "CLB"))}
+
+
+def buffer_sides(elements):
+    return {tokens[4] for name, tokens in elements.items() if name.startswith(("CLA", "CLB"))}
+
+
+def test_one_buffer_cap_a_side(lo24):
+    _, elements = lo24
+    assert buffer_loads(elements) == {"CLA[0]": ["la[0]", "vss"], "CLB[0]": ["lb[0]", "vss"]}
+
+
+@pytest.mark.parametrize("case, expected", [
+    ("size_buffer_none", {}),
+    ("size_buffer_largest", {f"CL{side.upper()}[{index}]": [f"l{side}[0]", "vss"]
+                             for side in ("a", "b") for index in range(3)}),
+    ("size_buffer_series", {"CLA[0]": ["la[0]", "cla_mid"], "CLA[1]": ["vss", "cla_mid"],
+                            "CLB[0]": ["lb[0]", "clb_mid"], "CLB[1]": ["vss", "clb_mid"]}),
+])
+def test_buffer_caps_follow_the_load(tmp_path, case, expected):
+    design_path = ROOT / "tests" / "cases" / f"{case}.toml"
+    _, elements = build_netlist(design_path, tmp_path)
+    assert buffer_loads(elements) == expected
+    if expected:
+        side = design_file.load(design_path)["derived"]["buffer"].side_um
+        assert buffer_sides(elements) == {f"w={side:g}e-6"}
+
+
+# ---------------------------------------------------------------------------
 #  swvco_core
 # ---------------------------------------------------------------------------
 CORE_PORTS = ["vdd", "vss", "vctrl", "ibias"]

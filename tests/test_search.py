@@ -7,14 +7,14 @@ from pathlib import Path
 import optuna
 import pytest
 
-from imptune import cli, design as design_file, openend, search, size, spec as spec_file, trial
+from imptune import cli, design as design_file, openend, search, size, spec as spec_file, startup, trial
 from imptune.search import Figures, SearchError
 from imptune.tune import Point
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = spec_file.read(ROOT / "specs" / "lo24.toml")
 GOOD = Figures(fmin_ghz=22.9, fmax_ghz=25.1, range_tt_pct=9.2, range_weak_pct=8.8, swing_vpp=1.05,
-               idd_ma=1.9, loop_gain_low=1.1, loop_gain_ss=1.3)
+               idd_ma=1.9, loop_gain_low=1.1, loop_gain_ss=1.3, ss_corner="ss, 85 C, 1.08 V", start_ns=12.0)
 
 
 # ---------------------------------------------------------------------------
@@ -27,7 +27,7 @@ def test_good_trial_meets_the_rows():
 
 @pytest.mark.parametrize("change", [
     {"fmin_ghz": 24.001}, {"fmax_ghz": 24.249}, {"range_weak_pct": 5.99}, {"swing_vpp": 0.599},
-    {"idd_ma": 3.001}, {"loop_gain_ss": 1.0},
+    {"idd_ma": 3.001}, {"start_ns": 20.001},
 ])
 def test_trial_just_past_a_row_misses(change):
     assert not search.meets_rows(replace(GOOD, **change), SPEC)
@@ -35,7 +35,7 @@ def test_trial_just_past_a_row_misses(change):
 
 @pytest.mark.parametrize("change", [
     {"fmin_ghz": 24.0}, {"fmax_ghz": 24.25}, {"range_weak_pct": 6.0}, {"swing_vpp": 0.6}, {"idd_ma": 3.0},
-    {"loop_gain_ss": 1.001},
+    {"start_ns": 20.0},
 ])
 def test_trial_at_a_row_meets_it(change):
     assert search.meets_rows(replace(GOOD, **change), SPEC)
@@ -123,6 +123,11 @@ def test_figures_take_the_narrowest_span_and_the_lowest_gains_in_either_order(sw
     # the fast corner at the nominal tail counts for neither gain
     assert found.loop_gain_low == pytest.approx(1.05)
     assert found.loop_gain_ss == pytest.approx(1.3)
+    assert found.ss_corner == ("ss, -40 C, 1.08 V" if swapped else "ss, 85 C, 1.08 V")
+    # the longer start of the two ss corners at the nominal tail
+    slowest = sweeps[("ss", -40, 1.08, 1.0) if swapped else ("ss", 85, 1.08, 1.0)]
+    assert found.start_ns == pytest.approx(startup.estimate_ns(openend.worst(slowest)))
+    assert found.start_ns > startup.SETTLE_NS
 
 
 @pytest.mark.parametrize("tt_gain, low", [(1.0, 1.0), (1.1, 1.05)])
@@ -202,26 +207,31 @@ def test_placing_centres_the_predicted_band_on_the_shifted_target(monkeypatch, t
 
 
 # ---------------------------------------------------------------------------
-#  tail bounds
+#  cell count and tail of the search
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("top, expected", [(48, (40, 48)), (52, (44, 52)), (14, (10, 14)), (10, (10, 10))])
-def test_tail_space_stops_at_the_equation_result(top, expected):
-    base = size.skeleton(SPEC, 8.0, 40.0, 18.0, 6, 8.0, 24, top)
-    assert search.tail_range(base) == expected
-    assert search.params_of(base)["tail_fingers"] == top
+@pytest.mark.parametrize("cells, expected", [(8, (8, 12)), (16, (16, 20)), (21, (21, 24)), (24, (24, 24))])
+def test_cell_space_runs_from_the_equation_result_up_to_the_spread(cells, expected):
+    base = size.skeleton(SPEC, 8.0, 40.0, 18.0, 6, 8.0, 24, 48, cells)
+    assert search.cell_range(base) == expected
+    assert expected[1] - expected[0] <= search.CELL_SPREAD
+    assert search.params_of(base)["cells"] == cells
 
 
-def test_every_sampled_tail_lies_within_the_equation_result(monkeypatch):
-    base = size.skeleton(SPEC, 8.0, 40.0, 18.0, 6, 8.0, 24, 48)
+def test_every_sampled_tail_is_the_equation_results(monkeypatch):
+    base = size.skeleton(SPEC, 8.0, 40.0, 18.0, 6, 8.0, 24, 48, 16)
     monkeypatch.setattr(search, "place", lambda design, spec, context, shift: design)
     study = optuna.create_study(sampler=optuna.samplers.RandomSampler(seed=24))
-    tails = set()
+    tails, cells = set(), set()
     for _ in range(40):
         one = study.ask()
-        tails.add(search.suggest(one, base, SPEC, None)["mirror"]["nmos_tail_fingers"])
+        design = search.suggest(one, base, SPEC, None)
+        tails.add((design["mirror"]["nmos_tail_fingers"], design["mirror"]["tail_ma"]))
+        cells.add(design["line"]["cells"])
         study.tell(one, 0.0)
-    assert tails == {40, 42, 44, 46, 48}
+    assert tails == {(48, base["mirror"]["tail_ma"])}
+    assert cells == {16, 17, 18, 19, 20}
+    assert "tail_fingers" not in search.params_of(base)
 
 
 def placed_with_tail(monkeypatch, tmp_path, tail_ma):
@@ -255,14 +265,18 @@ def test_tail_max_binds_where_it_lies_under_the_budget():
 #  whole search on stand-in trials
 # ---------------------------------------------------------------------------
 
-def run_search(monkeypatch, tmp_path, found_list, failed=(), equations_gain=1.7):
+def run_search(monkeypatch, tmp_path, found_list, failed=(), equations_gain=1.7, equations_range=8.5):
     """Search whose trial n gives found_list[n], or fails where n is in failed, with no ngspice run."""
     base = size.skeleton(SPEC, 8.0, 40.0, 18.0, 6, 8.0, 24, 48)
-    sizing = {"predicted_loop_gain_ss_nominal_tail": equations_gain, "settled_tail_tt_ma": 1.882}
+    sizing = {"predicted_loop_gain_ss_nominal_tail": equations_gain, "settled_tail_tt_ma": 1.882,
+              "startup_corner": "ss_hot, 1.08 V", "tail_for_unit_loop_gain_ma": 2.1,
+              "predicted_weakest_range_pct": equations_range}
     context = size.Context(tmp_path, {"tt": ROWS}, 48, 1.882, 24, {}, 60.0, size.NO_REFERENCE)
-    monkeypatch.setattr(size, "size", lambda spec_path, out, folder, refuse_startup=True:
+    monkeypatch.setattr(size, "size", lambda spec_path, out, folder, refuse=True:
                         (out, dict(base, sizing=dict(sizing)), context))
-    monkeypatch.setattr(search, "place", lambda design, spec, context, shift: design)
+    # the searched cell count needs a pitch that keeps the line in the core
+    monkeypatch.setattr(search, "place", lambda design, spec, context, shift:
+                        size._with(design, line__pitch_um=size.longest_pitch(design)))
     monkeypatch.setattr(size, "report", lambda spec, design, context: {"predicted_fmin_ghz": 23.0})
 
     def run(path, folder, corners):
@@ -295,39 +309,49 @@ def test_search_that_no_trial_meets_fails_naming_the_row(monkeypatch, tmp_path, 
 
 
 def test_search_names_every_row_that_no_trial_met(monkeypatch, tmp_path, capsys):
-    found_list = [replace(GOOD, fmax_ghz=24.2, loop_gain_ss=0.95), replace(GOOD, fmax_ghz=24.0, loop_gain_ss=1.0)]
+    found_list = [replace(GOOD, fmax_ghz=24.2, start_ns=25.0), replace(GOOD, fmax_ghz=24.0, start_ns=22.0)]
     status, out = run_search(monkeypatch, tmp_path, found_list)
     assert status == cli.FAILURE and out.read_text() == "committed\n"
     error = capsys.readouterr().err
+    assert "imptune search: band_high: no trial of 2 met the rows" in error
     assert "band_high: no trial met it, best fmax 24.200 GHz" in error
-    assert "startup: no trial met it, best ss nominal-tail loop gain 1.000 against 1" in error
+    assert "startup: no trial met it, best estimated ss nominal-tail start 22.000 ns against 20 ns" in error
 
 
 def test_search_whose_rows_are_met_only_apart_names_the_best_trials_misses(monkeypatch, tmp_path, capsys):
     # trial 0 misses the upper band, trial 1 the start-up row and scores higher
-    found_list = [replace(GOOD, fmax_ghz=24.2), replace(GOOD, loop_gain_ss=0.99)]
+    found_list = [replace(GOOD, fmax_ghz=24.2), replace(GOOD, start_ns=21.0, ss_corner="ss, -40 C, 1.08 V")]
     assert search.objective_value(found_list[1], SPEC) > search.objective_value(found_list[0], SPEC)
     status, out = run_search(monkeypatch, tmp_path, found_list)
     assert status == cli.FAILURE and out.read_text() == "committed\n"
     error = capsys.readouterr().err
-    assert "trial 1, the best, misses startup: ss nominal-tail loop gain 0.990 against 1" in error
+    assert "imptune search: startup: no trial of 2 met the rows" in error
+    assert ("trial 1, the best, misses startup: estimated ss nominal-tail start 21.000 ns against 20 ns "
+            "at ss, -40 C, 1.08 V") in error
 
 
 def test_search_writes_the_one_trial_that_meets_the_rows(monkeypatch, tmp_path):
     # trial 2 meets the rows, trial 1 scores higher but cannot start at ss
-    found_list = [LOW_FMAX, replace(GOOD, loop_gain_ss=0.99, loop_gain_low=1.4), replace(GOOD, loop_gain_low=1.0)]
+    found_list = [LOW_FMAX, replace(GOOD, start_ns=20.5, loop_gain_low=1.4), replace(GOOD, loop_gain_low=1.0)]
     assert search.objective_value(found_list[1], SPEC) > search.objective_value(found_list[2], SPEC)
     status, out = run_search(monkeypatch, tmp_path, found_list)
     assert status == cli.SUCCESS
     sizing = design_file.load(out)["sizing"]
     assert sizing["best_trial"] == 2 and sizing["first_trial_meeting_rows"] == 2
     assert sizing["trial_loop_gain_ss_nominal_tail"] == 1.3
+    assert sizing["trial_start_estimate_ns"] == 12.0 and sizing["trial_startup_corner"] == "ss, 85 C, 1.08 V"
 
 
 def test_search_starts_from_an_equation_result_that_would_not_start(monkeypatch, tmp_path, capsys):
     status, out = run_search(monkeypatch, tmp_path, [GOOD, GOOD], equations_gain=0.95)
     assert status == cli.SUCCESS
-    assert "equation result: startup:" in capsys.readouterr().out
+    assert "equation result: the predicted loop gain at ss_hot, 1.08 V and the nominal tail" in capsys.readouterr().out
+
+
+def test_search_starts_from_an_equation_result_short_of_the_range(monkeypatch, tmp_path, capsys):
+    status, out = run_search(monkeypatch, tmp_path, [GOOD, GOOD], equations_range=5.99)
+    assert status == cli.SUCCESS
+    assert "equation result: the predicted range at the weakest corner is 5.99 %" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])

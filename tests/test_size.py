@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from imptune import cli, design as design_file
-from imptune import mirror, openend, reduce, size, spec as spec_file, trial, varactor
+from imptune import line as line_model
+from imptune import loaded, mirror, openend, reduce, size, spec as spec_file, startup, trial, varactor
 from imptune.size import SizeError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,7 +20,8 @@ SPEC = spec_file.read(ROOT / "specs" / "lo24.toml")
 ROWS = [{"vctrl_v": v, "c_eff_ff": c, "q_rf": q}
         for v, c, q in [(0.0, 2.0, 20.0), (0.4, 1.7, 18.0), (0.6, 1.5, 13.6), (0.8, 1.2, 30.0), (1.2, 1.0, 38.0)]]
 COLD = [dict(row, c_eff_ff=row["c_eff_ff"] * (1.02 if row["vctrl_v"] > 0.5 else 1.0)) for row in ROWS]
-ALL_ROWS = {"tt": ROWS, "ss_cold": COLD}
+HOT  = [dict(row, q_rf=row["q_rf"] * 0.8) for row in ROWS]
+ALL_ROWS = {"tt": ROWS, "ss_hot": HOT, "ss_cold": COLD}
 WIRING = size.Reference("test", 5.0, 20.0, 0.1)
 
 
@@ -115,8 +117,9 @@ def test_solve_centres_the_band_and_sets_the_range():
 
 
 def test_unreachable_band_fails():
-    with pytest.raises(SizeError):
+    with pytest.raises(size.Refusal) as refusal:
         size.centre(base(), ROWS, WIRING, 60.0, 60.0, 1.2, 19.5)
+    assert refusal.value.row == "band_high"
 
 
 @pytest.mark.parametrize("offset, reached", [(0.01, True), (-0.01, False)])
@@ -127,8 +130,9 @@ def test_largest_fixed_load_just_reaches_the_target(offset, reached):
         fixed, pitch = size.centre(base(), ROWS, WIRING, 60.0, target, 1.2, 19.5)
         assert pitch == 19.5 and design_file.CMIM_MIN_FF <= fixed <= design_file.BOUNDS["load.fixed_ff"][1]
     else:
-        with pytest.raises(SizeError, match="largest fixed load"):
+        with pytest.raises(size.Refusal, match="largest fixed load") as refusal:
             size.centre(base(), ROWS, WIRING, 60.0, target, 1.2, 19.5)
+        assert refusal.value.row == "band_low"
 
 
 @pytest.mark.parametrize("share, fixed, shortened", [(0.25, 0.0, False), (0.45, 0.0, False),
@@ -192,6 +196,70 @@ def test_written_design_reads_back(tmp_path):
 
 
 # ---------------------------------------------------------------------------
+#  cell count and Bragg cut-off
+# ---------------------------------------------------------------------------
+
+def test_cell_counts_run_fewest_first_within_the_pitch_bound():
+    design = base()
+    longest = size.line_length_max(design)
+    counts = size.cell_counts(design)
+    low, high = design_file.BOUNDS["line.cells"]
+    pitch_max = design_file.BOUNDS["line.pitch_um"][1]
+    assert counts == sorted(counts) and counts[-1] == high
+    assert all(longest / cells <= pitch_max for cells in counts)
+    assert all(longest / cells > pitch_max for cells in range(low, counts[0]))
+
+
+@pytest.mark.parametrize("excess, fewest", [(0.0, 12), (0.01, 13)])
+def test_line_just_past_the_pitch_bound_drops_that_count(monkeypatch, excess, fewest):
+    monkeypatch.setattr(size, "line_length_max", lambda design: 25.0 * 12 + excess)
+    assert size.cell_counts(base()) == list(range(fewest, design_file.BOUNDS["line.cells"][1] + 1))
+
+
+@pytest.mark.parametrize("cells, pitch, fingers, fixed", [(16, 18.0, 6, 8.0), (10, 24.0, 12, 0.0), (24, 12.5, 2, 20.0)])
+def test_bragg_cut_off_matches_the_quarter_wave_form(cells, pitch, fingers, fixed):
+    design = size.skeleton(SPEC, 8.0, 40.0, pitch, fingers, fixed, 24, 52, cells)
+    cell_ff = fingers * ROWS[0]["c_eff_ff"] + fixed + WIRING.tap_ff
+    per_length = line_model.line(8.0, 40.0, 26e9, bar_fill=0.5)
+    f0 = loaded.quarter_wave_hz(per_length.l, per_length.c, cells, pitch, cell_ff)
+    expected = 4 * cells * f0 / math.pi / 1e9
+    assert size.bragg_ghz(design, ROWS, WIRING, 26.0) == pytest.approx(expected, rel=1e-6)
+
+
+def cells_solved(monkeypatch, solving, bragg=lambda cells: 100.0):
+    """solve_cells over 10 to 13 cells, where only the solving counts give a design."""
+    monkeypatch.setattr(size, "cell_counts", lambda design: [10, 11, 12, 13])
+
+    def solve(spec, design, all_rows, reference, pair_ff):
+        cells = design["line"]["cells"]
+        if cells not in solving:
+            raise size.Refusal("band_high", f"{cells} cells leave the band low")
+        return design
+    monkeypatch.setattr(size, "solve", solve)
+    monkeypatch.setattr(size, "predict", lambda *args, **kwargs: size.Prediction(23.0, 25.0, 8.3, 1.0))
+    monkeypatch.setattr(size, "bragg_ghz", lambda design, *args: bragg(design["line"]["cells"]))
+    return size.solve_cells(SPEC, base(), ALL_ROWS, WIRING, 60.0)
+
+
+@pytest.mark.parametrize("solving, cells", [({12, 13}, 12), ({13, 11}, 11), ({10, 11, 12, 13}, 10)])
+def test_solve_cells_takes_the_fewest_count_that_solves(monkeypatch, solving, cells):
+    assert cells_solved(monkeypatch, solving)["line"]["cells"] == cells
+
+
+# fmax of 25 GHz needs a cut-off of at least 75 GHz
+@pytest.mark.parametrize("bragg, cells", [(75.0, 11), (74.99, 12)])
+def test_solve_cells_skips_a_count_whose_bragg_cut_off_is_too_low(monkeypatch, bragg, cells):
+    found = cells_solved(monkeypatch, {11, 12, 13}, lambda count: bragg if count == 11 else 100.0)
+    assert found["line"]["cells"] == cells
+
+
+def test_solve_cells_raises_the_first_refusal_when_none_solves(monkeypatch):
+    with pytest.raises(size.Refusal, match="10 cells leave the band low") as refusal:
+        cells_solved(monkeypatch, set())
+    assert refusal.value.row == "band_high"
+
+
+# ---------------------------------------------------------------------------
 #  characterisation choices
 # ---------------------------------------------------------------------------
 
@@ -238,15 +306,17 @@ def test_tail_whose_fewest_fingers_exceed_the_allowed_current_fails(monkeypatch,
         fingers = design["mirror"]["nmos_tail_fingers"]
         return mirror.Point(process, temp, vdd, 1.0, 5.0, 60.0, allowed_tail(SPEC) + 1e-9 + 0.01 * (fingers - low))
     monkeypatch.setattr(mirror, "run_point", point)
-    with pytest.raises(SizeError, match=f"even {low} tail fingers exceed"):
+    with pytest.raises(size.Refusal, match=f"even {low} tail fingers settle above") as refusal:
         size.tail_fingers(SPEC, tmp_path)
+    assert refusal.value.row == "core_current"
 
 
 def test_tail_under_the_floor_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(mirror, "run_point",
                         lambda design, *args: mirror.Point("tt", 27, 1.2, 1, 5, 60, 0.001 * design["mirror"]["nmos_tail_fingers"]))
-    with pytest.raises(SizeError, match="below"):
+    with pytest.raises(size.Refusal, match="below") as refusal:
         size.tail_fingers(SPEC, tmp_path)
+    assert refusal.value.row == "core_current"
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -271,8 +341,9 @@ def test_pair_at_95_percent_is_taken_and_just_short_is_not(monkeypatch, tmp_path
 @pytest.mark.parametrize("conductance", [0.1, 0.0])
 def test_pair_without_negative_conductance_fails(monkeypatch, tmp_path, conductance):
     monkeypatch.setattr(size, "pair_admittance", lambda fingers, *args: (50.0, conductance))
-    with pytest.raises(SizeError, match="no pair size"):
+    with pytest.raises(size.Refusal, match="no pair of 8 to 40 fingers gives a negative conductance") as refusal:
         size.pair_fingers(SPEC, 1.9, tmp_path)
+    assert refusal.value.row == "startup"
 
 
 # ---------------------------------------------------------------------------
@@ -283,60 +354,170 @@ def context_of(tmp_path, reference=WIRING):
     return size.Context(tmp_path, ALL_ROWS, 52, 1.9, 24, {}, 60.0, reference)
 
 
-def loss_of(design, reference=WIRING):
-    return size.predict(design, ROWS, reference, 60.0).loss_ms
+def loss_of(design, reference=WIRING, rows=ROWS):
+    return size.predict(design, rows, reference, 60.0).loss_ms
 
 
-def fake_pair(monkeypatch, loss, low_gain, nominal_gain, quarter_gain=0.5, pair=24, tail=1.9):
-    """Pair conductances at ss that give the wanted loop gains over the loss."""
+# slow corners of the report by temperature
+SLOW = {85: "ss_hot", -40: "ss_cold"}
+
+
+def per_corner(value):
+    return value if isinstance(value, dict) else {temp: value for temp in SLOW}
+
+
+def slow_losses(design, reference=WIRING):
+    return {temp: loss_of(design, reference, ALL_ROWS[name]) for temp, name in SLOW.items()}
+
+
+def fake_pair(monkeypatch, losses, low_gain, nominal_gain, quarter_gain=0.5, pair=24, tail=1.9):
+    """Pair conductances at ss that give the wanted loop gains over each slow corner's loss.
+
+    A gain, or a loss, is one value for both corners or a value per temperature.
+    """
+    losses, low_gain, nominal_gain, quarter_gain = map(per_corner, (losses, low_gain, nominal_gain, quarter_gain))
+
     def admittance(fingers, tail_ma, folder, process="tt", temp=27, vdd=1.2, freq_ghz=24.0):
         if process == "tt":
             return 60.0, -1.0
         if fingers != pair:
-            return 60.0, -quarter_gain * loss
-        return 60.0, -(nominal_gain if tail_ma == tail else low_gain) * loss
+            return 60.0, -quarter_gain[temp] * losses[temp]
+        return 60.0, -(nominal_gain if tail_ma == tail else low_gain)[temp] * losses[temp]
     monkeypatch.setattr(size, "pair_admittance", admittance)
 
 
 @pytest.mark.parametrize("low, nominal", [(0.9, 1.2), (1.2, 0.9)], ids=["nominal_higher", "low_higher"])
 def test_report_holds_both_loop_gains_in_either_order(monkeypatch, tmp_path, low, nominal):
     design = base(fixed=8.0)
-    fake_pair(monkeypatch, loss_of(design), low, nominal)
+    fake_pair(monkeypatch, slow_losses(design), low, nominal)
     found = size.report(SPEC, design, context_of(tmp_path))
     assert found["predicted_loop_gain_low_tail"] == low
     assert found["predicted_loop_gain_ss_nominal_tail"] == nominal
     assert found["quarter_pair_fingers"] == 6 and found["quarter_pair_loop_gain"] == 0.5
     assert found["settled_tail_tt_ma"] == 1.9
+    assert found["highest_corner_tail_ma"] == round(1.9 * SPEC.highest_current_factor, 4)
     assert "tail_ma" not in found and "predicted_loop_gain" not in found
+
+
+# the nominal-tail gain and the quarter pair's differ between the slow corners
+@pytest.mark.parametrize("hot, cold, worst", [(1.2, 1.4, "ss_hot"), (1.4, 1.2, "ss_cold")],
+                         ids=["hot_worse", "cold_worse"])
+def test_report_takes_the_slow_corner_of_least_nominal_loop_gain(monkeypatch, tmp_path, hot, cold, worst):
+    design = base(fixed=8.0)
+    losses = slow_losses(design)
+    assert losses[85] != losses[-40]
+    fake_pair(monkeypatch, losses, {85: hot - 0.3, -40: cold - 0.3}, {85: hot, -40: cold},
+              quarter_gain={85: 0.4, -40: 0.6})
+    found = size.report(SPEC, design, context_of(tmp_path))
+    temp = {"ss_hot": 85, "ss_cold": -40}[worst]
+    assert found["startup_corner"] == f"{worst}, 1.08 V"
+    assert found["startup_loss_ms"] == round(losses[temp], 4)
+    assert found["predicted_loop_gain_ss_nominal_tail"] == 1.2
+    assert found["predicted_loop_gain_low_tail"] == 0.9
+    assert found["quarter_pair_loop_gain"] == {85: 0.4, -40: 0.6}[temp]
+    low_tail = 1.9 * SPEC.lowest_current_factor
+    needed = size.needed_tail(1.9, low_tail, -0.9 * losses[temp], -1.2 * losses[temp], losses[temp])
+    assert found["tail_for_unit_loop_gain_ma"] == pytest.approx(needed, abs=1e-4)
+
+
+def test_report_holds_the_bragg_cut_off_at_the_predicted_fmax(monkeypatch, tmp_path):
+    design = base(fixed=8.0)
+    fake_pair(monkeypatch, slow_losses(design), 1.1, 1.3)
+    found = size.report(SPEC, design, context_of(tmp_path))
+    fmax = size.predict(design, ROWS, WIRING, 60.0).fmax_ghz
+    assert found["bragg_ghz"] == round(size.bragg_ghz(design, ROWS, WIRING, fmax), 1)
 
 
 @pytest.mark.parametrize("gain, refused", [(0.999, True), (1.0, True), (1.001, False)])
 def test_startup_miss_just_under_and_over_1(gain, refused):
-    miss = size.startup_miss({"predicted_loop_gain_ss_nominal_tail": gain, "settled_tail_tt_ma": 1.882}, SPEC)
+    sizing = {"predicted_loop_gain_ss_nominal_tail": gain, "settled_tail_tt_ma": 1.882,
+              "startup_corner": "ss_cold, 1.08 V", "tail_for_unit_loop_gain_ma": 2.3}
+    miss = size.startup_miss(sizing, SPEC)
     assert (miss is not None) is refused
     if refused:
-        assert miss.startswith("startup:") and "ss, 85 C, 1.08 V and the nominal tail" in miss
-        assert f"is {gain:.3f}" in miss
+        assert "at ss_cold, 1.08 V and the nominal tail (1.882 mA settled at tt" in miss
+        assert f"is {gain:.3f}" in miss and "about 2.300 mA of tail would reach 1" in miss
 
 
-@pytest.mark.parametrize("sizing", [
-    {"settled_tail_tt_ma": 1.882},
-    {"predicted_loop_gain_ss_nominal_tail": "high", "settled_tail_tt_ma": 1.882},
-    {"predicted_loop_gain_ss_nominal_tail": 1.5},
-], ids=["no_gain", "garbled_gain", "no_tail"])
-def test_startup_miss_of_an_incomplete_report_fails(sizing):
+def test_startup_miss_without_a_unit_gain_tail_says_so():
+    sizing = {"predicted_loop_gain_ss_nominal_tail": 0.8, "settled_tail_tt_ma": 1.882,
+              "startup_corner": "ss_hot, 1.08 V", "tail_for_unit_loop_gain_ma": float("nan")}
+    assert "no tail found by the power law reaches 1" in size.startup_miss(sizing, SPEC)
+
+
+STARTUP_REPORT = {"predicted_loop_gain_ss_nominal_tail": 1.5, "settled_tail_tt_ma": 1.882,
+                  "startup_corner": "ss_hot, 1.08 V", "tail_for_unit_loop_gain_ma": 1.2}
+
+
+@pytest.mark.parametrize("dropped, garbled", [
+    ("predicted_loop_gain_ss_nominal_tail", None), ("predicted_loop_gain_ss_nominal_tail", "high"),
+    ("settled_tail_tt_ma", None), ("startup_corner", None),
+    ("tail_for_unit_loop_gain_ma", None), ("tail_for_unit_loop_gain_ma", "some"),
+], ids=["no_gain", "garbled_gain", "no_tail", "no_corner", "no_needed_tail", "garbled_needed_tail"])
+def test_startup_miss_of_an_incomplete_report_fails(dropped, garbled):
+    sizing = dict(STARTUP_REPORT)
+    if garbled is None:
+        del sizing[dropped]
+    else:
+        sizing[dropped] = garbled
     with pytest.raises(SizeError, match="sizing report"):
         size.startup_miss(sizing, SPEC)
 
 
-def equations_without_simulation(monkeypatch, tmp_path, low, nominal):
-    """The equation step on stand-in characterisation, with the wanted loop gains."""
+@pytest.mark.parametrize("weakest, missed", [(6.0, False), (5.99, True)])
+def test_range_miss_at_the_row_and_just_under(weakest, missed):
+    miss = size.range_miss({"predicted_weakest_range_pct": weakest}, SPEC)
+    if missed:
+        assert miss == "the predicted range at the weakest corner is 5.99 %, under the row's 6 %"
+    else:
+        assert miss is None
+
+
+@pytest.mark.parametrize("sizing", [{}, {"predicted_weakest_range_pct": "wide"}, {"predicted_weakest_range_pct": None}],
+                         ids=["missing", "garbled", "empty"])
+def test_range_miss_of_a_garbled_report_fails(sizing):
+    with pytest.raises(SizeError, match="sizing report"):
+        size.range_miss(sizing, SPEC)
+
+
+# ---------------------------------------------------------------------------
+#  Tail for a loop gain of 1
+# ---------------------------------------------------------------------------
+
+# g = -k I^n through (1 mA, -1 mS) and (4 mA, -2 mS) gives n = 0.5, so a
+# loss of 3 mS needs (3 / 1)^2 = 9 mA and a loss of 1 mS needs 1 mA
+@pytest.mark.parametrize("loss, needed", [(3.0, 9.0), (1.0, 1.0), (1.5, 2.25)])
+@pytest.mark.parametrize("swapped", [False, True], ids=["nominal_first", "low_first"])
+def test_needed_tail_follows_the_power_law_through_both_tails(loss, needed, swapped):
+    points = [(4.0, -2.0), (1.0, -1.0)]
+    (tail, nominal_ms), (low_tail, low_ms) = points[::-1] if swapped else points
+    assert size.needed_tail(tail, low_tail, low_ms, nominal_ms, loss) == pytest.approx(needed, rel=1e-12)
+
+
+def test_needed_tail_of_a_linear_pair():
+    assert size.needed_tail(2.0, 1.0, -1.0, -2.0, 3.0) == pytest.approx(3.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("low_ms, nominal_ms, loss", [
+    (0.1, -1.0, 1.0), (-1.0, 0.0, 1.0), (0.0, 0.2, 1.0), (-1.0, -2.0, 0.0), (-2.0, -1.0, 1.0), (-1.0, -1.0, 1.0),
+], ids=["low_positive", "nominal_zero", "both_positive", "no_loss", "weaker_at_nominal", "flat"])
+def test_needed_tail_without_a_power_law_is_nan(low_ms, nominal_ms, loss):
+    assert math.isnan(size.needed_tail(4.0, 1.0, low_ms, nominal_ms, loss))
+
+
+def test_needed_tail_of_equal_tails_is_nan():
+    assert math.isnan(size.needed_tail(1.9, 1.9, -1.0, -2.0, 1.0))
+
+
+def equations_without_simulation(monkeypatch, tmp_path, low, nominal, start_ns=12.0):
+    """The equation step on stand-in characterisation, with the wanted loop gains and extracted start."""
     design = base(fixed=8.0)
     context = context_of(tmp_path / "build", reference=size.NO_REFERENCE)
     monkeypatch.setattr(size, "characterise", lambda spec, folder: context)
     monkeypatch.setattr(size, "solve", lambda spec, first, all_rows, reference, pair_ff: copy.deepcopy(design))
     monkeypatch.setattr(size, "measure_reference", lambda *args: WIRING)
-    fake_pair(monkeypatch, loss_of(design), low, nominal)
+    monkeypatch.setattr(size, "measured_startup", lambda *args: (1.3, "ss, -40 C, 1.08 V", start_ns))
+    fake_pair(monkeypatch, slow_losses(design), low, nominal)
 
 
 # the low-tail gain on either side of the nominal-tail one
@@ -360,8 +541,57 @@ def test_equation_step_refuses_a_design_that_would_not_start(monkeypatch, tmp_pa
 def test_search_takes_an_equation_result_that_would_not_start(monkeypatch, tmp_path):
     equations_without_simulation(monkeypatch, tmp_path, 0.8, 0.9)
     out = tmp_path / "equations.toml"
-    _, design, _ = size.size(ROOT / "specs" / "lo24.toml", out, tmp_path / "b", refuse_startup=False)
+    _, design, _ = size.size(ROOT / "specs" / "lo24.toml", out, tmp_path / "b", refuse=False)
     assert design["sizing"]["predicted_loop_gain_ss_nominal_tail"] == 0.9 and out.exists()
+
+
+# the weaker slow corner in either order, and the longer start where the loss differs
+@pytest.mark.parametrize("hot, cold, corner", [(1.2, 1.4, "ss, 85 C, 1.08 V"), (1.4, 1.2, "ss, -40 C, 1.08 V")],
+                         ids=["hot_worse", "cold_worse"])
+def test_measured_startup_takes_the_weaker_slow_corner(monkeypatch, tmp_path, hot, cold, corner):
+    gains = {85: hot, -40: cold}
+    monkeypatch.setattr(trial, "build", lambda path, folder: (tmp_path / "cell.spice", tmp_path / "line.spice"))
+
+    def sweep(design, folder, netlist, line, corners):
+        assert corners == [("ss", 85, 1.08, 1.0), ("ss", -40, 1.08, 1.0)]
+        return {one: [openend.Point("ss", one[1], 1.08, 0.0, 24.0, (1 - gains[one[1]]) * 1.0, 1.0, 100.0),
+                      openend.Point("ss", one[1], 1.08, 1.08, 25.0, (1 - gains[one[1]] - 0.1) * 1.0, 1.0, 100.0)]
+                for one in corners}
+    monkeypatch.setattr(trial, "sweep", sweep)
+    gain, found_corner, start = size.measured_startup(tmp_path / "d.toml", base(), SPEC, tmp_path)
+    weakest = openend.Point("ss", 0, 1.08, 0.0, 24.0, 1 - 1.2, 1.0, 100.0)
+    assert gain == pytest.approx(1.2) and found_corner == corner
+    assert start == pytest.approx(startup.estimate_ns(weakest))
+
+
+@pytest.mark.parametrize("start_ns, refused", [(20.0, False), (20.01, True), (math.inf, True)])
+def test_equation_step_refuses_a_design_whose_extracted_start_is_too_slow(monkeypatch, tmp_path, start_ns, refused):
+    equations_without_simulation(monkeypatch, tmp_path, 1.2, 1.3, start_ns)
+    out = tmp_path / "lo24.toml"
+    if refused:
+        with pytest.raises(size.Refusal, match="over the 20 ns row") as refusal:
+            size.size(ROOT / "specs" / "lo24.toml", out, tmp_path / "b")
+        assert refusal.value.row == "startup" and not out.exists()
+        assert refusal.value.sizing["extracted_startup_corner"] == "ss, -40 C, 1.08 V"
+    else:
+        size.size(ROOT / "specs" / "lo24.toml", out, tmp_path / "b")
+        assert design_file.load(out)["sizing"]["extracted_start_estimate_ns"] == 20.0
+
+
+@pytest.mark.parametrize("weakest, refused", [(5.99, True), (6.0, False)])
+def test_equation_step_refuses_a_design_whose_range_misses_the_row(monkeypatch, tmp_path, weakest, refused):
+    equations_without_simulation(monkeypatch, tmp_path, 1.2, 1.3)
+    monkeypatch.setattr(size, "weakest_range", lambda *args: weakest)
+    out = tmp_path / "lo24.toml"
+    if refused:
+        with pytest.raises(size.Refusal, match="5.99 %, under the row's 6 %") as refusal:
+            size.size(ROOT / "specs" / "lo24.toml", out, tmp_path / "b")
+        assert refusal.value.row == "tuning_range"
+        assert refusal.value.sizing["predicted_weakest_range_pct"] == 5.99
+        assert not out.exists()
+    else:
+        size.size(ROOT / "specs" / "lo24.toml", out, tmp_path / "b")
+        assert design_file.load(out)["sizing"]["predicted_weakest_range_pct"] == 6.0
 
 
 def test_report_of_no_loss_fails(monkeypatch, tmp_path):
@@ -417,7 +647,7 @@ def test_routing_loss_is_kept_as_measured(monkeypatch, tmp_path, excess):
 #  Buffer load of the specification
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("value", ["6.31", "20.01"])
+@pytest.mark.parametrize("value", ["-0.01", "30.01"])
 def test_buffer_load_past_the_design_range_fails_before_any_simulation(monkeypatch, tmp_path, value):
     path = tmp_path / "spec.toml"
     path.write_text((ROOT / "specs" / "lo24.toml").read_text().replace("buffer_ff = 10.0", f"buffer_ff = {value}"))

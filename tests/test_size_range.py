@@ -66,6 +66,10 @@ def base_for(path, end):
     return SMALLEST if end == "low" else LARGEST
 
 
+# Above 0 a buffer load is drawn from two of the smallest caps in series at least.
+INSIDE = {("load.buffer_ff", "low"): design_file.CMIM_MIN_FF / 2}
+
+
 def pattern(path):
     return "'" + path.replace(".", r"\.") + "'"
 
@@ -80,6 +84,7 @@ def test_bound_and_just_inside_load(tmp_path, path, end):
     low, high = BOUNDS[path]
     bound = low if end == "low" else high
     inside = bound + step(path) if end == "low" else bound - step(path)
+    inside = INSIDE.get((path, end), inside)
     for value in (bound, inside):
         value = round(value, 3) if isinstance(value, float) else value
         design = design_file.load(variant(tmp_path, base_for(path, end), {path: value}))
@@ -229,7 +234,7 @@ def height(spacing):
     design = largest_design()
     design["line"]["spacing_um"] = spacing
     fixed = design_file.cmim_side_um(design["load"]["fixed_ff"])
-    return design_file.floorplan(design, 2.53, fixed)["core_height"]
+    return design_file.floorplan(design, design_file.buffer_caps(10.0), fixed)["core_height"]
 
 
 @pytest.mark.parametrize("margin, fits", [(-0.01, True), (0.01, False)])

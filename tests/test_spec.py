@@ -53,24 +53,24 @@ def named(key):
 
 # range of every numeric key
 RANGES = {
-    "band.low_ghz":           (10.0, 40.0),
-    "band.high_ghz":          (10.0, 40.0),
-    "band.margin_pct":        (0.0, 10.0),
-    "tuning.min_pct":         (1.0, 30.0),
-    "tuning.target_low_pct":  (1.0, 30.0),
-    "tuning.target_high_pct": (1.0, 30.0),
-    "current.core_max_ma":    (0.5, 10.0),
-    "current.budget_ma":      (0.5, 10.0),
-    "current.tail_min_ma":    (0.2, 5.0),
-    "current.tail_max_ma":    (0.2, 5.0),
-    "current.bias_low_pct":   (-60.0, 0.0),
-    "current.bias_high_pct":  (0.0, 60.0),
-    "current.mirror_pct":     (0.0, 30.0),
-    "load.buffer_ff":         (6.32, 20.0),
+    "band.low_ghz":           (19.0, 29.0),
+    "band.high_ghz":          (19.0, 29.0),
+    "band.margin_pct":        (0.0, 5.0),
+    "tuning.min_pct":         (6.0, 12.0),
+    "tuning.target_low_pct":  (6.0, 12.0),
+    "tuning.target_high_pct": (6.0, 12.0),
+    "current.core_max_ma":    (1.5, 3.0),
+    "current.budget_ma":      (1.2, 3.0),
+    "current.tail_min_ma":    (0.5, 2.5),
+    "current.tail_max_ma":    (0.5, 2.5),
+    "current.bias_low_pct":   (-40.0, 0.0),
+    "current.bias_high_pct":  (0.0, 40.0),
+    "current.mirror_pct":     (0.0, 15.0),
+    "load.buffer_ff":         (0.0, 30.0),
     "supply.vdd":             (0.9, 1.5),
     "supply.low":             (0.9, 1.5),
     "supply.high":            (0.9, 1.5),
-    "startup.loop_gain":      (1.0, 5.0),
+    "startup.loop_gain":      (1.0, 3.0),
 }
 
 
@@ -89,11 +89,11 @@ def test_every_case_reads(path):
 
 
 @pytest.mark.parametrize("old, new, key", [
-    ("low_ghz    = 24.00", "low_ghz    = 9.99", "band.low_ghz"),
-    ("high_ghz   = 24.25", "high_ghz   = 40.01", "band.high_ghz"),
-    ("margin_pct = 3.0", "margin_pct = 10.01", "band.margin_pct"),
-    ("buffer_ff = 10.0", "buffer_ff = 6.31", "load.buffer_ff"),
-    ("buffer_ff = 10.0", "buffer_ff = 20.01", "load.buffer_ff"),
+    ("low_ghz    = 24.00", "low_ghz    = 18.99", "band.low_ghz"),
+    ("high_ghz   = 24.25", "high_ghz   = 29.01", "band.high_ghz"),
+    ("margin_pct = 3.0", "margin_pct = 5.01", "band.margin_pct"),
+    ("buffer_ff = 10.0", "buffer_ff = -0.01", "load.buffer_ff"),
+    ("buffer_ff = 10.0", "buffer_ff = 30.01", "load.buffer_ff"),
     ("loop_gain = 1.5", "loop_gain = 0.99", "startup.loop_gain"),
     ("bias_high_pct = 26.0", "bias_high_pct = -0.01", "current.bias_high_pct"),
 ])
@@ -103,7 +103,7 @@ def test_value_just_past_its_bound_fails(tmp_path, old, new, key):
 
 
 def test_buffer_load_range_is_the_design_readers():
-    assert spec.KEYS["load.buffer_ff"][1] == design.BOUNDS["load.buffer_ff"]
+    assert spec.KEYS["load.buffer_ff"][1] == design.BUFFER_RANGE_FF
 
 
 def test_every_numeric_key_has_its_range_here():
@@ -133,9 +133,9 @@ def test_value_of_the_wrong_kind_fails(tmp_path, text):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("low_ghz    = 24.00", "low_ghz    = 10.0"),
-    ("buffer_ff = 10.0", "buffer_ff = 6.32"),
-    ("buffer_ff = 10.0", "buffer_ff = 20.0"),
+    ("low_ghz    = 24.00", "low_ghz    = 19.0"),
+    ("buffer_ff = 10.0", "buffer_ff = 0.0"),
+    ("buffer_ff = 10.0", "buffer_ff = 30.0"),
     ("loop_gain = 1.5", "loop_gain = 1.0"),
 ])
 def test_value_at_its_bound_reads(tmp_path, old, new):
@@ -162,7 +162,7 @@ def test_keys_out_of_order_fail(tmp_path, old, new, first):
     ("tail_min_ma   = 1.25", "tail_min_ma   = 2.0"),
     ("budget_ma     = 2.7", "budget_ma     = 3.0"),
     ("low_ghz    = 24.00", "low_ghz    = 24.24"),
-    ("high = 1.32", "high = 1.21"),
+    ("tail_max_ma   = 2.0", "tail_max_ma   = 1.25"),
 ])
 def test_keys_at_their_order_read(tmp_path, old, new):
     spec.read(variant(tmp_path, old, new))

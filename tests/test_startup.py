@@ -134,6 +134,41 @@ def test_growth_bound_of_a_garbled_point_fails(conductance, loss, capacitance):
         startup.growth_bound(openend.Point("ss", -40, 1.08, 0.4, 24.0, conductance, loss, capacitance))
 
 
+# ---------------------------------------------------------------------------
+#  start estimate
+# ---------------------------------------------------------------------------
+
+def test_estimate_by_hand():
+    # 1.6 mS x 0.3 over 2 x 137 fF is 1.7518e9 per second; growth from
+    # 0.2828 mVpp of noise to 0.54 Vpp takes ln(1909.2) = 7.5544 of it
+    assert startup.estimate_ns(point(1.3)) == pytest.approx(8.0 + 7.5544 / 1.7518, rel=1e-4)
+
+
+@pytest.mark.parametrize("loop_gain", [1.0, 0.99, 0.5])
+def test_estimate_of_a_core_that_cannot_grow_is_infinite(loop_gain):
+    assert startup.estimate_ns(point(loop_gain)) == math.inf
+
+
+@pytest.mark.parametrize("low, high", [(1.1, 1.3), (1.3, 1.1)])
+def test_estimate_falls_as_the_loop_gain_rises_in_either_order(low, high):
+    faster = min(low, high, key=lambda gain: startup.estimate_ns(point(gain)))
+    assert faster == max(low, high)
+
+
+def test_estimate_just_inside_and_past_the_row():
+    # loop gains whose estimates fall either side of the 20 ns row
+    inside = 1 + 7.5544 / (12.0e-9 * 1.6e-3 / (2 * 137e-15)) + 1e-4
+    assert startup.estimate_ns(point(inside)) <= startup.LIMIT_NS
+    assert startup.estimate_ns(point(inside - 2e-4)) > startup.LIMIT_NS
+
+
+@pytest.mark.parametrize("conductance, loss, capacitance",
+                         [(-0.4, 0.0, 137.0), (-0.4, 1.6, 0.0), (math.nan, 1.6, 137.0)])
+def test_estimate_of_a_garbled_point_fails(conductance, loss, capacitance):
+    with pytest.raises(startup.StartupError):
+        startup.estimate_ns(openend.Point("ss", -40, 1.08, 0.4, 24.0, conductance, loss, capacitance))
+
+
 @pytest.mark.parametrize("code, name", sorted(startup.ENDINGS.items()))
 def test_ending_codes(code, name):
     assert startup.ending(f"late = 0.1\nstartup_end = {code}\n") == name

@@ -16,9 +16,10 @@ T {varactors and fixed loads, one per tap} 400 -560 0 0 0.5 0.5 {}
 T {supply bypass} 1000 -560 0 0 0.5 0.5 {}
 T {The core draws 2 uA (mirror.reference_ua) out of ibias, the gate and drain of the PMOS diode MPR, into an NMOS sink in the bias cell.} -960 -60 0 0 0.3 0.3 {}
 T {Sizes and tap ranges are read from build/xschem/sizes.tcl, which make netlist writes and which must be sourced before this sheet is opened.} -960 -30 0 0 0.3 0.3 {}
-T {CFA and CFB are left out of the netlist while load.fixed_ff is 0.} -960 0 0 0 0.3 0.3 {}
-T {Instance names must begin with M or C, because lvs_format writes the bare name as the element name.} -960 30 0 0 0.3 0.3 {}
-T {The pair and the varactors carry rfmode=1, so that they are simulated in the kit's RF form, finger by finger after extraction.} -960 60 0 0 0.3 0.3 {}
+T {CFA and CFB are left out of the netlist while load.fixed_ff is 0, and CLA and CLB while load.buffer_ff is 0.} -960 0 0 0 0.3 0.3 {}
+T {CLA and CLB hold one to three equal caps in parallel, or below the smallest cap_cmim two in series through cla_mid and clb_mid.} -960 30 0 0 0.3 0.3 {}
+T {Instance names must begin with M or C, because lvs_format writes the bare name as the element name.} -960 60 0 0 0.3 0.3 {}
+T {The pair and the varactors carry rfmode=1, so that they are simulated in the kit's RF form, finger by finger after extraction.} -960 90 0 0 0.3 0.3 {}
 N -560 -450 -520 -450 {}
 N -560 -420 -520 -420 {}
 N -560 -390 -520 -390 {}
@@ -147,26 +148,28 @@ C {lab_pin.sym} 220 -450 0 1 {name=p21 sig_type=std_logic lab=lb[0]}
 C {lab_pin.sym} 220 -420 0 1 {name=p22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -390 0 1 {name=p23 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 100 -420 0 0 {name=p24 sig_type=std_logic lab=la[0]}
-C {sg13g2_pr/cap_cmim.sym} -60 -220 0 0 {name=CLA
+C {sg13g2_pr/cap_cmim.sym} -60 -220 0 0 {name="tcleval(CLA$swvco_buffer_caps)"
 model=cap_cmim
 w="tcleval($swvco_buffer_side)"
 l="tcleval($swvco_buffer_side)"
 m=1
 spiceprefix=X
 lvs_format="@name @pinlist @model w=@w l=@l m=@m"
+spice_ignore="tcleval($swvco_buffer_ignore)"
 }
-C {lab_pin.sym} -20 -250 0 1 {name=p25 sig_type=std_logic lab=la[0]}
-C {lab_pin.sym} -20 -190 0 1 {name=p26 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 180 -220 0 0 {name=CLB
+C {lab_pin.sym} -20 -250 0 1 {name=p25 sig_type=std_logic lab="tcleval($swvco_buffer_top_a)"}
+C {lab_pin.sym} -20 -190 0 1 {name=p26 sig_type=std_logic lab="tcleval($swvco_buffer_bottom_a)"}
+C {sg13g2_pr/cap_cmim.sym} 180 -220 0 0 {name="tcleval(CLB$swvco_buffer_caps)"
 model=cap_cmim
 w="tcleval($swvco_buffer_side)"
 l="tcleval($swvco_buffer_side)"
 m=1
 spiceprefix=X
 lvs_format="@name @pinlist @model w=@w l=@l m=@m"
+spice_ignore="tcleval($swvco_buffer_ignore)"
 }
-C {lab_pin.sym} 220 -250 0 1 {name=p27 sig_type=std_logic lab=lb[0]}
-C {lab_pin.sym} 220 -190 0 1 {name=p28 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 -250 0 1 {name=p27 sig_type=std_logic lab="tcleval($swvco_buffer_top_b)"}
+C {lab_pin.sym} 220 -190 0 1 {name=p28 sig_type=std_logic lab="tcleval($swvco_buffer_bottom_b)"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 -420 0 0 {name="tcleval(MVA$swvco_taps)"
 l="tcleval($swvco_varactor_length)"
 w="tcleval($swvco_varactor_width)"
