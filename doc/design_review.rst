@@ -490,3 +490,57 @@ The table below gives each repair with the test or run that covers it.
      - The crossings are the variant ``signoff run signoff/swvco.toml -D corners=crossings --only spec``, whose extra corners are in ``signoff/corners/crossings.toml``, so signoff judges them and the pending rows of ``swvco`` hold there too.
      - ``make crossings`` at commit c776b9d: SIGNOFF PARTIAL with every measured row met at the four crossings (least range 9.38 % at ff_cap_worst, least swing 0.799 Vpp and the longest start, 16.19 ns at 1.08 V, at ss_cold_low, greatest core current 2.00 mA at ff_cap_worst) in 7 min 22 s on 8 cores. ``imptune crossings`` gave a least open-end loop gain of 1.23 (ss_cold_low, ``vctrl`` = 0.4 V).
      - Fixed for the core. The bias cell's crossings and the line's metal corners are open.
+
+10 Review of the sizing range
+-----------------------------
+
+Widening the tool to a stated range of specifications changed the sizing flow of *Imptune architecture*, section 8.1: the cell count is chosen and searched, the tail is no longer searched, the start-up row is held at both slow corners, and the buffer load is drawn as one or more cap_cmim. Each change was reviewed against the cases of *Sizing*, section 3.
+
+The table below gives each finding with the test or run that covers it.
+
+.. list-table:: Findings of the sizing range
+   :header-rows: 1
+   :widths: 7 26 8 24 25 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - K1
+     - The specification reader took bands of 10 to 40 GHz, ranges of 1 to 30 % and any supply, far beyond what any case had sized, so a file outside the tool's reach ran for minutes before failing.
+     - Medium
+     - The range of *Sizing*, section 1, is held by the reader with the key's name before any simulation, the supplies are read from the specification table, and a buffer load that no cap_cmim can draw is refused there too.
+     - ``tests/test_spec_range.py`` and ``tests/test_spec.py`` (each key at and just past both bounds, the band centre, the table's supplies, a garbled limits file)
+     - Fixed
+   * - K2
+     - The cell count was fixed at 16, so every tap paid its own wiring (6.2 fF a tap on the client's first pass) whatever the band.
+     - Medium
+     - The equation step takes the fewest cells that the pitch bound, the varactor row and a Bragg cut-off of three times fmax allow, and the search tries up to 4 more.
+     - ``tests/test_size.py`` (cell counts, the Bragg cut-off against 4 N f0 / pi) and ``make size`` at commit e6c5354, whose best trial has 15 cells
+     - Fixed
+   * - K3
+     - The search could trade tail current away although the pair is tail-limited, and the start-up row was judged by a loop gain above 1 at ss, 85 C only, while the cases that failed review had their least loop gain at ss, -40 C. A loop gain of 1.04 gives no start within 20 ns.
+     - High
+     - The tail stays at the most that the budget allows. Every trial sweeps ss at both temperatures with the nominal tail, and the row is held by a start estimated from the open-end point (settling plus small-signal growth from the injected noise).
+     - ``tests/test_search.py`` and ``tests/test_startup.py`` (the estimate by hand, just inside and past 20 ns, in either order). The estimate gave 13.5 ns against the bench's 15.81 ns on the client design (*Sizing*, section 6).
+     - Fixed
+   * - K4
+     - The equation step predicted a loop gain of 1.98 at ss with the nominal tail for the client case, where its extracted cell gives 1.04, so it would write designs that do not start.
+     - High
+     - The equation step draws and extracts its result and refuses it, naming the corner and the estimated start, when the start misses the row. The prediction itself is not mended here.
+     - ``tests/test_size.py`` (the refusal at 20.0, 20.01 ns and no growth), ``make size-cases`` at commit 95b9294 (ten of eleven refused)
+     - Open: the equation step's pair rule and start-up prediction are listed misses
+   * - K5
+     - A search of 40 trials that crashed or was stopped lost every finished trial.
+     - Medium
+     - The study is kept in Optuna's SQLite storage, and each trial draws from a sampler seeded by its place, so a resumed search repeats no finished trial and writes the same design.
+     - ``tests/test_search_storage.py`` (a search stopped when its third trial starts, then resumed, against one run straight through)
+     - Fixed
+   * - K6
+     - The buffer load could only be one cap_cmim of 6.32 to 20 fF, and a larger single cap pushes the client's first tap past the 400 um core.
+     - Medium
+     - Loads of 0 to 30 fF are drawn as up to three equal caps of at most 12.64 fF in a column toward the centre line, or two in series from 3.16 to 6.32 fF.
+     - ``make size-case`` on ``size_buffer_none``, ``size_buffer_series``, ``size_buffer_largest``, ``size_smallest`` and ``size_largest`` (drc, lvs and pex each passed), and ``tests/test_design.py``
+     - Fixed

@@ -4,7 +4,7 @@ Resonator
 1 Line
 ------
 
-The resonator is a shorted differential coplanar stripline on TopMetal2 over floating Metal1 shield bars. It is loaded at every cell by one ``sg13_lv_nmos`` varactor per conductor, simulated in the kit's RF form, and driven at its open end by the cross-coupled pair. The present design (``designs/lo24.toml``) has 16 cells of 20.2 um, with strips 8 um wide and 40 um apart.
+The resonator is a shorted differential coplanar stripline on TopMetal2 over floating Metal1 shield bars. It is loaded at every cell by one ``sg13_lv_nmos`` varactor per conductor, simulated in the kit's RF form, and driven at its open end by the cross-coupled pair. The present design (``designs/lo24.toml``) has 15 cells of 21.55 um, with strips 7 um wide and 40 um apart.
 
 No field solver is installed, so the per-unit-length values come from a closed form in ``imptune/line.py``. Every line report and model line prints its assumption:
 
@@ -91,9 +91,9 @@ The table below gives the unloaded line of the first cut (W = 6 um, S = 30 um) a
 2 Loaded line and tuning
 ------------------------
 
-The loaded line is a cascade of 16 cells, each a line section of one pitch with the varactors, the fixed cap_cmim load and the wiring of its tap at the open-end side. The resonance solves Y_line + Y_end = 0 at the open end, where the pair and the 10 fF buffer load sit. The varactor enters with its large-signal C and its RF-form Q from the committed varactor table (*Varactor*, section 2). The equation step of the sizing tool takes the wiring per tap and the routing loss from the extraction of a reference cell, and the sizing note compares its predicted tuning ends with the tune runs.
+The loaded line is a cascade of N cells, each a line section of one pitch with the varactors, the fixed cap_cmim load and the wiring of its tap at the open-end side. The resonance solves Y_line + Y_end = 0 at the open end, where the pair and the 10 fF buffer load sit. The varactor enters with its large-signal C and its RF-form Q from the committed varactor table (*Varactor*, section 2). The equation step of the sizing tool takes the wiring per tap and the routing loss from the extraction of a reference cell, and the sizing note compares its predicted tuning ends with the tune runs.
 
-The present design (*Sizing*, section 6) carries six varactor fingers of 1 um at L = 0.13 um per conductor per cell, 7.96 fF of fixed loading per tap on 16 cells of 20.2 um, and a pair of 16 fingers of 1 um at L = 0.13 um. The tail mirror has 48 tail fingers, and ``swvco_core`` measures 399.66 x 128 um.
+The figures of sections 2 and 3 belong to the design of commit c776b9d, which carries six varactor fingers of 1 um at L = 0.13 um per conductor per cell, 7.96 fF of fixed loading per tap on 16 cells of 20.2 um, and a pair of 16 fingers of 1 um at L = 0.13 um, with 48 tail fingers, in a ``swvco_core`` of 399.66 x 128 um. The present design (*Sizing*, section 6) has 15 cells of 21.55 um with W = 7 um and 8.88 fF of fixed loading, and the same varactor, pair and tail. Its binding rows are in *Sizing*, section 6. ``make openend`` and the loss split of this note were not rerun on it.
 
 The table below gives the tuning figures of the extracted core on the model line. The rows come from the tune testbench of ``signoff run signoff/swvco.toml`` at commit c776b9d, as the worst over the seven corners.
 

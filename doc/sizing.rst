@@ -91,93 +91,86 @@ The start-up prediction is made at both slow corners, ss at 85 C and at -40 C wi
 
 The equation step refuses a design whose predicted loop gain at the worse slow corner and the nominal tail is not above 1, or whose predicted range at the weakest corner is under the row. It exits 1 with the row, the corner and the figure, and writes no file.
 
-3 Five per cent check of the equation step
-------------------------------------------
+3 Cases and the five per cent check
+-----------------------------------
 
-``imptune size-check DESIGN`` draws and extracts the design, runs the sign-off tune deck at tt, 27 C and 1.2 V on the merged netlist, and compares the predicted tuning ends with the simulated ones. A case passes when both ends are within 5 %. A tune point that does not settle leaves nothing to compare, and the case misses. The check also prints the faults that the design's sizing report says it would hide: a predicted range with half the varactor fingers at or above the tuning-range row, or a quarter-width pair with a predicted loop gain above 1 at ss. A design is never made weaker so that a fault gets caught, so these are reported and the exit status follows the 5 % check alone. A committed design that hides a fault carries ``swvco:faults:NAME`` in ``signoff/pending``.
+``make size-cases`` and ``make search-cases`` (``imptune cases``) size each specification case, by the equation step or by the search, then draw and extract the design and run on it what a search trial runs: the sign-off tune deck at tt, 27 C and 1.2 V, and the open-end sweeps of section 4. Each case prints one line, either the refusal or the predicted against the simulated tuning ends, the range at the weakest corner, the loop gain at the worse slow corner with the nominal tail and the least at the lowest budgeted tail, the start estimated from that point, the core current at tt times the highest corner factor, whether the rows that a trial measures are met, and the faults that the sizing report says the design would hide. A sized case passes the check when both tuning ends are within 5 %. A tune point that does not settle leaves nothing to compare, and the case misses. A refusal is no miss. The target fails when a sized case misses or a case cannot be sized or checked.
 
-The table below gives ``make size-cases`` of 2026-12-23 at commit 53b5eae, one line per specification. The run of commit a902337 gave the same figures. Each error is predicted less simulated, over simulated.
+The ten cases of ``tests/cases/`` and the client case cover the range of section 1. The table below lists them.
 
-.. list-table:: Equation step against the tune deck at tt
+.. list-table:: Specification cases
    :header-rows: 1
-   :widths: 24 14 14 14 14 20
+   :widths: 30 70
 
    * - Case
-     - fmin predicted / simulated (GHz)
-     - Error
-     - fmax predicted / simulated (GHz)
-     - Error
-     - Result
+     - Moved from the client case
    * - ``specs/lo24.toml``
-     - 22.933 / 23.130
-     - -0.85 %
-     - 25.370 / 26.220
-     - -3.24 %
-     - Within 5 %
+     - the client case, 24.00 to 24.25 GHz, 10 fF, 2.7 mA budget, range 8 to 10 % aimed, 6 % required
+   * - ``spec_lo20``
+     - band 19.90 to 20.10 GHz, the low end of the band range
    * - ``spec_lo22``
-     - 21.361 / 21.811
-     - -2.06 %
-     - 23.588 / 24.700
-     - -4.50 %
-     - Within 5 %
-   * - ``spec_lo24_heavy_load``
-     - 22.981 / 23.138
-     - -0.68 %
-     - 25.329 / 26.099
-     - -2.95 %
-     - Within 5 %
+     - band 22.00 to 22.40 GHz
    * - ``spec_lo26_low_current``
-     - 24.700 / none
-     - none
-     - 27.236 / none
-     - none
-     - Miss, a tune point did not settle
+     - band 25.80 to 26.10 GHz on a 2.2 mA budget, tail 1.25 to 1.6 mA
+   * - ``spec_lo28``
+     - band 27.85 to 28.15 GHz, the high end of the band range
+   * - ``spec_lo24_no_load``
+     - no buffer load, the smallest
+   * - ``spec_lo24_heavy_load``
+     - 20 fF of buffer load a side
+   * - ``spec_lo24_load30``
+     - 30 fF of buffer load a side, the largest
+   * - ``spec_lo24_lowest_current``
+     - 1.5 mA core current row and 1.35 mA budget, tail 0.8 to 0.95 mA, the lowest
+   * - ``spec_lo24_wide_range``
+     - 10 % required, 11 to 12 % aimed, the widest
+   * - ``spec_lo24_narrow_range``
+     - 6 to 7 % aimed, the narrowest
 
-The equations predict every end low, and the top end by more, so the predicted range is narrower than the simulated one (10.1 % against 12.5 % for the client case). The prediction takes the large-signal varactor C averaged over a 0.6 V peak swing, while the extracted cell swings 0.6 to 1.4 Vpp. A likely cause, not tested by a run here, is that a larger swing near ``vctrl`` = vdd lowers the varactor's average C further than the 0.6 V average does. The low-current case has a predicted loop gain of 1.10, little margin for the extracted cell's further loss, and one of its three tune points did not settle. Its report predicts a loop gain of 1.50 at ss with the nominal tail, so the equation step does not refuse it, and the prediction of the loop gain is too kind for this case. The statement of work asks for the 5 % on every sized case, so ``imptune:sizing:accuracy`` stays in ``signoff/pending`` with this miss as its reason. The run before the varactor was held to even counts (commit 148f621, 7 varactor fingers for the client case) missed ``spec_lo22`` as well, at fmax by -5.10 %.
+The table below gives ``make size-cases CASE_JOBS=2`` at commit 95b9294, which took 509 s on 8 cores beside a sign-off run. Ten of the eleven equation results are refused on the start-up row, because their extracted cells' open-end loop gain at ss, -40 C, 1.08 V and the nominal tail is too low for a start within 20 ns. The figure is the estimated start and that loop gain.
 
-The sizing report of each case, from the run of commit a902337, is below. The loop gain is the equation step's: the pair's conductance at ss, 85 C, the low supply and the lowest budgeted tail over the predicted open-end loss at tt. The run of commit 53b5eae gave the same loop gains and, at ss with the nominal tail, 1.73 (client case), 1.92 (``spec_lo22``), 1.67 (``spec_lo24_heavy_load``) and 1.50 (``spec_lo26_low_current``). The halved range is the predicted range at the weakest corner with half the varactor fingers. The quarter pair starts when its loop gain is above 1.
-
-.. list-table:: Sizing reports of the equation step
+.. list-table:: Equation step of every case
    :header-rows: 1
-   :widths: 24 12 12 12 14 14 12
+   :widths: 26 14 60
 
    * - Case
-     - Tail (mA)
-     - Pair fingers
-     - Loop gain
-     - Halved range
-     - Quarter-pair loop gain
-     - Quarter pair starts
+     - Outcome
+     - Figures
    * - ``specs/lo24.toml``
-     - 1.882
-     - 32
-     - 1.30
-     - 5.60 %
-     - 0.80
-     - No
+     - refused
+     - startup: 32.4 ns, loop gain 1.036
+   * - ``spec_lo20``
+     - refused
+     - startup: 112.6 ns, loop gain 1.011
    * - ``spec_lo22``
-     - 1.882
-     - 32
-     - 1.37
-     - 5.48 %
-     - 0.85
-     - No
+     - refused
+     - startup: 22.9 ns, loop gain 1.063
    * - ``spec_lo24_heavy_load``
-     - 1.882
-     - 32
-     - 1.25
-     - 5.35 %
-     - 0.77
-     - No
+     - refused
+     - startup: no growth, loop gain 0.926
+   * - ``spec_lo24_load30``
+     - refused
+     - startup: no growth, loop gain 0.984
+   * - ``spec_lo24_lowest_current``
+     - refused
+     - startup: no growth, loop gain 0.641 with 0.863 mA of tail at tt
+   * - ``spec_lo24_narrow_range``
+     - sized
+     - fmin 23.448 / 24.134 GHz (-2.84 %), fmax 25.164 / 26.377 GHz (-4.60 %), within 5 %; range 8.51 %, loop gain 1.14 at ss, -40 C and 0.93 at the lowest tail, start about 14.1 ns, 2.487 mA at the highest corner; misses band_low (fmin over 24.00 GHz), and the quarter pair would start
+   * - ``spec_lo24_no_load``
+     - refused
+     - startup: 23.2 ns, loop gain 1.056
+   * - ``spec_lo24_wide_range``
+     - refused
+     - startup: no growth, loop gain 0.856
    * - ``spec_lo26_low_current``
-     - 1.490
-     - 32
-     - 1.10
-     - 5.40 %
-     - 0.73
-     - No
+     - refused
+     - startup: no growth, loop gain 0.777 with 1.490 mA of tail at tt
+   * - ``spec_lo28``
+     - refused
+     - startup: no growth, loop gain 0.867
 
-Every case puts its halved range under the 6 % of the tuning-range row, so no equation result hides the halved-varactor fault, and no quarter pair is predicted to start.
+The one sized case is within 5 % at both ends, and the equations predict both ends low, the top end by more, as before. Every equation result takes 13 cells and a 32-finger pair (24 fingers for ``spec_lo24_lowest_current``), the pair that reaches 95 % of the largest negative conductance at ss, 85 C and the lowest tail. Each search of section 7 and of the client case found 16 fingers better, and the equation step's own prediction of the start (1.98 at ss with the nominal tail for the client case) is far kinder than the extracted cell (1.04). That is why the equation step draws and extracts its result before writing it. The pair rule and the prediction are listed misses of the equation step, taken up by the next sizing issue, and the search is the tool's sizing step for every case.
 
 4 Search
 --------
@@ -236,7 +229,7 @@ No trial reached the loop gain of 1.5 at the lowest tail that the specification 
 6 Client design
 ---------------
 
-``designs/lo24.toml`` is the result of ``make size`` at commit 53b5eae (trial 35 of 40), the first search with the tail held within the specification's bounds and the budget. The table below gives its sizes.
+``designs/lo24.toml`` is the result of ``make size`` at commit e6c5354 (trial 28 of 40), the first search with the cell count searched and the tail fixed at the most that the budget allows. The table below gives its sizes.
 
 .. list-table:: Sizes of the client design
    :header-rows: 1
@@ -245,21 +238,21 @@ No trial reached the loop gain of 1.5 at the lowest tail that the specification 
    * - Part
      - Size
    * - Line
-     - 16 cells of 20.2 um, W = 8 um, S = 40 um on TopMetal2
+     - 15 cells of 21.55 um, W = 7 um, S = 40 um on TopMetal2
    * - Varactor
      - 6 fingers of 1 um at L = 0.13 um per conductor per cell
    * - Fixed load
-     - 7.96 fF of cap_cmim per tap
+     - 8.88 fF of cap_cmim per tap
    * - Pair
      - 16 fingers of 1 um at L = 0.13 um per side
    * - Tail mirror
      - 2 uA to 60 uA in the PMOS stage, 2 to 48 NMOS fingers of 3 um at L = 0.25 um, 1.882 mA settled at tt in the mirror testbench
    * - Core
-     - 399.66 x 128 um
+     - 399.71 x 128 um
 
-The search took 48 min on 8 cores. Trials 1, 4, 7, 12, 13, 15 and 23 failed because a tune point did not settle, trial 3 was the first to meet the rows that the search measures, and the best objective was -0.467, -0.414, -0.339 and -0.306 after 10, 20, 30 and 40 trials. The design of commit 160bccf (trial 25 of the search of commit a902337) had the same sizes but 52 tail fingers, whose settled tail of 2.039 mA lies above the 1.922 mA that the budget allows, and 7.73 fF of fixed load.
+The search took 39 min on 8 cores. Its equation result (trial 0) had 13 cells, a 6 um strip, 8 varactor fingers, no fixed load and a 32-finger pair, and an estimated start of 32.4 ns at ss, -40 C, 1.08 V. Trials 2, 3 and 8 failed because a tune point did not settle, trial 1 was the first to meet the rows that the search measures, and the best objective was -0.329, -0.329, -0.300 and -0.300 after 10, 20, 30 and 40 trials. The design before it (``make size`` at commit 53b5eae) had 16 cells of 20.2 um, W = 8 um and 7.96 fF of fixed load, and an objective of -0.306.
 
-The table below gives every binding row of the whole ``signoff run signoff/swvco.toml`` at commit c776b9d, worst over the corners, and the start-up row over the three supplies. The run took 16 min 58 s on 8 cores, with the unit tests and other runs beside it.
+The table below gives every binding row of the whole ``signoff run signoff/swvco.toml`` on this design with the code of commit 95b9294 (the views and netlists of commit 7248234), worst over the corners, and the start-up row over the three supplies. The run took 39 min on 8 cores, with ``make size-cases`` and the unit tests beside it. Its faults took 2040 s of that, against 496 s for the design before it in a clean-clone run. The start-up runs of the quarter-pair fault ended at 9.1 to 14.0 ns, so the share of the other runs beside it is the likely cause, and the clean-clone time is in the README.
 
 .. list-table:: Binding rows of the client design after extraction
    :header-rows: 1
@@ -270,23 +263,23 @@ The table below gives every binding row of the whole ``signoff run signoff/swvco
      - Where
      - Limit
    * - tuning_range
-     - 9.40 %
+     - 9.06 %
      - tt_hot
      - 6 % or more
    * - band_low (fmin)
-     - 23.133 GHz
+     - 23.107 GHz
      - tt_hot
      - 24.00 GHz or less
    * - band_high (fmax)
-     - 25.391 GHz
+     - 25.279 GHz
      - tt_cold
      - 24.25 GHz or more
    * - startup
-     - 16.20 ns
+     - 15.81 ns
      - ss_cold, 1.08 V
      - 20 ns or less
    * - swing
-     - 1.058 Vpp
+     - 1.068 Vpp
      - ss_cold
      - 0.6 Vpp or more
    * - core_current
@@ -294,11 +287,11 @@ The table below gives every binding row of the whole ``signoff run signoff/swvco
      - ff_hot
      - 3 mA or less
    * - swing_mismatch
-     - 1.031 Vpp
-     - tt, sample 8
+     - 1.162 Vpp
+     - tt, sample 10
      - 0.6 Vpp or more
    * - core_width
-     - 399.66 um
+     - 399.71 um
      - swvco_core
      - 400 um or less
    * - core_height
@@ -310,50 +303,55 @@ The table below gives every binding row of the whole ``signoff run signoff/swvco
      - none
      - 3 mA or less, open until the bias bench exists
 
-At the worst corners 24.00 GHz lies 3.7 % above fmin and 24.25 GHz lies 4.5 % below fmax. The core width is the longest line that fits, so it has 0.34 um to spare. The tune bench reports a peak varactor gate-oxide voltage of 1.46 to 1.54 V over the seven corners (1.56 V in the mismatch samples), above the 1.5 V goal at the tt and ff corners, and a peak pair drain-source voltage of 1.12 to 1.14 V. Neither is gated.
+At the worst corners 24.00 GHz lies 3.9 % above fmin and 24.25 GHz lies 4.1 % below fmax. The core width is the longest line that fits, so it has 0.29 um to spare. The tune bench reports a peak varactor gate-oxide voltage of 1.47 to 1.56 V over the corners and mismatch samples, above the 1.5 V goal at some of them, and a peak pair drain-source voltage of 1.09 to 1.17 V. Neither is gated.
 
-The faults of the same run fail their rows on this design. Half the varactor (3 fingers) gives a tuning range of 5.28 to 5.51 % over the seven corners, all under 6 %, against a predicted 4.44 % at the weakest corner. The quarter-width pair (4 fingers) prints no start time at any of the 21 corners and supplies, each run ended by the growth rule at 8.6 to 14.1 ns with 0.5 to 3.5 mV of noise, and its highest open-end loop gain is 0.98 (ff_cold, 1.32 V) against a predicted 0.51 at ss. The vctrl short fails LVS.
+The faults of the same run fail their rows on this design. Half the varactor (3 fingers) gives a tuning range of 5.08 to 5.29 % over the seven corners, all under 6 %, against a predicted 4.14 % at the weakest corner. The quarter-width pair (4 fingers) prints no start time at any of the 21 corners and supplies, each run ended by the growth rule, and its highest open-end loop gain is 0.995 (ff_cold, 1.32 V) against a predicted 0.52 at ss. The vctrl short fails LVS.
 
-The 5 % check of the equation step on the client design (``imptune size-check designs/lo24.toml`` at commit c776b9d) gives fmin 22.739 GHz predicted against 23.106 GHz simulated (-1.58 %) and fmax 24.674 against 25.416 GHz (-2.92 %). It reports no hidden fault.
+The start estimate of the search (*Sizing*, section 4) is held against the start-up bench at one point. For this design the search estimated 13.5 ns at ss, -40 C, 1.08 V and the nominal tail, from the open-end loop gain of 1.244 there, and signoff's start-up bench gave 15.81 ns at ss_cold, 1.08 V. The estimate is 15 % short, within the factor of 2 that the comparison must catch.
 
-The loop gain of 1.5 at the lowest tail is a goal of the specification file, not a binding row, and the design misses it. The search measured 1.04 at the lowest tail and 1.24 at ss with the nominal tail, against 1.10 and 1.30 for the 52-finger design that the tail bounds now exclude. Three recorded attempts before this search were made: the design sized on the extracted cell before the search (1.09 and 1.31 in ``imptune.trial`` sweeps), the search with odd varactor counts allowed (best 1.05 and 1.25), and the search of commit a902337 (1.10 and 1.30). No run separated the losses that hold it there. The chosen design keeps 9.9 % of the 2.7 mA budget at the highest corner. With the reference at 0.74 of its value the core has not started at 21 ns at ss, -40 C and 1.08 V (*Design review*, section 9, C1).
+The loop gain of 1.5 at the lowest tail is a goal of the specification file, not a binding row, and the design misses it. The search measured 1.05 at the lowest tail and 1.24 at ss, -40 C with the nominal tail, against 1.04 and 1.24 for the design before it. The equation step predicts 1.03 and 1.30 for this design. With the attempts recorded for the design before it (the design sized on the extracted cell before the search, the search with odd varactor counts allowed, and the search of commit a902337, best 1.10 at the lowest tail with a tail over the budget), this is the fourth search. None separated the losses that hold it there, which the next sizing issue takes up. The chosen design keeps 9.9 % of the 2.7 mA budget at the highest corner.
 
 7 Other cases
 -------------
 
-``make search-cases`` at commit 3c4c395 ran the search with 8 trials on each case of ``tests/cases/`` and repeated the 5 % check on its result. ``imptune size-check`` was run again on the three results at commit 9b6673b, with the same figures. The table below gives each result. Every case meets the 5 % check, and the last column gives what each result lacks. Since commit 53b5eae ``size-check`` reports a hidden fault without missing for it, so its exit status on these results follows the 5 % check alone. The check was not rerun on them with that code.
+The table below gives ``make search-cases CASE_JOBS=3`` at commit 7248234 (8 trials a case, seed 24), which took 2345 s on 8 cores beside a clean-clone CI run. With 8 trials every case ends within Optuna's 10 random start-up trials. A refusal names the row that no trial met and its best figure.
 
-.. list-table:: Search results of the other cases, 8 trials each
+.. list-table:: Search of every case, 8 trials each
    :header-rows: 1
-   :widths: 22 14 12 12 12 14 14
+   :widths: 26 14 60
 
    * - Case
-     - fmin / fmax simulated (GHz)
-     - 5 % check (fmin, fmax)
-     - Loop gain, lowest tail / ss
-     - Halved range predicted
-     - Quarter-pair loop gain predicted
-     - Lacks
+     - Outcome
+     - Figures
+   * - ``spec_lo20``
+     - refused
+     - startup: best estimated start 45.0 ns
    * - ``spec_lo22``
-     - 20.431 / 23.357
-     - -0.42 %, -2.64 %
-     - 0.83 / 1.02
-     - 6.34 %
-     - 0.57
-     - Would hide the halved-varactor fault, loop gain near 1 at ss
+     - sized
+     - fmin -2.07 %, fmax -4.08 %, within 5 %; range 10.81 %, loop gain 1.12 at ss, -40 C and 0.94 at the lowest tail, start about 17.3 ns, 2.481 mA at the highest corner, rows met
    * - ``spec_lo24_heavy_load``
-     - 22.039 / 25.652
-     - -0.33 %, -2.95 %
-     - 0.81 / 1.00
-     - 7.23 %
-     - 0.64
-     - Would hide the halved-varactor fault, loop gain of 1.00 at ss
+     - refused
+     - startup: best estimated start 20.8 ns
+   * - ``spec_lo24_load30``
+     - refused
+     - startup: best estimated start 21.7 ns
+   * - ``spec_lo24_lowest_current``
+     - error, a miss
+     - no trial of 8 completed
+   * - ``spec_lo24_narrow_range``
+     - sized
+     - fmin -3.00 %, fmax -4.03 %, within 5 %; range 6.47 %, loop gain 1.36 at ss, 85 C and 1.15 at the lowest tail, start about 12.1 ns, 2.435 mA, rows met
+   * - ``spec_lo24_no_load``
+     - sized
+     - fmin -2.60 %, fmax -4.38 %, within 5 %; range 10.06 %, loop gain 1.17 and 0.99, start about 15.0 ns, 2.430 mA, rows met
+   * - ``spec_lo24_wide_range``
+     - refused
+     - startup: no trial grows at ss with the nominal tail
    * - ``spec_lo26_low_current``
-     - 23.914 / 27.943
-     - -1.16 %, -4.14 %
-     - 0.77 / 0.96
-     - 7.26 %
-     - 0.65
-     - Over the current budget, loop gain under 1 at ss, and would hide the halved-varactor fault
+     - refused
+     - startup: best estimated start 90.5 ns
+   * - ``spec_lo28``
+     - sized
+     - fmin -2.67 %, fmax -4.96 %, within 5 %; range 12.30 %, loop gain 1.12 and 0.94, start about 15.4 ns, 2.430 mA, rows met
 
-With 8 trials every case ends within Optuna's 10 random start-up trials, and each took trial 2, a 10-finger varactor with a 24-finger pair. Such a range of 12.7 to 14.8 % hides the halved-varactor fault, and a loop gain near 1 at ss gives no start-up margin. These results are listed misses. The case searches were not run with the 40 trials of the client case.
+Every case that the search sized is within 5 % at both ends, as is the client design (-2.74 % and -4.19 % against its best trial's tune run at tt). ``spec_lo24_lowest_current`` is a listed miss: none of its 8 trials completed, so it got neither a design nor a refusal naming a row. The refusals of ``spec_lo24_heavy_load`` and ``spec_lo24_load30`` are within 1.7 ns of the row after 8 trials and were not searched further. The start-up row holds back every refused case, so the next sizing issue, which lowers the tank's loss, takes them up.
