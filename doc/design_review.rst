@@ -515,7 +515,7 @@ The table below gives each finding with the test or run that covers it.
      - ``tests/test_spec_range.py`` and ``tests/test_spec.py`` (each key at and just past both bounds, the band centre, the table's supplies, a garbled limits file)
      - Fixed
    * - K2
-     - The cell count was fixed at 16, so every tap paid its own wiring (6.2 fF a tap on the client's first pass) whatever the band.
+     - The cell count was fixed at 16, so every tap paid its own wiring (6.16 fF a tap, ``reference_tap_ff`` of the first pass in ``make size`` at commit e6c5354) whatever the band.
      - Medium
      - The equation step takes the fewest cells that the pitch bound, the varactor row and a Bragg cut-off of three times fmax allow, and the search tries up to 4 more.
      - ``tests/test_size.py`` (cell counts, the Bragg cut-off against 4 N f0 / pi) and ``make size`` at commit e6c5354, whose best trial has 15 cells
@@ -527,7 +527,7 @@ The table below gives each finding with the test or run that covers it.
      - ``tests/test_search.py`` and ``tests/test_startup.py`` (the estimate by hand, just inside and past 20 ns, in either order). The estimate gave 13.5 ns against the bench's 15.81 ns on the client design (*Sizing*, section 6).
      - Fixed
    * - K4
-     - The equation step predicted a loop gain of 1.98 at ss with the nominal tail for the client case, where its extracted cell gives 1.04, so it would write designs that do not start.
+     - The equation step of commit 005c446 predicted a loop gain of 1.98 at ss with the nominal tail for the client case, where ``imptune cases specs/lo24.toml`` on its result measured 1.04 on the extracted cell (ss, -40 C, 1.08 V), so it would write designs that do not start.
      - High
      - The equation step draws and extracts its result and refuses it, naming the corner and the estimated start, when the start misses the row. The prediction itself is not mended here.
      - ``tests/test_size.py`` (the refusal at 20.0, 20.01 ns and no growth), ``make size-cases`` at commit 95b9294 (ten of eleven refused)

@@ -81,7 +81,7 @@ The step then runs in this order. Every ngspice run uses one thread and its own 
 1. The varactor is characterised at the seven corners of the specification table, per finger, in the RF form.
 2. The tail takes the most even NMOS fingers whose settled current (``imptune mirror``'s testbench at tt) lies within the specification's tail bounds and keeps the core within the budget at the highest corner, that is the budget over 1.26 x 1.08 for the client case. That settled tail is the design file's ``settled_tail_tt_ma``. The ``tail_ma`` of the ``[mirror]`` table is the drawn ratio times the stage current, which the mirror exceeds at tt (1.44 mA drawn against 1.882 mA settled for 48 fingers in the equation step of ``make size-cases`` at commit 53b5eae).
 3. The pair takes the fewest fingers that reach 95 % of the largest negative conductance at ss, 85 C, the low supply and the lowest budgeted tail (0.74 x 0.92 of the nominal tail), because the pair is tail-limited and more fingers add only capacitance.
-4. The cell count is the fewest whose pitch on the longest line that fits the core stays within the 25 um pitch bound, whose varactor row fits its cell and whose Bragg cut-off, with the largest cell capacitance, is at least three times the predicted fmax. Each tap costs its own routing loss and wiring capacitance (6.2 fF per tap on the client's first pass), so fewer taps leave more of the tank to the varactor. For the client case that is 13 cells. The Bragg cut-off of a uniformly loaded quarter-wave line is 4 N / pi times its resonance, so any count from 3 holds it, and the pitch bound is what sets the count in this range.
+4. The cell count is the fewest whose pitch on the longest line that fits the core stays within the 25 um pitch bound, whose varactor row fits its cell and whose Bragg cut-off, with the largest cell capacitance, is at least three times the predicted fmax. Each tap costs its own routing loss and wiring capacitance (6.16 fF per tap on the client's first pass, ``make size`` at commit e6c5354), so fewer taps leave more of the tank to the varactor. For the client case that is 13 cells. The Bragg cut-off of a uniformly loaded quarter-wave line is 4 N / pi times its resonance, so any count from 3 holds it, and the pitch bound is what sets the count in this range.
 5. For each line of W = 6, 8 or 10 um and S = 35 or 40 um, and the cell count of step 4, the varactor fingers (an even count, so that half of them is a whole design) are chosen so that the least range over the seven corners lies nearest the middle of the target window, and the fixed load and pitch centre the predicted band on the middle of the band goals. The longest pitch that keeps the core inside 400 um is tried first with the fixed load that centres the band. Where less than the smallest cap_cmim would do, the load is 0 or that cap and the pitch is shortened. The line with the least predicted loss at the varactor's least Q is kept.
 6. This first pass is drawn, extracted and merged (``imptune reduce``). Its wiring capacitance per tap, its wiring at the open end and its routing loss, the open-end loss of the extracted cell less the cascade's, are the reference of the second pass, which repeats step 4 with them. The design file names the reference cell.
 
@@ -170,7 +170,7 @@ The table below gives ``make size-cases CASE_JOBS=2`` at commit 95b9294, which t
      - refused
      - startup: no growth, loop gain 0.867
 
-The one sized case is within 5 % at both ends, and the equations predict both ends low, the top end by more, as before. Every equation result takes 13 cells and a 32-finger pair (24 fingers for ``spec_lo24_lowest_current``), the pair that reaches 95 % of the largest negative conductance at ss, 85 C and the lowest tail. Each search of section 7 and of the client case found 16 fingers better, and the equation step's own prediction of the start (1.98 at ss with the nominal tail for the client case) is far kinder than the extracted cell (1.04). That is why the equation step draws and extracts its result before writing it. The pair rule and the prediction are listed misses of the equation step, taken up by the next sizing issue, and the search is the tool's sizing step for every case.
+The one sized case is within 5 % at both ends, and the equations predict both ends low, the top end by more, as before. Every equation result takes 13 cells and a 32-finger pair (24 fingers for ``spec_lo24_lowest_current``), the pair that reaches 95 % of the largest negative conductance at ss, 85 C and the lowest tail. Each search of section 7 and of the client case found 16 fingers better, and the equation step's own prediction of the start (1.98 at ss with the nominal tail for the client case, equation step of commit 005c446) is far kinder than the extracted cell (1.04 in ``imptune cases specs/lo24.toml`` on that result). That is why the equation step draws and extracts its result before writing it. The pair rule and the prediction are listed misses of the equation step, taken up by the next sizing issue, and the search is the tool's sizing step for every case.
 
 4 Search
 --------

@@ -65,6 +65,7 @@ def variant(tmp_path):
 def test_committed_design_loads():
     design = load(LO24)
     assert design["kit"] == "ihp-sg13g2"
+    assert design["line"]["cells"] == 15
     line = design["line"]
     assert design["derived"]["line_length_um"] == pytest.approx(line["cells"] * line["pitch_um"])
 
@@ -298,7 +299,7 @@ def test_no_buffer_load_keeps_no_room(variant):
 
 def test_cli_check_good_file(capsys):
     assert cli.main(["check", str(LO24)]) == 0
-    assert f"{load(LO24)['line']['cells']} cells" in capsys.readouterr().out
+    assert "15 cells" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("name", ["bad_garbled.toml", "bad_missing_key.toml", "bad_kit.toml"])
