@@ -544,3 +544,9 @@ The table below gives each finding with the test or run that covers it.
      - Loads of 0 to 30 fF are drawn as up to three equal caps of at most 12.64 fF in a column toward the centre line, or two in series from 3.16 to 6.32 fF.
      - ``make size-case`` on ``size_buffer_none``, ``size_buffer_series``, ``size_buffer_largest``, ``size_smallest`` and ``size_largest`` (drc, lvs and pex each passed), and ``tests/test_design.py``
      - Fixed
+   * - K7
+     - In the clean-clone run of commit fe0e6e0 the start-up run of the quarter-pair fault at ss_hot, 1.08 V wrote its open-end sweep and then printed nothing until signoff's time-out 30 min later, and the fault still read as caught, as one of 21 runs with no value. The cause was not reproduced, because signoff's run folder was gone. The deck's loop of pauses ended only on its rules, so a transient whose time stops advancing would loop for ever.
+     - High
+     - The deck counts its pauses to the window end, and a run that outlasts them ends as stalled, which ``imptune startup`` refuses with an error instead of a missing figure.
+     - ``tests/test_startup.py`` (the pause count at two windows, a stalled run refused, the codes). Whether the hang was this loop is not shown.
+     - Open until a clean-clone run shows the faults back near 500 s

@@ -39,7 +39,7 @@ THRESHOLD  = 0.9
 SUPPLY_TOLERANCE = 0.01
 GROWTH_MARGIN    = 2.0
 LEAST_GAIN       = 1.05
-ENDINGS = {1: "settled", 2: "window", 3: "limit", 4: "growth"}
+ENDINGS = {1: "settled", 2: "window", 3: "limit", 4: "growth", 5: "stalled"}
 CODES   = {name: code for code, name in ENDINGS.items()}
 
 # noise, about the tank's kT/C level
@@ -152,8 +152,9 @@ def ending(log):
 
 def deck(design, header, netlist, vdd, chosen, window_ns=WINDOW_NS, early_end=True):
     first_ns = RAMP_NS + 2 * PERIODS / chosen.freq_ghz + CHECK_NS
+    pauses = math.ceil((window_ns - first_ns) / CHECK_NS) + 2
     return render.deck(
-        "startup/startup.sp.j2", generator=GENERATOR, header=header, netlist=netlist,
+        "startup/startup.sp.j2", generator=GENERATOR, header=header, netlist=netlist, pauses=pauses,
         vdd=f"{vdd:g}", vctrl=chosen.vctrl, loop_gain=chosen.loop_gain, freq_ghz=chosen.freq_ghz,
         loss_ms=chosen.loss_ms, c_ff=chosen.c_ff, ramp_ns=f"{RAMP_NS:g}",
         reference_ua=f"{design['mirror']['reference_ua']:g}",
@@ -178,6 +179,9 @@ def run(design_path, folder, header, netlist, vdd, reference_scale=1.0, early_en
     chosen = openend.worst(points)
     text = deck(design, Path(header).resolve(), Path(netlist).resolve(), vdd, chosen, early_end=early_end)
     ended = ending(spice.run(folder, "startup.sp", text))
+    if ended == "stalled":
+        raise StartupError(f"the start-up run in {folder} stalled: its time stopped advancing before the "
+                           f"window end, so it has no figure")
     columns = traces.read(folder / "startup.txt", COLUMNS)
     found = start_time(columns["time"], columns["v(la0)"] - columns["v(lb0)"])
 

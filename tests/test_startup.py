@@ -174,11 +174,31 @@ def test_ending_codes(code, name):
     assert startup.ending(f"late = 0.1\nstartup_end = {code}\n") == name
 
 
-@pytest.mark.parametrize("log", ["", "startup_end = 5\n", "startup_end = 0\n", "startup_end = x\n",
+@pytest.mark.parametrize("log", ["", "startup_end = 6\n", "startup_end = 0\n", "startup_end = x\n",
                                  "startup_end = 2\nstartup_end = 2\n", "startup_end = nan\n"])
 def test_missing_or_garbled_ending_fails(log):
     with pytest.raises(startup.StartupError):
         startup.ending(log)
+
+
+def test_stalled_run_has_no_figure(monkeypatch, tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "core.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* core\n")
+    chosen = openend.Point("ss", 85, 1.08, 0.4, 24.0, -0.4, 1.6, 137.0)
+    monkeypatch.setattr(openend, "sweep", lambda *args, **kwargs: [chosen])
+    monkeypatch.setattr(startup.spice, "run", lambda folder, name, text: "startup_end = 5\n")
+    with pytest.raises(startup.StartupError, match="stalled"):
+        startup.run(ROOT / "designs" / "lo24.toml", tmp_path / "run", header, netlist, 1.08)
+
+
+@pytest.mark.parametrize("window_ns", [21.0, 40.0])
+def test_deck_counts_its_pauses_to_the_window_end(window_ns):
+    text = deck_text(window_ns=window_ns)
+    first = float(next(line for line in text.splitlines() if line.startswith("let tnext")).split()[-1][:-1])
+    expected = math.ceil((window_ns - first) / startup.CHECK_NS) + 2
+    assert f"let pauses = {expected}" in text
+    assert "if ended = 0 & pauses < 0" in text and "let ended = 5" in text
 
 
 def deck_text(**values):
