@@ -545,8 +545,8 @@ The table below gives each finding with the test or run that covers it.
      - ``make size-case`` on ``size_buffer_none``, ``size_buffer_series``, ``size_buffer_largest``, ``size_smallest`` and ``size_largest`` (drc, lvs and pex each passed), and ``tests/test_design.py``
      - Fixed
    * - K7
-     - In the clean-clone run of commit fe0e6e0 the start-up run of the quarter-pair fault at ss_hot, 1.08 V wrote its open-end sweep and then printed nothing until signoff's time-out 30 min later, and the fault still read as caught, as one of 21 runs with no value. The cause was not reproduced, because signoff's run folder was gone. The deck's loop of pauses ended only on its rules, so a transient whose time stops advancing would loop for ever.
+     - In the clean-clone run of commit fe0e6e0 the start-up run of the quarter-pair fault at ss_hot, 1.08 V wrote its open-end sweep and then printed nothing until signoff's time-out 30 min later, and the fault still read as caught, as one of 21 runs with no value. The deck's loop of pauses ended only on its rules, so a transient that stopped on ngspice's 'timestep too small' looped for ever.
      - High
      - The deck counts its pauses to the window end, and a run that outlasts them ends as stalled, which ``imptune startup`` refuses with an error instead of a missing figure.
-     - ``tests/test_startup.py`` (the pause count at two windows, a stalled run refused, the codes). Whether the hang was this loop is not shown.
-     - Open until a clean-clone run shows the faults back near 500 s
+     - ``tests/test_startup.py`` (the pause count at two windows, a stalled run refused, the codes). In the clean-clone run of commit b5a2764 that point ended in seconds with the error 'timestep too small at 3.08 ns', and the faults took 532 s.
+     - Fixed for the hang. The quarter-pair netlist still fails to converge at that point, and signoff counts that run among the 21 without a value, so the fault is caught by the other 20 and by that error.

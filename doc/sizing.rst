@@ -252,7 +252,7 @@ No trial reached the loop gain of 1.5 at the lowest tail that the specification 
 
 The search took 39 min on 8 cores. Its equation result (trial 0) had 13 cells, a 6 um strip, 8 varactor fingers, no fixed load and a 32-finger pair, and an estimated start of 32.4 ns at ss, -40 C, 1.08 V. Trials 2, 3 and 8 failed because a tune point did not settle, trial 1 was the first to meet the rows that the search measures, and the best objective was -0.329, -0.329, -0.300 and -0.300 after 10, 20, 30 and 40 trials. The design before it (``make size`` at commit 53b5eae) had 16 cells of 20.2 um, W = 8 um and 7.96 fF of fixed load, and an objective of -0.306.
 
-The table below gives every binding row of the whole ``signoff run signoff/swvco.toml`` on this design with the code of commit 95b9294 (the views and netlists of commit 7248234), worst over the corners, and the start-up row over the three supplies. The run took 39 min on 8 cores, with ``make size-cases`` and the unit tests beside it. Its faults took 2040 s of that, against 496 s for the design before it in a clean-clone run. A clean-clone ``.ci/run`` of commit fe0e6e0 with nothing beside it took 2397 s, its faults 2038 s, so the longer fault runs belong to this design and not to the load. The start-up runs of the quarter-pair fault ended at 9.1 to 14.0 ns, and which fault run takes the time was not measured.
+The table below gives every binding row of the whole ``signoff run signoff/swvco.toml`` on this design with the code of commit 95b9294 (the views and netlists of commit 7248234), worst over the corners, and the start-up row over the three supplies. The run took 39 min on 8 cores, with ``make size-cases`` and the unit tests beside it. Its faults took 2040 s of that, against 496 s for the design before it. One start-up run of the quarter-pair fault (ss_hot, 1.08 V) hit ngspice's 'timestep too small' at 3.08 ns, and the deck then paused for ever until signoff's 30 min time-out (*Design review*, section 10, K7). With the pauses counted, the clean-clone ``.ci/run`` of commit b5a2764 took 932 s and its faults 532 s.
 
 .. list-table:: Binding rows of the client design after extraction
    :header-rows: 1

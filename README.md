@@ -98,7 +98,7 @@ The table below gives the core-seconds of each kind of run in the whole `signoff
 | `quarter_width_pair` fault, `startup` at 21 points, each ended early | 21 | 1225 | 36 to 97 |
 | Fault builds, drc, lvs and pex | 6 | about 45 | 1 to 12 |
 
-On a fresh clone with an empty HOME and nothing beside it, `.ci/run` of commit fe0e6e0 (the 15-cell design) took 40 min (2397 s), of which the faults took 2038 s; the table above is that of the design before it. Earlier, `.ci/run` took 19 min 51 s at commit 160bccf, when every start-up run of the quarter-pair fault reached the 21 ns window end, and 16 min 41 s at commit 2809ce9, where those runs end early (faults 552 s against 840 to 878 s). Both were on 8 cores. No run was made on 2 cores, where the 66 min of CPU of the later run gives about 35 minutes.
+On a fresh clone with an empty HOME and nothing beside it, `.ci/run` of commit b5a2764 (the 15-cell design) took 15 min 32 s, of which the faults took 532 s. The table above is that of the design before it. At commit fe0e6e0 the same run took 40 min, because one start-up run of the quarter-pair fault stalled until signoff's time-out. Earlier, `.ci/run` took 19 min 51 s at commit 160bccf, when every start-up run of the quarter-pair fault reached the 21 ns window end, and 16 min 41 s at commit 2809ce9, where those runs end early (faults 552 s against 840 to 878 s). Both were on 8 cores. No run was made on 2 cores, where the 66 min of CPU of the later run gives about 35 minutes.
 
 
 ## 4 Tools
