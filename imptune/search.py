@@ -37,6 +37,20 @@ class SearchError(ImptuneError):
     pass
 
 
+class NotStarted(SearchError):
+    """A trial whose tune runs at tt did not settle: the core has not started there.
+
+    It carries the least open-end loop gain of its tt sweep and of its
+    slow corners at the nominal tail, so that a search in which no trial
+    starts is refused on the start-up row with its best figures.
+    """
+    def __init__(self, message, loop_gain_tt, loop_gain_ss, ss_corner):
+        super().__init__(message)
+        self.loop_gain_tt = loop_gain_tt
+        self.loop_gain_ss = loop_gain_ss
+        self.ss_corner = ss_corner
+
+
 @dataclass(frozen=True)
 class Figures:
     fmin_ghz:       float
@@ -53,10 +67,6 @@ class Figures:
 
 def figures(result):
     """Trial figures from its tune runs at tt and its open-end sweeps."""
-    found = tune.figures(result.tune)
-    if found is None:
-        raise SearchError(f"a tune point of {result.folder} has not settled")
-
     # corners the figures rest on
     tt = next((corner for corner in result.sweeps if corner[0] == "tt"), None)
     if tt is None:
@@ -66,6 +76,17 @@ def figures(result):
     for corner, points in result.sweeps.items():
         if not points:
             raise SearchError(f"the sweep of {result.folder} at {corner} holds no points")
+    nominal_ss = {corner: openend.worst(points).loop_gain for corner, points in result.sweeps.items()
+                  if corner[0] == "ss" and corner[3] == 1.0}
+    ss_worst = min(nominal_ss, key=nominal_ss.get)
+    ss_corner = f"ss, {ss_worst[1]:g} C, {ss_worst[2]:g} V"
+
+    found = tune.figures(result.tune)
+    if found is None:
+        gain_tt = openend.worst(result.sweeps[tt]).loop_gain
+        raise NotStarted(f"a tune point of {result.folder} has not settled (least open-end loop gain "
+                         f"{gain_tt:.3f} at tt, {nominal_ss[ss_worst]:.3f} at {ss_corner})",
+                         gain_tt, nominal_ss[ss_worst], ss_corner)
 
     spans = {}
     for corner, points in result.sweeps.items():
@@ -76,13 +97,10 @@ def figures(result):
     weakest = min(spans.values()) / spans[tt]
     low_tail = [openend.worst(points).loop_gain for corner, points in result.sweeps.items()
                 if corner[3] != 1.0 or corner[0] == "tt"]
-    nominal_ss = {corner: openend.worst(points).loop_gain for corner, points in result.sweeps.items()
-                  if corner[0] == "ss" and corner[3] == 1.0}
-    ss_worst = min(nominal_ss, key=nominal_ss.get)
     start_ns = max(startup.estimate_ns(openend.worst(result.sweeps[corner])) for corner in nominal_ss)
     return Figures(found["fmin_ghz"], found["fmax_ghz"], found["range_pct"], found["range_pct"] * weakest,
                    found["swing_vpp"], found["idd_ma"], min(low_tail), nominal_ss[ss_worst],
-                   f"ss, {ss_worst[1]:g} C, {ss_worst[2]:g} V", start_ns)
+                   ss_corner, start_ns)
 
 
 def margins(found, spec):
@@ -169,6 +187,33 @@ def objective_value(found, spec):
     if hard < 0:
         return -1.0 + hard
     return min(margin.values()) - 0.001 * found.idd_ma / spec.budget
+
+
+def not_started_text(failed, trials, spec, out_path, sizing=None):
+    """Refusal text of a search in which no trial started at tt: the best loop gains reached."""
+    figures_ = {one.user_attrs[PLACE]: one.user_attrs[UNSTARTED] for one in failed}
+    best = max(figures_, key=lambda place_: (figures_[place_]["loop_gain_tt"], -place_))
+    best_ss = max(figures_, key=lambda place_: (figures_[place_]["loop_gain_ss"], -place_))
+    low, nominal, _ = spec.supply
+    return (f"no trial of {trials} started, {out_path} not written\n  "
+            f"the tune runs at tt, 27 C, {nominal:g} V did not settle in any trial; the best least open-end "
+            f"loop gain there is {figures_[best]['loop_gain_tt']:.3f} (trial {best}), and at the slow corners "
+            f"with the nominal tail {figures_[best_ss]['loop_gain_ss']:.3f} at {figures_[best_ss]['ss_corner']} "
+            f"(trial {best_ss}), with the tail at the most that the {spec.budget:g} mA budget allows"
+            + need_text(sizing))
+
+
+def need_text(sizing):
+    """The equation step's tail for a loop gain of 1, where its report holds one."""
+    try:
+        tail = float((sizing or {})["settled_tail_tt_ma"])
+        needed = float(sizing["tail_for_unit_loop_gain_ma"])
+    except (KeyError, TypeError, ValueError):
+        return ""
+    if not math.isfinite(needed):
+        return f" ({tail:.3f} mA settled at tt); the equation step finds no tail that reaches 1"
+    return (f" ({tail:.3f} mA settled at tt); the equation step puts the tail for a loop gain of 1 "
+            f"at about {needed:.3f} mA")
 
 
 # ---------------------------------------------------------------------------
@@ -273,6 +318,7 @@ def params_of(design):
 # searches on other machines, so its running trials are left alone.
 PLACE   = "place"
 FAILURE = "failure"
+UNSTARTED = "not_started"
 FOUND   = "figures"
 MET     = "meets_rows"
 
@@ -381,6 +427,10 @@ def search(spec_path, out_path, folder, trials=TRIALS, seed=SEED, sampler="tpe",
         except ImptuneError as error:
             log(f"trial {place_:3d}: failed, {error}")
             trial_.set_user_attr(FAILURE, str(error))
+            if isinstance(error, NotStarted):
+                trial_.set_user_attr(UNSTARTED, {"loop_gain_tt": error.loop_gain_tt,
+                                                 "loop_gain_ss": error.loop_gain_ss,
+                                                 "ss_corner": error.ss_corner})
             study.tell(trial_, state=optuna.trial.TrialState.FAIL)
             continue
         value = objective_value(found, spec)
@@ -401,6 +451,9 @@ def search(spec_path, out_path, folder, trials=TRIALS, seed=SEED, sampler="tpe",
     complete = sorted((one for place_, one in done.items() if place_ < trials
                        and one.state == optuna.trial.TrialState.COMPLETE), key=lambda one: one.user_attrs[PLACE])
     if not complete:
+        failed = [one for place_, one in sorted(done.items()) if place_ < trials]
+        if failed and all(UNSTARTED in one.user_attrs for one in failed):
+            raise size.Refusal("startup", not_started_text(failed, trials, spec, out_path, sizing))
         raise SearchError(f"no trial of {trials} completed, {out_path} not written")
     names = {field.name for field in fields(Figures)}
     figures_of = {one.user_attrs[PLACE]: Figures(**{key: value for key, value in one.user_attrs[FOUND].items()

@@ -142,6 +142,22 @@ def test_unsettled_trial_fails():
         search.figures(result(tune_settled=False))
 
 
+def test_unsettled_trial_carries_its_least_loop_gains():
+    with pytest.raises(search.NotStarted) as caught:
+        search.figures(result(tune_settled=False))
+    assert caught.value.loop_gain_tt == pytest.approx(1.6)
+    assert caught.value.loop_gain_ss == pytest.approx(1.3)
+    assert caught.value.ss_corner == "ss, 85 C, 1.08 V"
+
+
+def test_unsettled_trial_without_its_sweeps_fails_as_an_error_not_as_unstarted():
+    found = result(tune_settled=False)
+    del found.sweeps[("tt", 27, 1.2, 1.0)]
+    with pytest.raises(SearchError, match="no tt corner") as caught:
+        search.figures(found)
+    assert not isinstance(caught.value, search.NotStarted)
+
+
 @pytest.mark.parametrize("dropped, message", [
     (("tt", 27, 1.2, 1.0), "no tt corner"),
     (("ss", 85, 1.08, 1.0), "no ss corner at the nominal tail"),
@@ -265,8 +281,11 @@ def test_tail_max_binds_where_it_lies_under_the_budget():
 #  whole search on stand-in trials
 # ---------------------------------------------------------------------------
 
-def run_search(monkeypatch, tmp_path, found_list, failed=(), equations_gain=1.7, equations_range=8.5):
-    """Search whose trial n gives found_list[n], or fails where n is in failed, with no ngspice run."""
+def run_search(monkeypatch, tmp_path, found_list, failed=(), equations_gain=1.7, equations_range=8.5,
+               unstarted=None):
+    """Search whose trial n gives found_list[n], or fails where n is in failed, or has not started with
+    the loop gains unstarted[n], with no ngspice run."""
+    unstarted = unstarted or {}
     base = size.skeleton(SPEC, 8.0, 40.0, 18.0, 6, 8.0, 24, 48)
     sizing = {"predicted_loop_gain_ss_nominal_tail": equations_gain, "settled_tail_tt_ma": 1.882,
               "startup_corner": "ss_hot, 1.08 V", "tail_for_unit_loop_gain_ma": 2.1,
@@ -283,6 +302,9 @@ def run_search(monkeypatch, tmp_path, found_list, failed=(), equations_gain=1.7,
         number = int(Path(folder).name.split("_")[1])
         if number in failed:
             raise trial.TrialError(f"trial {number} does not build")
+        if number in unstarted:
+            gain_tt, gain_ss = unstarted[number]
+            raise search.NotStarted(f"trial {number} has not settled", gain_tt, gain_ss, "ss, -40 C, 1.08 V")
         return number
     monkeypatch.setattr(trial, "run", run)
     monkeypatch.setattr(search, "figures", lambda number: found_list[number])
@@ -366,6 +388,45 @@ def test_search_whose_trials_all_fail_leaves_the_design_file(monkeypatch, tmp_pa
     status, out = run_search(monkeypatch, tmp_path, [GOOD, GOOD, GOOD], failed=(0, 1, 2))
     assert status == cli.FAILURE and out.read_text() == "committed\n"
     assert "no trial of 3 completed" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_search_in_which_no_trial_starts_is_refused_on_startup_with_its_best_gains(monkeypatch, tmp_path,
+                                                                                   capsys, order):
+    gains = [(0.62, 0.55), (0.81, 0.70), (0.74, 0.77)][::order]
+    status, out = run_search(monkeypatch, tmp_path, [GOOD] * 3, unstarted=dict(enumerate(gains)))
+    assert status == cli.FAILURE and out.read_text() == "committed\n"
+    error = capsys.readouterr().err
+    assert error.startswith("imptune search: startup: no trial of 3 started")
+    # the best tt gain sits in the middle either way; the best ss gain moves
+    best_ss = 2 if order == 1 else 0
+    assert "loop gain there is 0.810 (trial 1)" in error
+    assert "(1.882 mA settled at tt); the equation step puts the tail for a loop gain of 1 at about 2.100 mA" in error
+    assert f"0.770 at ss, -40 C, 1.08 V (trial {best_ss})" in error
+
+
+@pytest.mark.parametrize("sizing, text", [
+    ({}, ""),
+    ({"settled_tail_tt_ma": "x", "tail_for_unit_loop_gain_ma": 2.0}, ""),
+    ({"settled_tail_tt_ma": 1.2, "tail_for_unit_loop_gain_ma": float("nan")},
+     " (1.200 mA settled at tt); the equation step finds no tail that reaches 1"),
+])
+def test_needed_tail_text_of_a_missing_garbled_or_unfound_figure(sizing, text):
+    assert search.need_text(sizing) == text
+
+
+def test_search_in_which_no_trial_starts_raises_a_refusal(monkeypatch, tmp_path):
+    monkeypatch.setattr(cli, "main", lambda argv: search.command(cli.parser().parse_args(argv)))
+    with pytest.raises(size.Refusal) as caught:
+        run_search(monkeypatch, tmp_path, [GOOD] * 2, unstarted={0: (0.5, 0.4), 1: (0.6, 0.5)})
+    assert caught.value.row == "startup"
+
+
+def test_search_with_an_unstarted_trial_and_a_crashed_one_is_an_error_not_a_refusal(monkeypatch, tmp_path, capsys):
+    status, out = run_search(monkeypatch, tmp_path, [GOOD] * 2, failed=(1,), unstarted={0: (0.6, 0.5)})
+    assert status == cli.FAILURE and out.read_text() == "committed\n"
+    error = capsys.readouterr().err
+    assert "no trial of 2 completed" in error and "startup" not in error
 
 
 def test_corners_hold_the_lowest_tail_at_the_low_supply():
