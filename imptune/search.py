@@ -204,16 +204,21 @@ def not_started_text(failed, trials, spec, out_path, sizing=None):
 
 
 def need_text(sizing):
-    """The equation step's tail for a loop gain of 1, where its report holds one."""
+    """The equation step's own loop gain and its tail for a loop gain of 1, where its report holds them.
+
+    Both come from the equation step's pair and loss model, not from the
+    extracted trials, so the text names them as the equation step's.
+    """
     try:
         tail = float((sizing or {})["settled_tail_tt_ma"])
+        gain = float(sizing["predicted_loop_gain_ss_nominal_tail"])
         needed = float(sizing["tail_for_unit_loop_gain_ma"])
     except (KeyError, TypeError, ValueError):
         return ""
+    text = f" ({tail:.3f} mA settled at tt); the equation step predicts a loop gain of {gain:.3f} with that tail"
     if not math.isfinite(needed):
-        return f" ({tail:.3f} mA settled at tt); the equation step finds no tail that reaches 1"
-    return (f" ({tail:.3f} mA settled at tt); the equation step puts the tail for a loop gain of 1 "
-            f"at about {needed:.3f} mA")
+        return text + " and finds no tail that reaches 1"
+    return text + f" and puts the tail for a loop gain of 1 at about {needed:.3f} mA"
 
 
 # ---------------------------------------------------------------------------

@@ -401,15 +401,19 @@ def test_search_in_which_no_trial_starts_is_refused_on_startup_with_its_best_gai
     # the best tt gain sits in the middle either way; the best ss gain moves
     best_ss = 2 if order == 1 else 0
     assert "loop gain there is 0.810 (trial 1)" in error
-    assert "(1.882 mA settled at tt); the equation step puts the tail for a loop gain of 1 at about 2.100 mA" in error
+    assert ("(1.882 mA settled at tt); the equation step predicts a loop gain of 1.700 with that tail and puts "
+            "the tail for a loop gain of 1 at about 2.100 mA") in error
     assert f"0.770 at ss, -40 C, 1.08 V (trial {best_ss})" in error
 
 
 @pytest.mark.parametrize("sizing, text", [
     ({}, ""),
-    ({"settled_tail_tt_ma": "x", "tail_for_unit_loop_gain_ma": 2.0}, ""),
-    ({"settled_tail_tt_ma": 1.2, "tail_for_unit_loop_gain_ma": float("nan")},
-     " (1.200 mA settled at tt); the equation step finds no tail that reaches 1"),
+    ({"settled_tail_tt_ma": "x", "predicted_loop_gain_ss_nominal_tail": 0.9, "tail_for_unit_loop_gain_ma": 2.0}, ""),
+    ({"settled_tail_tt_ma": 1.2, "tail_for_unit_loop_gain_ma": 2.0}, ""),
+    ({"settled_tail_tt_ma": 1.2, "predicted_loop_gain_ss_nominal_tail": 0.9,
+      "tail_for_unit_loop_gain_ma": float("nan")},
+     " (1.200 mA settled at tt); the equation step predicts a loop gain of 0.900 with that tail and finds no "
+     "tail that reaches 1"),
 ])
 def test_needed_tail_text_of_a_missing_garbled_or_unfound_figure(sizing, text):
     assert search.need_text(sizing) == text
