@@ -531,7 +531,7 @@ The table below gives each finding with the test or run that covers it.
      - High
      - The equation step draws and extracts its result and refuses it, naming the corner and the estimated start, when the start misses the row. The prediction itself is not mended here.
      - ``tests/test_size.py`` (the refusal at 20.0, 20.01 ns and no growth), ``make size-cases`` at commit 95b9294 (ten of eleven refused)
-     - Open: the equation step's pair rule and start-up prediction are listed misses
+     - Open. The equation step's pair rule and start-up prediction are still kinder than the extracted cell, and its refusal keeps them out of every written design.
    * - K5
      - A search of 40 trials that crashed or was stopped lost every finished trial.
      - Medium
@@ -550,3 +550,9 @@ The table below gives each finding with the test or run that covers it.
      - The deck counts its pauses to the window end, and a run that outlasts them ends as stalled, which ``imptune startup`` refuses with an error instead of a missing figure.
      - ``tests/test_startup.py`` (the pause count at two windows, a stalled run refused, the codes). In the clean-clone run of commit b5a2764 that point ended in seconds with the error 'timestep too small at 3.08 ns', and the faults took 532 s.
      - Fixed for the hang. The quarter-pair netlist still fails to converge at that point, and signoff counts that run among the 21 without a value, so the fault is caught by the other 20 and by that error.
+   * - K8
+     - In ``make search-cases`` at commit 7248234 no tune run at tt of ``spec_lo24_lowest_current`` settled in any of 8 trials, so every trial failed and the search ended with an error that named no row, neither a design nor a refusal.
+     - Medium
+     - A trial whose tune runs do not settle carries its least open-end loop gains at tt and at the slow corners, and a search in which no trial starts is refused on the start-up row with the best of them. A search with any other failure and no completed trial stays an error.
+     - ``tests/test_search.py`` (the gains carried, a refusal with the best gains in either order, a crash beside an unstarted trial stays an error, a missing or garbled equation figure). ``imptune cases`` on that case at commit 5f5d1c6 refused it (best 0.895 at tt, 0.724 at ss, -40 C).
+     - Fixed

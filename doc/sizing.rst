@@ -170,7 +170,7 @@ The table below gives ``make size-cases CASE_JOBS=2`` at commit 95b9294, which t
      - refused
      - startup: no growth, loop gain 0.867
 
-The one sized case is within 5 % at both ends, and the equations predict both ends low, the top end by more, as before. Every equation result takes 13 cells and a 32-finger pair (24 fingers for ``spec_lo24_lowest_current``), the pair that reaches 95 % of the largest negative conductance at ss, 85 C and the lowest tail. Each search of section 7 and of the client case found 16 fingers better, and the equation step's own prediction of the start (1.98 at ss with the nominal tail for the client case, equation step of commit 005c446) is far kinder than the extracted cell (1.04 in ``imptune cases specs/lo24.toml`` on that result). That is why the equation step draws and extracts its result before writing it. The pair rule and the prediction are listed misses of the equation step, taken up by the next sizing issue, and the search is the tool's sizing step for every case.
+The one sized case is within 5 % at both ends, and the equations predict both ends low, the top end by more, as before. Every equation result takes 13 cells and a 32-finger pair (24 fingers for ``spec_lo24_lowest_current``), the pair that reaches 95 % of the largest negative conductance at ss, 85 C and the lowest tail. Each search of section 7 and of the client case found 16 fingers better, and the equation step's own prediction of the start (1.98 at ss with the nominal tail for the client case, equation step of commit 005c446) is far kinder than the extracted cell (1.04 in ``imptune cases specs/lo24.toml`` on that result). That is why the equation step draws and extracts its result before writing it. The pair rule and the start-up prediction remain faults of the equation step, which the refusal keeps out of every written design, and the search is the tool's sizing step for every case.
 
 4 Search
 --------
@@ -336,8 +336,8 @@ The table below gives ``make search-cases CASE_JOBS=3`` at commit 7248234 (8 tri
      - refused
      - startup: best estimated start 21.7 ns
    * - ``spec_lo24_lowest_current``
-     - error, a miss
-     - no trial of 8 completed
+     - refused
+     - startup: no trial of 8 started, best least open-end loop gain 0.895 at tt and 0.724 at ss, -40 C, 1.08 V, with 0.863 mA of tail settled at tt (run of commit 5f5d1c6, below)
    * - ``spec_lo24_narrow_range``
      - sized
      - fmin -3.00 %, fmax -4.03 %, within 5 %; range 6.47 %, loop gain 1.36 at ss, 85 C and 1.15 at the lowest tail, start about 12.1 ns, 2.435 mA, rows met
@@ -354,4 +354,4 @@ The table below gives ``make search-cases CASE_JOBS=3`` at commit 7248234 (8 tri
      - sized
      - fmin -2.67 %, fmax -4.96 %, within 5 %; range 12.30 %, loop gain 1.12 and 0.94, start about 15.4 ns, 2.430 mA, rows met
 
-Every case that the search sized is within 5 % at both ends, as is the client design (-2.74 % and -4.19 % against its best trial's tune run at tt). ``spec_lo24_lowest_current`` is a listed miss: none of its 8 trials completed, so it got neither a design nor a refusal naming a row. The refusals of ``spec_lo24_heavy_load`` and ``spec_lo24_load30`` are within 1.7 ns of the row after 8 trials and were not searched further. The start-up row holds back every refused case, so the next sizing issue, which lowers the tank's loss, takes them up.
+Every case that the search sized is within 5 % at both ends, as is the client design (-2.74 % and -4.19 % against its best trial's tune run at tt). In the run of commit 7248234 none of the 8 trials of ``spec_lo24_lowest_current`` completed, because no tune run at tt settled, and the search ended with an error that named no row. A search in which no trial starts at tt is now refused on the start-up row with the best loop gains of its trials. Its line in the table is from ``imptune cases tests/cases/spec_lo24_lowest_current.toml --search --trials 8 --seed 24`` at commit 5f5d1c6, whose trials are the same draws as those of ``make search-cases``. The equation step predicts a loop gain of 1.35 at ss with that tail, where the extracted trials reach 0.72, which is the same kind prediction as the client case's (section 3). The refusals of ``spec_lo24_heavy_load`` and ``spec_lo24_load30`` are within 1.7 ns of the row after 8 trials and were not searched further. The start-up row holds back every refused case, so the next sizing issue, which lowers the tank's loss, takes them up.
