@@ -6,7 +6,7 @@ import sys
 
 from . import design as design_file
 from . import loaded as loaded_line
-from . import cases, crossings, mirror, model_line, openend, preview, reduce, render, search, size, startup, tune, varactor
+from . import cases, crossings, loss, mirror, model_line, openend, preview, reduce, render, search, size, startup, tune, varactor
 from .errors import ImptuneError
 
 SUCCESS = 0
@@ -103,6 +103,10 @@ def parser():
     tune_parser = commands.add_parser("tune-figures", help="figures of one run of the tune testbench")
     tune.add_arguments(tune_parser)
     tune_parser.set_defaults(handler=tune.command)
+
+    loss_parser = commands.add_parser("loss", help="open-end loss of the extracted cell and the model, by part")
+    loss.add_arguments(loss_parser)
+    loss_parser.set_defaults(handler=loss.command)
     return top
 
 
