@@ -92,13 +92,27 @@ def section_abcd(parameters, pitch_um):
     return np.array([[ch, z0 * sh], [sh / z0, ch]])
 
 
+def _cell_loads(cell_ff, cells):
+    """One load per cell, from a single value or a sequence of exactly that many."""
+    if isinstance(cell_ff, (list, tuple, np.ndarray)):
+        if len(cell_ff) != cells:
+            raise LineError(f"{len(cell_ff)} cell capacitances given for {cells} cells")
+        return tuple(_number("cell capacitance", value, 0, strict=False) for value in cell_ff)
+    return (_number("cell capacitance", cell_ff, 0, strict=False),) * cells
+
+
 @dataclass(frozen=True)
 class Cascade:
+    """Shorted line of cells, tap 0 at the open end.
+
+    cell_ff is one load for every cell or a sequence with one per cell,
+    tap 0 first.
+    """
     width_um:   float
     spacing_um: float
     cells:      int
     pitch_um:   float
-    cell_ff:    float
+    cell_ff:    object
     cell_q:     float = None
     shunt:      bool  = False
     bar_fill:   float = 0.5
@@ -108,22 +122,44 @@ class Cascade:
         line_model.check_geometry(self.width_um, self.spacing_um, self.shunt, self.stack)
         _cells(self.cells)
         _number("pitch", self.pitch_um, 0)
-        _number("cell capacitance", self.cell_ff, 0, strict=False)
+        if isinstance(self.cell_ff, (list, tuple, np.ndarray)):
+            object.__setattr__(self, "cell_ff", _cell_loads(self.cell_ff, self.cells))
+        else:
+            _cell_loads(self.cell_ff, self.cells)
         if self.cell_q is not None:
             _number("cell Q", self.cell_q, 0)
 
     def parameters(self, freq_hz):
         return line_model.line(self.width_um, self.spacing_um, freq_hz, self.shunt, self.stack, self.bar_fill)
 
-    def admittance(self, freq_hz):
-        """Differential input admittance at tap 0, the far end shorted."""
+    def _products(self, freq_hz, every=False):
+        """ABCD products from each tap to the short, tap 0 first, or the whole line's alone."""
         freq_hz = line_model.check_frequency(freq_hz)
         section = section_abcd(self.parameters(freq_hz), self.pitch_um)
-        tap = np.array([[1, 0], [shunt_admittance(freq_hz, self.cell_ff, self.cell_q), 1]])
-        cell = tap @ section
-        total = np.linalg.matrix_power(cell, self.cells)
+        loads = _cell_loads(self.cell_ff, self.cells)
+        if not every and len(set(loads)) == 1:
+            tap = np.array([[1, 0], [shunt_admittance(freq_hz, loads[0], self.cell_q), 1]])
+            return [np.linalg.matrix_power(tap @ section, self.cells)]
+        total = np.eye(2, dtype=complex)
+        products = []
+        for load in reversed(loads):
+            tap = np.array([[1, 0], [shunt_admittance(freq_hz, load, self.cell_q), 1]])
+            total = tap @ section @ total
+            products.append(total)
+        return products[::-1]
+
+    def admittance(self, freq_hz):
+        """Differential input admittance at tap 0, the far end shorted."""
+        total = self._products(freq_hz)[0]
         # with the output shorted, I1/V1 = D/B
         return complex(total[1, 1] / total[0, 1])
+
+    def standing_wave(self, freq_hz):
+        """|V_k / V_0| at every tap, tap 0 first, and at the short as the last entry."""
+        # with the output shorted, V_k = B_k I_N, and the short's own product is the identity
+        products = self._products(freq_hz, every=True) + [np.eye(2)]
+        open_end = products[0][0, 1]
+        return np.array([abs(product[0, 1] / open_end) for product in products])
 
 
 def end_admittance(freq_hz, end_ff):

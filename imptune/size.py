@@ -82,10 +82,13 @@ NO_REFERENCE = Reference("none, first pass", 0.0, 0.0, 0.0)
 
 @dataclass(frozen=True)
 class Prediction:
-    fmin_ghz:   float
-    fmax_ghz:   float
-    range_pct:  float
-    loss_ms:    float
+    fmin_ghz:     float
+    fmax_ghz:     float
+    range_pct:    float
+    loss_ms:      float
+    # differential peak at the open end, at either tuning end
+    swing_low_v:  float = math.nan
+    swing_high_v: float = math.nan
 
 
 # ---------------------------------------------------------------------------
@@ -225,6 +228,56 @@ def pair_fingers(spec, tail_ma, folder):
 
 
 # ---------------------------------------------------------------------------
+#  Swing
+# ---------------------------------------------------------------------------
+# The trough of the conducting drain cannot fall under the common-source
+# node, which the tune testbench of designs/lo24.toml holds at 0.46 to
+# 0.53 V at tt. The single-ended peak is held to vdd less this level.
+TAIL_NODE_V      = 0.5
+SWING_ITERATIONS = 40
+SWING_TOLERANCE  = 1e-6
+
+
+def open_end_swing(tail_ma, loss_ms, vdd):
+    """Differential peak (V) at the open end of a tail-limited pair, held by the headroom."""
+    for name, value in (("tail", tail_ma), ("loss", loss_ms), ("vdd", vdd)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value <= 0:
+            raise SizeError(f"the swing needs a positive {name}, not {value!r}")
+    if vdd <= TAIL_NODE_V:
+        raise SizeError(f"a supply of {vdd:g} V leaves no headroom over the {TAIL_NODE_V:g} V tail node")
+
+    # fundamental of a square current of +-I/2, (4/pi) I/2, into R = 1/G
+    driven = 2 / math.pi * tail_ma / loss_ms
+    return min(driven, 2 * (vdd - TAIL_NODE_V))
+
+
+def tap_swings(open_end_v, shape):
+    """Single-ended peak at every tap, half the differential one on the standing wave."""
+    if not (math.isfinite(open_end_v) and open_end_v >= 0):
+        raise SizeError(f"the open-end swing must be a finite figure of at least 0 V, not {open_end_v!r}")
+    shape = np.asarray(shape, dtype=float)
+    if shape.size < 1 or not np.all(np.isfinite(shape)) or np.any(shape < 0):
+        raise SizeError("the standing wave must give a finite, non-negative level at every tap")
+    return open_end_v / 2 * shape
+
+
+def swing_at(rows, vctrl, vdd, amplitude):
+    """Varactor C per finger at vctrl, averaged over a single-ended peak on the gate."""
+    ordered = sorted(rows, key=lambda row: row["vctrl_v"])
+    vctrls = [row["vctrl_v"] for row in ordered]
+    if not vctrls[0] - 1e-9 <= vctrl <= vctrls[-1] + 1e-9:
+        raise SizeError(f"vctrl = {vctrl:g} V lies outside the rows, {vctrls[0]:g} to {vctrls[-1]:g} V")
+    upper = min(int(np.searchsorted(vctrls, vctrl - 1e-9)), len(vctrls) - 1)
+    if abs(vctrls[upper] - vctrl) <= 1e-9 or upper == 0:
+        return varactor.swing_capacitance(ordered[upper], vdd, amplitude)
+    lower = upper - 1
+    share = (vctrl - vctrls[lower]) / (vctrls[upper] - vctrls[lower])
+    return ((1 - share) * varactor.swing_capacitance(ordered[lower], vdd, amplitude)
+            + share * varactor.swing_capacitance(ordered[upper], vdd, amplitude))
+
+
+# ---------------------------------------------------------------------------
 #  Prediction
 # ---------------------------------------------------------------------------
 
@@ -233,26 +286,56 @@ def tuning_points(rows, vdd):
     return 0.0, vdd, varactor.least_q(rows)["vctrl_v"]
 
 
-def predict(design, rows, reference, pair_ff, vdd=1.2, mim=1.0):
-    """Tuning ends from the cascade with the large-signal varactor C, and the loss at the least Q."""
+def predict(design, rows, reference, pair_ff, vdd=1.2, mim=1.0, tail_ma=None):
+    """Tuning ends from the cascade with the large-signal varactor C, and the loss at the least Q.
+
+    Without a tail, every varactor takes c_eff_ff, its C over the fixed
+    AMPLITUDE_V sine. With the settled tail (mA), each tap takes its C
+    over its own swing, from the tail-limited open-end swing and the
+    standing wave, and the prediction carries the open-end swings.
+    """
     line, load = design["line"], design["load"]
     fingers = design["varactor"]["fingers"]
     bar_fill = design["shield"]["bar_width_um"] / design["shield"]["bar_pitch_um"]
     end_ff = [pair_ff, mim * load["buffer_ff"], reference.end_ff]
 
-    def cascade(vctrl, lossy):
-        cell = fingers * at(rows, vctrl, "c_eff_ff") + mim * load["fixed_ff"] + reference.tap_ff
+    def cascade(vctrl, lossy, varactor_ff=None):
+        wiring = mim * load["fixed_ff"] + reference.tap_ff
+        if varactor_ff is None:
+            cell = fingers * at(rows, vctrl, "c_eff_ff") + wiring
+        else:
+            cell = [fingers * value + wiring for value in varactor_ff]
         q = at(rows, vctrl, "q_rf") if lossy else None
         return loaded.Cascade(line["width_um"], line["spacing_um"], line["cells"], line["pitch_um"],
                               cell, q, bar_fill=bar_fill)
 
+    def swing_end(vctrl):
+        lossless, varactor_ff = cascade(vctrl, False), None
+        freq = loaded.resonance_hz(lossless, end_ff, **SCAN)
+        for _ in range(SWING_ITERATIONS):
+            loss_ms = cascade(vctrl, True, varactor_ff).admittance(freq).real * 1e3 + reference.routing_ms
+            swing = open_end_swing(tail_ma, loss_ms, vdd)
+            amplitudes = tap_swings(swing, lossless.standing_wave(freq)[:-1])
+            varactor_ff = [swing_at(rows, vctrl, vdd, amplitude) for amplitude in amplitudes]
+            lossless = cascade(vctrl, False, varactor_ff)
+            moved = loaded.resonance_hz(lossless, end_ff, **SCAN)
+            if abs(moved - freq) <= SWING_TOLERANCE * freq:
+                return moved / 1e9, swing
+            freq = moved
+        raise SizeError(f"the swing at vctrl = {vctrl:g} V has not settled in {SWING_ITERATIONS} steps")
+
     low, high, least = tuning_points(rows, vdd)
-    fmin = loaded.resonance_hz(cascade(low, False), end_ff, **SCAN) / 1e9
-    fmax = loaded.resonance_hz(cascade(high, False), end_ff, **SCAN) / 1e9
+    if tail_ma is None:
+        fmin = loaded.resonance_hz(cascade(low, False), end_ff, **SCAN) / 1e9
+        fmax = loaded.resonance_hz(cascade(high, False), end_ff, **SCAN) / 1e9
+        swings = (math.nan, math.nan)
+    else:
+        (fmin, swing_low), (fmax, swing_high) = swing_end(low), swing_end(high)
+        swings = (swing_low, swing_high)
     lossy = cascade(least, True)
     f_least = loaded.resonance_hz(lossy, end_ff, **SCAN)
     loss = lossy.admittance(f_least).real * 1e3 + reference.routing_ms
-    return Prediction(fmin, fmax, 200 * (fmax - fmin) / (fmax + fmin), loss)
+    return Prediction(fmin, fmax, 200 * (fmax - fmin) / (fmax + fmin), loss, *swings)
 
 
 # ---------------------------------------------------------------------------

@@ -26,6 +26,7 @@ DESIGN = ROOT / "designs" / "lo24.toml"
 COMMAND      = "python3 -m imptune.cli varactor"
 FREQ_HZ      = 24e9
 AMPLITUDE_V  = 0.6
+SWING_MAX_V  = 0.7
 VCTRL_STEP_V = 0.05
 VGATE_STEP_V = 0.05
 MAX_JOBS     = max(1, min(4, os.cpu_count() or 1))
@@ -130,12 +131,22 @@ def parse_output(text, vctrl_points, gate_points):
 
 def effective_capacitance(vgates, caps, center, amplitude, points=720):
     """Time average of C(v) over v = center + amplitude sin(wt)."""
-    vgates = np.asarray(vgates, dtype=float)
-    caps = np.asarray(caps, dtype=float)
+    try:
+        vgates = np.asarray(vgates, dtype=float)
+        caps = np.asarray(caps, dtype=float)
+    except (TypeError, ValueError):
+        raise VaractorError("the gate sweep holds a value that is no number") from None
     if vgates.size < 2 or np.any(np.diff(vgates) <= 0):
         raise VaractorError("the gate sweep must rise strictly and hold at least two points")
+    for value in (center, amplitude):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+            raise VaractorError(f"the swing of {amplitude!r} V around {center!r} V is no number")
+    if not (math.isfinite(amplitude) and math.isfinite(center)):
+        raise VaractorError(f"the swing of {amplitude!r} V around {center!r} V is not finite")
     if amplitude < 0:
         raise VaractorError("the swing amplitude must not be negative")
+    if not (np.all(np.isfinite(vgates)) and np.all(np.isfinite(caps))) or vgates.shape != caps.shape:
+        raise VaractorError("the gate sweep must hold one finite C for every finite gate voltage")
     low, high = center - amplitude, center + amplitude
     if low < vgates[0] - 1e-9 or high > vgates[-1] + 1e-9:
         raise VaractorError(f"a swing of {low:.3f} to {high:.3f} V leaves the gate sweep "
@@ -150,8 +161,12 @@ def characterise(corner, varactor, build_dir, vdd=None, vctrl_max=None, amplitud
     fingers = varactor["fingers"]
     vdd = corner["vdd"] if vdd is None else vdd
     vctrl_max = vdd if vctrl_max is None else vctrl_max
-    vgate_min = round(math.floor((vdd - amplitude) / VGATE_STEP_V + 1e-6) * VGATE_STEP_V, 6)
-    vgate_max = round(math.ceil((vdd + amplitude) / VGATE_STEP_V - 1e-6) * VGATE_STEP_V, 6)
+
+    # The gate sweep covers the widest swing that the sizing step may ask of
+    # the rows' own sweep, not only the amplitude of c_eff_ff.
+    span = max(amplitude, SWING_MAX_V)
+    vgate_min = round(math.floor((vdd - span) / VGATE_STEP_V + 1e-6) * VGATE_STEP_V, 6)
+    vgate_max = round(math.ceil((vdd + span) / VGATE_STEP_V - 1e-6) * VGATE_STEP_V, 6)
     vctrl_points = math.floor(vctrl_max / vctrl_step + 1e-6) + 1
     gate_points = math.floor((vgate_max - vgate_min) / VGATE_STEP_V + 1e-6) + 1
     values = {
@@ -184,8 +199,19 @@ def characterise(corner, varactor, build_dir, vdd=None, vctrl_max=None, amplitud
             "rch_ohm":  fingers / gds if gds > 0 else math.inf,
             "c_eff_ff": effective_capacitance(vgates, caps, vdd, amplitude),
             "gds_model": gds_model,
+            "gate_v":   tuple(vgates),
+            "gate_ff":  tuple(caps),
         })
     return rows
+
+
+def swing_capacitance(row, vdd, amplitude):
+    """C per finger of one row averaged over a sine of that peak on the gate around vdd."""
+    try:
+        vgates, caps = row["gate_v"], row["gate_ff"]
+    except (KeyError, TypeError):
+        raise VaractorError("the varactor row holds no gate sweep; only rows of characterise() carry one") from None
+    return effective_capacitance(vgates, caps, vdd, amplitude)
 
 
 # ---------------------------------------------------------------------------

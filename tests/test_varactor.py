@@ -304,6 +304,15 @@ def test_swing_beyond_sweep_fails():
         varactor.effective_capacitance([0.6, 1.2, 1.8], [1, 2, 3], 1.2, 0.61)
 
 
+@pytest.mark.parametrize("vgates, caps, amplitude", [
+    ([0.6, 1.2, 1.8], [1, 2, 3], float("nan")), ([0.6, 1.2, 1.8], [1, 2, 3], "0.3"),
+    ([0.6, 1.2, 1.8], [1, 2], 0.3), ([0.6, 1.2, 1.8], [1, float("inf"), 3], 0.3),
+    ([0.6, "1.2x", 1.8], [1, 2, 3], 0.3), ([0.6, 1.2, 1.8], [1, 2, 3], -0.1)])
+def test_garbled_swing_or_sweep_fails(vgates, caps, amplitude):
+    with pytest.raises(VaractorError):
+        varactor.effective_capacitance(vgates, caps, 1.2, amplitude)
+
+
 # ---------------------------------------------------------------------------
 #  Deck and ngspice output
 # ---------------------------------------------------------------------------
@@ -457,6 +466,14 @@ def test_rf_q_against_hand_estimate(four_fingers, length_um):
     assert low["vctrl_v"] == 0
     ratio = estimate / low["q_rf"]
     assert 0.9 < ratio < 1.1, f"hand {estimate:.3g} against simulated {low['q_rf']:.3g}"
+
+
+def test_rows_carry_a_gate_sweep_over_the_widest_swing(four_fingers):
+    for row in four_fingers("rf", 0.13):
+        assert row["gate_v"][0] <= 1.2 - varactor.SWING_MAX_V + 1e-9
+        assert row["gate_v"][-1] >= 1.2 + varactor.SWING_MAX_V - 1e-9
+        assert varactor.swing_capacitance(row, 1.2, 0.05) == pytest.approx(row["c_eff_ff"], rel=1e-12)
+        assert varactor.swing_capacitance(row, 1.2, varactor.SWING_MAX_V) > 0
 
 
 def test_plain_form_overstates_q(four_fingers):
