@@ -117,6 +117,7 @@ class Cascade:
     shunt:      bool  = False
     bar_fill:   float = 0.5
     stack:      line_model.Stack = SG13G2
+    fixed_ff:   float = 0.0
 
     def __post_init__(self):
         line_model.check_geometry(self.width_um, self.spacing_um, self.shunt, self.stack)
@@ -128,6 +129,12 @@ class Cascade:
             _cell_loads(self.cell_ff, self.cells)
         if self.cell_q is not None:
             _number("cell Q", self.cell_q, 0)
+        _number("fixed cell capacitance", self.fixed_ff, 0, strict=False)
+
+    def _tap(self, freq_hz, load):
+        # cell_q loads cell_ff alone; fixed_ff is lossless
+        y = shunt_admittance(freq_hz, load, self.cell_q) + shunt_admittance(freq_hz, self.fixed_ff)
+        return np.array([[1, 0], [y, 1]])
 
     def parameters(self, freq_hz):
         return line_model.line(self.width_um, self.spacing_um, freq_hz, self.shunt, self.stack, self.bar_fill)
@@ -138,13 +145,11 @@ class Cascade:
         section = section_abcd(self.parameters(freq_hz), self.pitch_um)
         loads = _cell_loads(self.cell_ff, self.cells)
         if not every and len(set(loads)) == 1:
-            tap = np.array([[1, 0], [shunt_admittance(freq_hz, loads[0], self.cell_q), 1]])
-            return [np.linalg.matrix_power(tap @ section, self.cells)]
+            return [np.linalg.matrix_power(self._tap(freq_hz, loads[0]) @ section, self.cells)]
         total = np.eye(2, dtype=complex)
         products = []
         for load in reversed(loads):
-            tap = np.array([[1, 0], [shunt_admittance(freq_hz, load, self.cell_q), 1]])
-            total = tap @ section @ total
+            total = self._tap(freq_hz, load) @ section @ total
             products.append(total)
         return products[::-1]
 

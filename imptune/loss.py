@@ -438,7 +438,6 @@ class Model:
     routing_ms:    float
     no_line:       tuple
     no_varactor:   tuple
-    varactor_only: tuple
 
     def part_ms(self, key):
         if key == "routing":
@@ -456,11 +455,12 @@ def model_split(design, row, wiring, pair_ff, vdd):
     line, load = design["line"], design["load"]
     bar_fill = design["shield"]["bar_width_um"] / design["shield"]["bar_pitch_um"]
     end_ff = [pair_ff, load["buffer_ff"], wiring.end_ff]
-    cell_ff = design["varactor"]["fingers"] * row["c_eff_ff"] + load["fixed_ff"] + wiring.tap_ff
+    varactor_ff = design["varactor"]["fingers"] * row["c_eff_ff"]
+    fixed_ff = load["fixed_ff"] + wiring.tap_ff
 
     def one(kind, q):
-        cascade = kind(line["width_um"], line["spacing_um"], line["cells"], line["pitch_um"], cell_ff, q,
-                       bar_fill=bar_fill)
+        cascade = kind(line["width_um"], line["spacing_um"], line["cells"], line["pitch_um"], varactor_ff, q,
+                       bar_fill=bar_fill, fixed_ff=fixed_ff)
         freq = loaded.resonance_hz(cascade, end_ff, **size.SCAN)
         return cascade.admittance(freq).real * 1e3 + wiring.routing_ms, freq / 1e9
 
@@ -472,13 +472,7 @@ def model_split(design, row, wiring, pair_ff, vdd):
         raise LossError(f"the cascade rebuilt here gives {whole[0]:.6f} mS, size.predict {predicted:.6f} mS")
     no_line = one(LosslessCascade, row["q_rf"])
     no_varactor = one(loaded.Cascade, None)
-
-    # The cascade gives q_rf to the whole cell C, fixed load and wiring
-    # included. Scaled by the cell over the varactor, the same loss falls on
-    # the varactor alone, for comparison with the bench.
-    varactor_ff = design["varactor"]["fingers"] * row["c_eff_ff"]
-    varactor_only = one(loaded.Cascade, row["q_rf"] * cell_ff / varactor_ff)
-    return Model(whole[0], whole[1], wiring.routing_ms, no_line, no_varactor, varactor_only)
+    return Model(whole[0], whole[1], wiring.routing_ms, no_line, no_varactor)
 
 
 # ---------------------------------------------------------------------------
@@ -721,9 +715,6 @@ def table(found, label):
         out.append(f"  {name:24s}  {loss}   {part:7.4f}   {split.pct(part):6.1f}")
     out.append(f"  {'sum of parts':24s}  {'':7s}   {'':6s}   {model.total_ms:7.4f}   "
                f"{split.pct(model.total_ms):6.1f}")
-    share = model.loss_ms - model.varactor_only[0]
-    out.append(f"  q_rf on the varactor's own C only, the varactor part would be {share:.4f} mS "
-               f"({split.pct(share):.1f} %)")
     return "\n".join(out) + "\n"
 
 
@@ -754,7 +745,6 @@ def csv_rows(found):
         rows.append(row("model", key, variant[0] if variant else None, variant[1] if variant else None,
                         model.part_ms(key)))
     rows.append(row("model", "sum", None, None, model.total_ms))
-    rows.append(row("model", "varactor_own_c_only", None, None, model.loss_ms - model.varactor_only[0]))
     return rows
 
 

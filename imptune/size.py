@@ -299,15 +299,17 @@ def predict(design, rows, reference, pair_ff, vdd=1.2, mim=1.0, tail_ma=None):
     bar_fill = design["shield"]["bar_width_um"] / design["shield"]["bar_pitch_um"]
     end_ff = [pair_ff, mim * load["buffer_ff"], reference.end_ff]
 
+    # The varactor's Q loads its own C only. The fixed load and the tap's
+    # wiring are lossless here; the wiring's loss is in the routing term.
     def cascade(vctrl, lossy, varactor_ff=None):
         wiring = mim * load["fixed_ff"] + reference.tap_ff
         if varactor_ff is None:
-            cell = fingers * at(rows, vctrl, "c_eff_ff") + wiring
+            cell = fingers * at(rows, vctrl, "c_eff_ff")
         else:
-            cell = [fingers * value + wiring for value in varactor_ff]
+            cell = [fingers * value for value in varactor_ff]
         q = at(rows, vctrl, "q_rf") if lossy else None
         return loaded.Cascade(line["width_um"], line["spacing_um"], line["cells"], line["pitch_um"],
-                              cell, q, bar_fill=bar_fill)
+                              cell, q, bar_fill=bar_fill, fixed_ff=wiring)
 
     def swing_end(vctrl):
         lossless, varactor_ff = cascade(vctrl, False), None

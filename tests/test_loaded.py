@@ -239,3 +239,21 @@ def test_cli_line_writes_the_model_line(tmp_path, capsys):
     out = tmp_path / "cps_line.spice"
     assert cli.main(["line", str(LO24), "--model", str(out)]) == cli.SUCCESS
     assert out.read_text().splitlines()[1] == "*  cps_line.spice : RLGC model of the shorted coplanar stripline"
+
+
+def test_fixed_cell_load_is_lossless_and_adds_to_the_cell():
+    lossless = loaded.Cascade(8.0, 40.0, 15, 21.0, 25.0)
+    split = loaded.Cascade(8.0, 40.0, 15, 21.0, 10.0, fixed_ff=15.0)
+    assert split.admittance(24e9) == pytest.approx(lossless.admittance(24e9), rel=1e-9)
+
+    # the Q on 10 of the 25 fF loses less than the same Q on all of it
+    whole = loaded.Cascade(8.0, 40.0, 15, 21.0, 25.0, 20.0)
+    part = loaded.Cascade(8.0, 40.0, 15, 21.0, 10.0, 20.0, fixed_ff=15.0)
+    f_whole, f_part = loaded.resonance_hz(whole), loaded.resonance_hz(part)
+    assert 0 < part.admittance(f_part).real < whole.admittance(f_whole).real
+
+
+@pytest.mark.parametrize("fixed", [-1.0, float("nan"), "x"])
+def test_garbled_fixed_cell_load_fails(fixed):
+    with pytest.raises(LineError):
+        loaded.Cascade(8.0, 40.0, 15, 21.0, 10.0, fixed_ff=fixed)

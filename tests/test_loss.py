@@ -306,8 +306,22 @@ def test_the_model_split_holds_to_size_predict():
     assert model.part_ms("routing") == design["sizing"]["reference_routing_ms"]
     assert 0 < model.part_ms("line") < model.loss_ms
     assert 0 < model.part_ms("varactor") < model.loss_ms
-    share = model.loss_ms - model.varactor_only[0]
-    assert 0 < share < model.part_ms("varactor")
+
+
+def test_the_model_puts_the_varactor_q_on_the_varactor_alone():
+    design = design_file.load(LO24)
+    row = {"vctrl_v": 0.4, "c_ff": 1.7, "c_eff_ff": 1.9, "q_rf": 25.0}
+    wiring = loss.reference(design)
+    model = loss.model_split(design, row, wiring, 20.0, 1.08)
+
+    # the same cell with the fixed load taken into the lossy C loses more
+    heavier = size._with(design, varactor__fingers=design["varactor"]["fingers"] * 3)
+    assert loss.model_split(heavier, row, wiring, 20.0, 1.08).part_ms("varactor") > model.part_ms("varactor")
+
+    # a varactor of Q 25 at about 24 GHz loses G = wC/Q per conductor pair, halved in series
+    varactor_ff = design["varactor"]["fingers"] * row["c_eff_ff"]
+    per_tap_ms = 2 * 3.14159 * model.freq_ghz * 1e9 * varactor_ff / 2 * 1e-15 / 25.0 * 1e3
+    assert per_tap_ms < model.part_ms("varactor") < design["line"]["cells"] * per_tap_ms
 
 
 def test_a_design_without_its_reference_is_an_error():
@@ -320,7 +334,7 @@ def test_a_design_without_its_reference_is_an_error():
 # ---- command ---------------------------------------------------------------
 
 def found(split):
-    model = loss.Model(1.9, 23.3, 0.07, (1.0, 23.4), (1.0, 23.3), (1.3, 23.3))
+    model = loss.Model(1.9, 23.3, 0.07, (1.0, 23.4), (1.0, 23.3))
     return loss.Corner(("ss", -40, 1.08), point(0.4, -2.0, split.whole.loss_ms), split, model, 1.7,
                        {("2.38u", "2.38u"): 8.88}, (21.0, 19.0), 0.9)
 

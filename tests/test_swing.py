@@ -205,7 +205,7 @@ def test_predicted_swing_is_the_tail_over_the_loss_at_each_end():
     for vctrl, freq_ghz, swing in ((0.0, found.fmin_ghz, found.swing_low_v), (VDD, found.fmax_ghz, found.swing_high_v)):
         row = next(row for row in rows if row["vctrl_v"] == vctrl)
         lossy = loaded.Cascade(line["width_um"], line["spacing_um"], line["cells"], line["pitch_um"],
-                               6 * row["c_ff"] + WIRING.tap_ff, row["q_rf"], bar_fill=0.5)
+                               6 * row["c_ff"], row["q_rf"], bar_fill=0.5, fixed_ff=WIRING.tap_ff)
         loss_ms = lossy.admittance(freq_ghz * 1e9).real * 1e3 + WIRING.routing_ms
         assert swing == pytest.approx(2 / math.pi * 1.882 / loss_ms, rel=1e-3)
 
