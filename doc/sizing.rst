@@ -355,3 +355,55 @@ The table below gives ``make search-cases CASE_JOBS=3`` at commit 7248234 (8 tri
      - fmin -2.67 %, fmax -4.96 %, within 5 %; range 12.30 %, loop gain 1.12 and 0.94, start about 15.4 ns, 2.430 mA, rows met
 
 Every case that the search sized is within 5 % at both ends, as is the client design (-2.74 % and -4.19 % against its best trial's tune run at tt). In the run of commit 7248234 none of the 8 trials of ``spec_lo24_lowest_current`` completed, because no tune run at tt settled, and the search ended with an error that named no row. A search in which no trial starts at tt is now refused on the start-up row with the best loop gains of its trials. Its line in the table is from ``imptune cases tests/cases/spec_lo24_lowest_current.toml --search --trials 8 --seed 24`` at commit 5f5d1c6, whose trials are the same draws as those of ``make search-cases``. The equation step predicts a loop gain of 1.35 at ss with that tail, where the extracted trials reach 0.72, which is the same kind prediction as the client case's (section 3). The refusals of ``spec_lo24_heavy_load`` and ``spec_lo24_load30`` are within 1.7 ns of the row after 8 trials and were not searched further. The start-up row holds back every refused case, so the next sizing issue, which lowers the tank's loss, takes them up.
+
+8 Tank loss by part
+-------------------
+
+The start-up margin of every case is set by the tank's loss at the open end against the pair's negative conductance. ``imptune loss`` measures that loss on the extracted cell of a design with the open-end bench and the tail off, at the ``vctrl`` of least loop gain of each corner, first whole and then with one loss removed at a time: the model line without R and G, every varactor replaced by an ideal capacitor of its small-signal C at that corner and ``vctrl``, every cap_cmim by the kit model's C, every extracted routing resistor shorted (and those of the ``la`` and ``lb`` nets alone), and the pair replaced by the ideal C that keeps the resonance where the pair puts it. A part is the whole less the run without it. The same split is made on the equation step's cascade.
+
+The table below gives ``python3 -m imptune.cli loss designs/lo24.toml`` at commit 233a3fb on the client design (15 cells, 47 s on 8 cores).
+
+.. list-table:: Open-end loss of the client design by part, extracted cell
+   :header-rows: 1
+   :widths: 30 23 23 23
+
+   * - Part
+     - tt, 27 C, 1.2 V, vctrl 0 V
+     - ss, -40 C, 1.08 V, vctrl 0.4 V
+     - ss, 85 C, 1.08 V, vctrl 0 V
+   * - Whole
+     - 1.586 mS at 23.64 GHz
+     - 1.625 mS at 24.31 GHz
+     - 1.534 mS at 23.92 GHz
+   * - Line conductors
+     - 0.978 mS (61.6 %)
+     - 0.921 mS (56.7 %)
+     - 0.955 mS (62.3 %)
+   * - Varactors, RF form
+     - 0.312 mS (19.7 %)
+     - 0.425 mS (26.2 %)
+     - 0.295 mS (19.2 %)
+   * - Routing, every extracted resistor
+     - 0.235 mS (14.8 %)
+     - 0.213 mS (13.1 %)
+     - 0.223 mS (14.5 %)
+   * - Of which the ``la`` and ``lb`` taps
+     - 0.185 mS (11.7 %)
+     - 0.170 mS (10.4 %)
+     - 0.175 mS (11.4 %)
+   * - Fixed and buffer loads
+     - 0.0004 mS
+     - 0.0004 mS
+     - 0.0004 mS
+   * - Pair input
+     - 0.004 mS (0.2 %)
+     - 0.006 mS (0.3 %)
+     - 0.005 mS (0.3 %)
+   * - Sum of the parts
+     - 96.4 %
+     - 96.3 %
+     - 96.4 %
+
+The parts add to the whole within 3.7 % at every corner, inside the 10 % that the command holds, and the run with every part removed leaves no loss. The remainder is an interaction of the pair with the tap routing: with the ``la`` and ``lb`` resistors shorted, the pair's part at ss, -40 C rises from 0.006 to 0.063 mS. The line part agrees with a hand calculation of a shorted line's conductor loss seen at its open end, from the model line's R and the measured frequency, to 0.996 at each corner. At ss, -40 C the split is close to the one made on the 16-cell design of the first sizing review (1.64 mS, line 55 %, varactors 27 %, routing 13 %).
+
+The equation step's cascade overstates the whole by 10 to 20 %, with its line part close to the cell's (0.96 to 1.03 mS) and its varactor part 0.61 to 0.90 mS. The cascade applies the varactor's Q to the whole tap capacitance, fixed load and wiring included. With that Q on the varactor's own C its part would be 0.357, 0.565 and 0.354 mS, against 0.312, 0.425 and 0.295 mS on the cell. Its routing term is 0.073 mS, because it was taken as the cell's loss less the overstated cascade of the first pass.

@@ -68,6 +68,14 @@ SCHEMA = {
     "bypass": {"count": int, "side_um": float},
 }
 
+# Drawing options, each false where left out. shunt puts TopMetal1 under
+# both conductors, stitched to them by TopVia2, and the model line follows.
+# wide_taps draws the la and lb routes of the active cell with wider straps
+# and more cuts.
+OPTIONS = {
+    "line": {"shunt": bool, "wide_taps": bool},
+}
+
 
 def cmim_ff(side_um):
     return CMIM_AREA_FF * side_um * side_um + CMIM_EDGE_FF * 4 * side_um
@@ -225,9 +233,21 @@ def _check(table, schema, where):
             raise DesignError(f"'{path}' must be a finite number")
         if kind in (int, float) and value < 0:
             raise DesignError(f"'{path}' must not be negative")
-    extra = set(table) - set(schema) - (set(OPTIONAL) if not where else set())
+    options = OPTIONS.get(where, {})
+    for key, kind in options.items():
+        if key in table and not isinstance(table[key], kind):
+            raise DesignError(f"'{where}.{key}' must be true or false, not {table[key]!r}")
+    extra = set(table) - set(schema) - set(options) - (set(OPTIONAL) if not where else set())
     if extra:
         raise DesignError(f"unknown key '{where + '.' if where else ''}{sorted(extra)[0]}'")
+
+
+def option(design, path):
+    """A drawing option of OPTIONS, false where the file leaves it out."""
+    section, key = path.split(".")
+    if key not in OPTIONS.get(section, {}):
+        raise DesignError(f"'{path}' is no drawing option")
+    return bool(design[section].get(key, False))
 
 
 def _value(design, path):
@@ -566,6 +586,8 @@ def derive(design):
     buffer = buffer_caps(load["buffer_ff"])
     fixed_side = cmim_side_um(load["fixed_ff"], "load.fixed_ff") if load["fixed_ff"] > 0 else 0.0
     return {
+        "shunt": option(design, "line.shunt"),
+        "wide_taps": option(design, "line.wide_taps"),
         "line_length_um": line["cells"] * line["pitch_um"],
         "buffer": buffer,
         "buffer_side_um": buffer.side_um,

@@ -62,7 +62,15 @@ def pins(cells):
     return taps(cells) + ["vdd", "vss"]
 
 
+def drawn_shunt(design, shunt=False):
+    """TopMetal1 under the strips where the design draws it, or where asked."""
+    return design_file.option(design, "line.shunt") or bool(shunt)
+
+
 def render(design, design_path, freq_hz=FREQ_HZ, shunt=False):
+    # A design that draws the shunt always gets its model, so a caller's
+    # False cannot leave TopMetal1 out of the line.
+    shunt = drawn_shunt(design, shunt)
     shape = geometry(design)
     cells = shape["cells"]
     parameters, cell = cell_values(shape["width_um"], shape["spacing_um"], shape["pitch_um"],

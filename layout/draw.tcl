@@ -91,6 +91,15 @@ proc draw::via_bar {x1 y1 x2 y2 from to} {
     }
 }
 
+# TopVia1 over a rectangle of Metal5 and TopMetal1, inside their enclosure
+proc draw::top_via_bar {x1 y1 x2 y2} {
+    variable enclosure
+    set margin [lindex $enclosure 4]
+    rect metal5 $x1 $y1 $x2 $y2
+    rect metal6 $x1 $y1 $x2 $y2
+    rect via5 [expr {$x1 + $margin}] [expr {$y1 + $margin}] [expr {$x2 - $margin}] [expr {$y2 - $margin}]
+}
+
 # Via1 cuts that a source or drain column of a finger of width w can take.
 # Magic draws 0.19 um cuts at a 0.41 um pitch, 5 nm inside the painted area,
 # and the cuts keep 0.05 um of Metal1 and Metal2 at their ends.

@@ -54,7 +54,10 @@ def axis(start, stop, fixed, corners, fine=FINE_UM, growth=GROWTH):
 #  Cross-section
 # ---------------------------------------------------------------------------
 # Heights are in um from the strip bottom. layers holds (top, eps) from the
-# bottom up, and vacuum lies above the last top.
+# bottom up, and vacuum lies above the last top. under holds the gap and
+# thickness of a second strip of the same width below the first, at the
+# same potential and with the same drop along the line, as TopMetal1
+# stitched to TopMetal2 by TopVia2. The cuts themselves are not meshed.
 
 @dataclass(frozen=True)
 class Section:
@@ -66,6 +69,15 @@ class Section:
     box_um:       float = BOX_UM
     fine_um:      float = FINE_UM
     growth:       float = GROWTH
+    under:        tuple = None
+
+    def metal(self):
+        """(bottom, top) of every strip, in um."""
+        parts = [(0.0, self.thickness_um)]
+        if self.under is not None:
+            gap, thickness = self.under
+            parts.append((-gap - thickness, -gap))
+        return parts
 
     def permittivity(self, height_um):
         for top, eps in self.layers:
@@ -74,12 +86,13 @@ class Section:
         return 1.0
 
 
-def stack_section(width_um, spacing_um, stack, vacuum=False, shielded=True, **grid):
-    """TopMetal2 alone in the oxide, nitride and shield of an imptune.line.Stack."""
+def stack_section(width_um, spacing_um, stack, vacuum=False, shielded=True, shunt=False, **grid):
+    """TopMetal2, alone or on TopMetal1, in the oxide, nitride and shield of an imptune.line.Stack."""
     layers = () if vacuum else ((stack.oxide_cover_um, stack.eps_oxide),
                                 (stack.oxide_cover_um + stack.nitride_cover_um, stack.eps_nitride))
     shield = stack.shield_height_um if shielded else None
-    return Section(width_um, spacing_um, stack.tm2_thickness_um, layers, shield, **grid)
+    under = (stack.tm1_gap_um, stack.tm1_thickness_um) if shunt else None
+    return Section(width_um, spacing_um, stack.tm2_thickness_um, layers, shield, under=under, **grid)
 
 
 def check(section):
@@ -87,6 +100,10 @@ def check(section):
               section.fine_um, section.growth]
     if section.shield_um is not None:
         values.append(section.shield_um)
+    if section.under is not None:
+        if not isinstance(section.under, tuple) or len(section.under) != 2:
+            raise SolveError(f"under must be a (gap, thickness) pair, not {section.under!r}")
+        values.extend(section.under)
     if not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in values):
         raise SolveError(f"section holds a value that is not a finite number: {section}")
     span = section.spacing_um / 2 + section.width_um
@@ -94,6 +111,12 @@ def check(section):
         raise SolveError(f"width and spacing must be positive and thickness not negative: {section}")
     if section.shield_um is not None and section.shield_um <= 0:
         raise SolveError(f"shield depth {section.shield_um} um must be positive")
+    if section.under is not None:
+        gap, thickness = section.under
+        if gap <= 0 or thickness <= 0:
+            raise SolveError(f"the lower strip needs a positive gap and thickness, not {section.under}")
+        if section.shield_um is not None and gap + thickness >= section.shield_um:
+            raise SolveError(f"the lower strip reaches {gap + thickness} um down, past the shield")
     if section.box_um < 20 * span:
         raise SolveError(f"box of {section.box_um} um is under twenty times the {span} um half span")
     if not 0 < section.fine_um < section.width_um / 10 or not 0 < section.growth < 0.5:
@@ -104,35 +127,37 @@ def check(section):
 #  Solve
 # ---------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Result:
-    capacitance: float      # differential, F/m
-    charge:      float      # on the strip at +1 V, C/m
-    nodes:       int
+def _strip(section, x, y):
+    """Nodes on or in the metal of the right-hand strip."""
+    inner = section.spacing_um / 2
+    across = (x >= inner - 1e-9) & (x <= inner + section.width_um + 1e-9)
+    inside = np.zeros((len(x), len(y)), dtype=bool)
+    for low, high in section.metal():
+        inside |= across[:, None] & ((y >= low - 1e-9) & (y <= high + 1e-9))[None, :]
+    return inside
 
 
-def solve(section):
-    check(section)
+def _mesh(section, bottom, material):
+    """Graded grid and the five-point Laplacian with cell weights material(height)."""
     inner = section.spacing_um / 2
     outer = inner + section.width_um
-    top = section.thickness_um
-    bottom = -section.shield_um if section.shield_um is not None else -section.box_um
+    edges = [height for part in section.metal() for height in part]
     interfaces = [height for height, _ in section.layers]
     grid = dict(fine=section.fine_um, growth=section.growth)
 
     x = axis(0.0, section.box_um, [inner, outer], [inner, outer], **grid)
-    y = axis(bottom, section.box_um, [0.0, top, *interfaces], [0.0, top], **grid)
+    y = axis(bottom, section.box_um, [*edges, *interfaces], edges, **grid)
     nx, ny = len(x), len(y)
     dx, dy = np.diff(x), np.diff(y)
 
-    # cell permittivity, padded with empty cells outside the box
+    # cell weight, padded with empty cells outside the box
     middle = (y[:-1] + y[1:]) / 2
     cell = np.zeros((nx + 1, ny + 1))
-    cell[1:-1, 1:-1] = np.array([section.permittivity(v) for v in middle])[None, :]
+    cell[1:-1, 1:-1] = np.array([material(v) for v in middle])[None, :]
     hx = np.concatenate(([0.0], dx, [0.0]))
     hy = np.concatenate(([0.0], dy, [0.0]))
 
-    # edge conductances, flux per volt in units of eps0
+    # edge conductances, flux per volt in units of the weight
     weight_x = (cell[1:-1, 1:] * hy[1:] + cell[1:-1, :-1] * hy[:-1]) / 2 / dx[:, None]
     weight_y = (cell[1:, 1:-1] * hx[1:, None] + cell[:-1, 1:-1] * hx[:-1, None]) / 2 / dy[None, :]
 
@@ -145,12 +170,30 @@ def solve(section):
     off = coo_matrix((-weights, (first, second)), shape=(size, size))
     off = (off + off.T).tocsr()
     matrix = (off + diags(-np.asarray(off.sum(axis=1)).ravel())).tocsr()
+    return {"x": x, "y": y, "dx": dx, "dy": dy, "matrix": matrix,
+            "first": first, "second": second, "weights": weights}
+
+
+@dataclass(frozen=True)
+class Result:
+    capacitance: float      # differential, F/m
+    charge:      float      # on the strip at +1 V, C/m
+    nodes:       int
+
+
+def solve(section):
+    check(section)
+    bottom = -section.shield_um if section.shield_um is not None else -section.box_um
+    mesh = _mesh(section, bottom, lambda height: section.permittivity(height))
+    x, y, matrix, first, second, weights = (mesh[key] for key in
+                                            ("x", "y", "matrix", "first", "second", "weights"))
+    nx, ny = len(x), len(y)
+    size = nx * ny
 
     # box walls and symmetry plane at 0 V, strip at 1 V
     fixed = np.zeros((nx, ny), dtype=bool)
     fixed[0, :] = fixed[-1, :] = fixed[:, 0] = fixed[:, -1] = True
-    strip = (((x >= inner - 1e-9) & (x <= outer + 1e-9))[:, None]
-             & ((y >= -1e-9) & (y <= top + 1e-9))[None, :])
+    strip = _strip(section, x, y)
     fixed |= strip
     potential = strip.astype(float).ravel()
     free = ~fixed.ravel()
@@ -191,3 +234,77 @@ def figures(width_um, spacing_um, stack, **grid):
     c0 = solve(stack_section(width_um, spacing_um, stack, vacuum=True, shielded=False, **grid)).capacitance
     c = solve(stack_section(width_um, spacing_um, stack, **grid)).capacitance
     return Figures(c0, c, MU0 * EPS0 / c0)
+
+
+# ---------------------------------------------------------------------------
+#  Eddy-current solve
+# ---------------------------------------------------------------------------
+# The longitudinal vector potential A obeys lap A = jw mu0 sigma A - mu0
+# sigma E inside the metal, where E is the drop along the line per metre,
+# the same in every strip of one conductor. The odd mode puts A = 0 on the
+# symmetry plane. The shield bars run across the line and carry no current
+# along it, so they are left out, as in the closed form.
+
+@dataclass(frozen=True)
+class Impedance:
+    r:          float       # loop, ohm/m
+    l:          float       # loop, H/m, external and internal
+    share:      tuple       # current of each strip over the total
+
+
+def impedance(section, freq_hz, resistivity):
+    """Loop R and L per metre at freq_hz, resistivity (ohm m) given for each strip of section.metal()."""
+    check(section)
+    parts = section.metal()
+    if len(resistivity) != len(parts) or not all(value > 0 for value in resistivity):
+        raise SolveError(f"{len(parts)} positive resistivities are needed, not {resistivity!r}")
+    if not freq_hz > 0:
+        raise SolveError(f"frequency {freq_hz} Hz must be positive")
+    mesh = _mesh(section, -section.box_um, lambda height: 1.0)
+    x, y, dx, dy, matrix = (mesh[key] for key in ("x", "y", "dx", "dy", "matrix"))
+    nx, ny = len(x), len(y)
+
+    # conductivity of each cell, then of each node's quarter cells (S)
+    inner = section.spacing_um / 2
+    middle_x = (x[:-1] + x[1:]) / 2
+    middle_y = (y[:-1] + y[1:]) / 2
+    across = (middle_x > inner) & (middle_x < inner + section.width_um)
+    sigma = np.zeros((nx - 1, ny - 1))
+    which = np.full((nx - 1, ny - 1), -1)
+    for number, ((low, high), rho) in enumerate(zip(parts, resistivity)):
+        rows = across[:, None] & ((middle_y > low) & (middle_y < high))[None, :]
+        sigma[rows] = 1 / rho
+        which[rows] = number
+    area = np.outer(dx, dy) * 1e-12
+    quarter = sigma * area / 4
+    node = np.zeros((nx, ny))
+    for shift_x in (0, 1):
+        for shift_y in (0, 1):
+            node[shift_x:nx - 1 + shift_x, shift_y:ny - 1 + shift_y] += quarter
+
+    # walls and symmetry plane at A = 0
+    free = np.ones((nx, ny), dtype=bool)
+    free[0, :] = free[-1, :] = free[:, 0] = free[:, -1] = False
+    free = free.ravel()
+    omega = 2 * math.pi * freq_hz
+    system = (matrix + diags(1j * omega * MU0 * node.ravel())).tocsr()
+    potential = np.zeros(nx * ny, dtype=complex)
+    potential[free] = spsolve(system[free][:, free].tocsc(), MU0 * node.ravel()[free])
+
+    # current of each strip from the cell density, with E = 1 V/m
+    field = potential.reshape(nx, ny)
+    cell_a = (field[:-1, :-1] + field[1:, :-1] + field[:-1, 1:] + field[1:, 1:]) / 4
+    density = sigma * (1 - 1j * omega * cell_a) * area
+    currents = [density[which == number].sum() for number in range(len(parts))]
+    total = sum(currents)
+    loop = 2 / total
+    return Impedance(float(loop.real), float(loop.imag / omega),
+                     tuple(float(abs(current / total)) for current in currents))
+
+
+def resistivities(stack, shunt=False):
+    """TopMetal2, and TopMetal1 where shunt, from the sheet values of the stack."""
+    values = [stack.tm2_sheet_ohm * stack.tm2_thickness_um * 1e-6]
+    if shunt:
+        values.append(stack.tm1_sheet_ohm * stack.tm1_thickness_um * 1e-6)
+    return tuple(values)

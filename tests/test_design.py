@@ -12,8 +12,8 @@ import pytest
 
 from imptune import cli
 from imptune.design import (BOUNDS, BUFFER_CAP_MAX_FF, BUFFER_RANGE_FF, CMIM_MIN_FF, CORE_WIDTH_MAX_UM,
-                            DEVICE_GRID_UM, TAP0_RISER_GAP, TAP0_X_MIN, BufferCaps, DesignError,
-                            buffer_caps, cmim_ff, cmim_side_um, load, scaled_reference)
+                            DEVICE_GRID_UM, OPTIONS, TAP0_RISER_GAP, TAP0_X_MIN, BufferCaps, DesignError,
+                            buffer_caps, cmim_ff, cmim_side_um, load, option, scaled_reference)
 
 ROOT = Path(__file__).resolve().parent.parent
 LO24 = ROOT / "designs" / "lo24.toml"
@@ -104,6 +104,68 @@ def test_wrong_type_fails(variant):
 def test_unknown_key_fails(variant):
     with pytest.raises(DesignError, match=r"unknown key 'pair\.gate_um'"):
         load(variant(pair__gate_um=0.13))
+
+
+# ---------------------------------------------------------------------------
+#  Drawing options
+# ---------------------------------------------------------------------------
+
+DRAWING_OPTIONS = [f"line.{key}" for key in OPTIONS["line"]]
+
+
+@pytest.mark.parametrize("path", DRAWING_OPTIONS)
+def test_option_left_out_is_false(path):
+    design = load(LO24)
+    assert option(design, path) is False
+    assert design["derived"][path.split(".")[1]] is False
+    assert path.split(".")[1] not in design["line"]
+
+
+@pytest.mark.parametrize("path", DRAWING_OPTIONS)
+@pytest.mark.parametrize("value", [True, False])
+def test_option_set_loads(variant, path, value):
+    design = load(variant(**{path.replace(".", "__"): value}))
+    assert option(design, path) is value
+    assert design["derived"][path.split(".")[1]] is value
+
+
+@pytest.mark.parametrize("path", DRAWING_OPTIONS)
+@pytest.mark.parametrize("value", ["true", "yes", 1, 0, 1.0])
+def test_option_that_is_no_boolean_fails(variant, path, value):
+    with pytest.raises(DesignError, match=rf"'{path}' must be true or false"):
+        load(variant(**{path.replace(".", "__"): value}))
+
+
+@pytest.mark.parametrize("text", ["shunt = tru", "shunt =", "shunt = [true]"])
+def test_garbled_option_fails(tmp_path, text):
+    source = LO24.read_text().replace("spacing_um = 40.0\n", f"spacing_um = 40.0\n{text}\n", 1)
+    assert text in source
+    path = tmp_path / "garbled.toml"
+    path.write_text(source)
+    with pytest.raises(DesignError, match="cannot be read|must be true or false"):
+        load(path)
+
+
+def test_option_in_another_table_fails(variant):
+    with pytest.raises(DesignError, match=r"unknown key 'pair\.shunt'"):
+        load(variant(pair__shunt=True))
+
+
+def test_unknown_option_name_fails():
+    with pytest.raises(DesignError, match="no drawing option"):
+        option(load(LO24), "line.taper")
+
+
+@pytest.mark.parametrize("name, shunt, wide_taps", [
+    ("size_shunt.toml", True, False),
+    ("size_wide_taps.toml", False, True),
+])
+def test_lever_cases_differ_from_the_client_design_by_their_option(name, shunt, wide_taps):
+    case, client = load(CASES / name), load(LO24)
+    assert (case["derived"]["shunt"], case["derived"]["wide_taps"]) == (shunt, wide_taps)
+    for section in ("line", "shield", "varactor", "load", "pair", "mirror", "bypass"):
+        table = {key: value for key, value in case[section].items() if key not in OPTIONS.get(section, {})}
+        assert table == client[section], section
 
 
 # ---------------------------------------------------------------------------

@@ -97,3 +97,76 @@ def test_closed_form_within_3_percent_of_solve(quantity, width, spacing):
     ratio = closed / numeric
     assert 0.97 <= ratio <= 1.03, (f"{quantity} at W = {width:g} um, S = {spacing:g} um: closed form "
                                    f"{closed:.5g}, solve {numeric:.5g}, ratio {ratio:.4f}")
+
+
+# ---------------------------------------------------------------------------
+#  TopMetal1 shunt
+# ---------------------------------------------------------------------------
+# The client line (W = 7 um, S = 40 um) at 24 GHz. The solve meshes TopMetal1
+# as its own strip 2.8 um under TopMetal2, while the closed form fills the
+# gap with metal. Both the eddy-current solve and the closed form put the
+# shunt's loop R at about 0.70 of TopMetal2 alone, and its C at 1.5 to 1.66
+# times as high.
+
+CLIENT  = (7.0, 40.0)
+FREQ_HZ = 24e9
+
+
+@functools.cache
+def eddy(shunt, freq_hz=FREQ_HZ):
+    section = solver.stack_section(*CLIENT, SG13G2, vacuum=True, shielded=False, shunt=shunt)
+    return solver.impedance(section, freq_hz, solver.resistivities(SG13G2, shunt))
+
+
+@functools.cache
+def shunt_capacitance(shunt):
+    return solver.solve(solver.stack_section(*CLIENT, SG13G2, shunt=shunt)).capacitance
+
+
+@pytest.mark.parametrize("shunt", [False, True])
+def test_eddy_solve_at_low_frequency_is_the_sheet_resistance(shunt):
+    assert eddy(shunt, 1e3).r == pytest.approx(cps.resistance_dc(*CLIENT, shunt=shunt), rel=1e-3, abs=0)
+
+
+def test_eddy_solve_splits_the_current_between_the_metals():
+    share = eddy(True).share
+    assert len(share) == 2 and sum(share) == pytest.approx(1.0, abs=0.02)
+    assert 0.4 < share[1] < share[0] < 0.6
+
+
+def test_eddy_solve_inductance_above_the_static_one():
+    static = solver.MU0 * EPS0 / solver.solve(
+        solver.stack_section(*CLIENT, SG13G2, vacuum=True, shielded=False)).capacitance
+    assert 1.0 < eddy(False).l / static < 1.06
+
+
+@pytest.mark.parametrize("shunt, low, high", [(False, 1.0, 1.08), (True, 1.0, 1.06)])
+def test_closed_form_r_against_eddy_solve(shunt, low, high):
+    ratio = cps.resistance(*CLIENT, FREQ_HZ, shunt=shunt) / eddy(shunt).r
+    assert low <= ratio <= high, f"closed-form R over the solve: {ratio:.4f}"
+
+
+def test_closed_form_shunt_c_within_3_percent_of_solve():
+    ratio = cps.capacitance(*CLIENT, shunt=True).differential / shunt_capacitance(True)
+    assert 0.97 <= ratio <= 1.03, f"closed-form shunt C over the solve: {ratio:.4f}"
+
+
+def test_shunt_lowers_r_and_raises_c_in_both():
+    closed_r = cps.resistance(*CLIENT, FREQ_HZ, shunt=True) / cps.resistance(*CLIENT, FREQ_HZ)
+    closed_c = cps.capacitance(*CLIENT, shunt=True).differential / cps.capacitance(*CLIENT).differential
+    solved_r = eddy(True).r / eddy(False).r
+    solved_c = shunt_capacitance(True) / shunt_capacitance(False)
+    assert closed_r == pytest.approx(0.69, abs=0.02) and solved_r == pytest.approx(0.705, abs=0.02)
+    assert closed_c == pytest.approx(1.51, abs=0.03) and solved_c == pytest.approx(1.66, abs=0.03)
+
+
+@pytest.mark.parametrize("under", [(0.0, 2.0), (2.8, -1.0), (9.0, 2.0), (2.8,)])
+def test_bad_lower_strip_fails(under):
+    with pytest.raises(solver.SolveError):
+        solver.solve(solver.Section(6.0, 30.0, 3.0, shield_um=9.73, under=under))
+
+
+def test_eddy_solve_needs_one_resistivity_a_strip():
+    section = solver.stack_section(*CLIENT, SG13G2, vacuum=True, shielded=False, shunt=True)
+    with pytest.raises(solver.SolveError, match="resistivities"):
+        solver.impedance(section, FREQ_HZ, solver.resistivities(SG13G2))

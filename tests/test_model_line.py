@@ -9,7 +9,7 @@ import pytest
 
 from imptune import cli
 from imptune import line as cps
-from imptune import loaded, model_line, spice
+from imptune import loaded, model_line, render, spice
 from imptune.design import load
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -55,6 +55,56 @@ def test_totals_match_line_figures():
     # the outer half of the last cell lies across the short, so it is left out
     direct = sum(float(line.split()[-1]) for line in text.splitlines() if re.match(r"cab\d+[io]\s", line))
     assert direct == pytest.approx(figures.c_direct * (length - half_cell), rel=1e-4, abs=0)
+
+
+# ---------------------------------------------------------------------------
+#  TopMetal1 shunt
+# ---------------------------------------------------------------------------
+
+SHUNT = CASES / "size_shunt.toml"
+
+
+def totals(text):
+    found = {prefix: sum(float(line.split()[-1]) for line in element_lines(text, prefix))
+             for prefix in ("ra", "la_")}
+    found["csa"] = sum(float(line.split()[-1]) for line in text.splitlines() if re.match(r"csa\d+[io]\s", line))
+    return found
+
+
+@pytest.mark.parametrize("asked", [False, True])
+def test_shunt_key_gives_the_shunt_values(asked):
+    design = load(SHUNT)
+    text = model_line.render(design, "tests/cases/size_shunt.toml", shunt=asked)
+    line = design["line"]
+    figures = cps.line(line["width_um"], line["spacing_um"], 24e9, shunt=True)
+    length = line["cells"] * line["pitch_um"] * 1e-6
+    assert "TopMetal2 on TopMetal1" in text
+    assert 2 * totals(text)["ra"] == pytest.approx(figures.r * length, rel=1e-4, abs=0)
+    assert 2 * totals(text)["la_"] == pytest.approx(figures.l * length, rel=1e-4, abs=0)
+
+
+def test_shunt_lowers_r_and_l_and_raises_c():
+    plain = totals(model_line.render(load(LO24), "designs/lo24.toml"))
+    shunt = totals(model_line.render(load(SHUNT), "tests/cases/size_shunt.toml"))
+    assert shunt["ra"] < 0.75 * plain["ra"]
+    assert shunt["la_"] < plain["la_"]
+    assert shunt["csa"] > 1.3 * plain["csa"]
+
+
+def test_design_without_the_key_keeps_topmetal2_alone():
+    text = model_line.render(load(LO24), "designs/lo24.toml")
+    assert "TopMetal2 on TopMetal1" not in text
+    assert ", TopMetal2, bar fill" in text
+
+
+def test_rendered_sources_carry_the_shunt_line(tmp_path):
+    written = render.render_all(SHUNT, tmp_path)
+    line = tmp_path / "line" / "cps_line.spice"
+    assert line in written
+    assert "TopMetal2 on TopMetal1" in line.read_text()
+    model = tmp_path / "shunt.spice"
+    model_line.write(SHUNT, model)
+    assert model.read_text() == line.read_text()
 
 
 def test_command_writes_file(tmp_path, capsys):
