@@ -236,6 +236,8 @@ def need_text(sizing):
 # searched shift, which takes up the model's error on the extracted cell.
 # The gap stays at the widest that the line model holds, because a wider
 # gap lowers the tank's capacitance and loss at the same frequency.
+# TopMetal1 under the strip is searched both ways, and the tap straps are
+# always wide.
 CELL_SPREAD    = 4
 WIDTH_SPREAD   = 2
 SPACING_UM     = 40.0
@@ -294,6 +296,8 @@ def suggest(trial_, base, spec, context):
     line["cells"] = trial_.suggest_int("cells", *cell_range(base))
     line["width_um"] = float(trial_.suggest_int("width_um", *width))
     line["spacing_um"] = SPACING_UM
+    line["shunt"] = trial_.suggest_categorical("shunt", [False, True])
+    line["wide_taps"] = True
     design["varactor"]["fingers"] = trial_.suggest_int("varactor_fingers", *fingers, step=2)
     design["pair"]["fingers"] = trial_.suggest_int("pair_fingers", *PAIR_RANGE, step=8)
     shift = trial_.suggest_float("centre_shift_pct", *SHIFT_RANGE, step=0.25)
@@ -305,6 +309,7 @@ def params_of(design):
     return {
         "cells": design["line"]["cells"],
         "width_um": int(round(design["line"]["width_um"])),
+        "shunt": design_file.option(design, "line.shunt"),
         "varactor_fingers": _even(design["varactor"]["fingers"]),
         "pair_fingers": min(PAIR_RANGE[1], max(PAIR_RANGE[0], 8 * round(design["pair"]["fingers"] / 8))),
         "centre_shift_pct": 0.0,

@@ -26,7 +26,8 @@ METHOD    = "equations"
 # most gm, and 1 um fingers keep the varactor's gate resistance small
 # against its channel. The mirror is the short-gate form that settles
 # within the start-up budget (Tail mirror settling, candidate B).
-LINES    = [(width, spacing) for width in (6.0, 8.0, 10.0) for spacing in (35.0, 40.0)]
+LINES    = [(width, spacing, shunt) for width in (6.0, 8.0, 10.0) for spacing in (35.0, 40.0)
+            for shunt in (False, True)]
 VARACTOR = {"finger_width_um": 1.0, "length_um": 0.13}
 PAIR     = {"finger_width_um": 1.0, "length_um": 0.13}
 # a multiple of 8, so that a quarter of the pair is still an even count
@@ -95,12 +96,15 @@ class Prediction:
 #  Design skeleton
 # ---------------------------------------------------------------------------
 
-def skeleton(spec, width, spacing, pitch, fingers, fixed_ff, pair_fingers, tail_fingers, cells=16):
+# The tap straps are always drawn wide: they took 0.055 mS off the client
+# core's loss at ss, -40 C for 1.9 fF more wiring a tap (Sizing, section 9).
+def skeleton(spec, width, spacing, pitch, fingers, fixed_ff, pair_fingers, tail_fingers, cells=16, shunt=False):
     stage = MIRROR["stage_ua"]
     tail_ma = stage * tail_fingers / MIRROR["nmos_input_fingers"] / 1e3
     return {
         "name": spec.name, "kit": design_file.KIT, "origin": f"{GENERATOR} {spec.path}, {METHOD}",
-        "line": {"cells": cells, "pitch_um": pitch, "width_um": width, "spacing_um": spacing},
+        "line": {"cells": cells, "pitch_um": pitch, "width_um": width, "spacing_um": spacing,
+                 "shunt": bool(shunt), "wide_taps": True},
         "shield": dict(SHIELD),
         "varactor": {"fingers": fingers, **VARACTOR},
         "load": {"fixed_ff": fixed_ff, "buffer_ff": spec.buffer_ff},
@@ -143,7 +147,8 @@ def bragg_ghz(design, rows, reference, freq_ghz):
     line, load = design["line"], design["load"]
     bar_fill = design["shield"]["bar_width_um"] / design["shield"]["bar_pitch_um"]
     cell_ff = design["varactor"]["fingers"] * at(rows, 0.0, "c_eff_ff") + load["fixed_ff"] + reference.tap_ff
-    per_length = line_model.line(line["width_um"], line["spacing_um"], freq_ghz * 1e9, bar_fill=bar_fill)
+    per_length = line_model.line(line["width_um"], line["spacing_um"], freq_ghz * 1e9,
+                                 design_file.option(design, "line.shunt"), bar_fill=bar_fill)
     return loaded.bragg_hz(per_length.l, per_length.c, line["pitch_um"], cell_ff) / 1e9
 
 
@@ -309,7 +314,8 @@ def predict(design, rows, reference, pair_ff, vdd=1.2, mim=1.0, tail_ma=None):
             cell = [fingers * value for value in varactor_ff]
         q = at(rows, vctrl, "q_rf") if lossy else None
         return loaded.Cascade(line["width_um"], line["spacing_um"], line["cells"], line["pitch_um"],
-                              cell, q, bar_fill=bar_fill, fixed_ff=wiring)
+                              cell, q, shunt=design_file.option(design, "line.shunt"), bar_fill=bar_fill,
+                              fixed_ff=wiring)
 
     def swing_end(vctrl):
         lossless, varactor_ff = cascade(vctrl, False), None
@@ -742,8 +748,8 @@ def size(spec_path, out_path, folder, refuse=True):
     # routing loss of the second.
     best = None
     refusals = []
-    for width, spacing in LINES:
-        base = skeleton(spec, width, spacing, 20.0, 6, 0.0, context.pair_fingers, context.tail_fingers, 16)
+    for width, spacing, shunt in LINES:
+        base = skeleton(spec, width, spacing, 20.0, 6, 0.0, context.pair_fingers, context.tail_fingers, 16, shunt)
         try:
             design = solve_cells(spec, base, context.all_rows, NO_REFERENCE, context.pair_ff)
         except Refusal as refusal:

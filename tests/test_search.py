@@ -436,3 +436,13 @@ def test_search_with_an_unstarted_trial_and_a_crashed_one_is_an_error_not_a_refu
 def test_corners_hold_the_lowest_tail_at_the_low_supply():
     found = search.corners(SPEC)
     assert ("ss", 85, 1.08, 0.74) in found and ("tt", 27, 1.2, 1.0) in found
+
+
+@pytest.mark.parametrize("shunt", [False, True])
+def test_shunt_is_searched_both_ways_and_taps_are_always_wide(monkeypatch, shunt):
+    base = size.skeleton(SPEC, 8.0, 40.0, 18.0, 6, 8.0, 24, 52, shunt=not shunt)
+    monkeypatch.setattr(search, "place", lambda design, spec, context, shift: design)
+    params = dict(search.params_of(base), shunt=shunt)
+    design = search.suggest(optuna.trial.FixedTrial(params), base, SPEC, None)
+    assert design["line"]["shunt"] is shunt and design["line"]["wide_taps"] is True
+    assert search.params_of(design)["shunt"] is shunt

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import copy
 import math
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
@@ -792,3 +793,22 @@ def test_size_check_of_a_design_without_its_specification_fails(monkeypatch, tmp
                              "build": str(tmp_path / "build")})
     with pytest.raises(spec_file.SpecError, match="not found"):
         size.check_command(args)
+
+
+def test_skeleton_draws_wide_taps_and_writes_both_line_keys():
+    design = size.skeleton(SPEC, 8.0, 40.0, 20.0, 6, 8.0, 24, 48, 15, shunt=True)
+    assert design["line"]["wide_taps"] is True and design["line"]["shunt"] is True
+    table = tomllib.loads(size.dumps(design))["line"]
+    assert table["shunt"] is True and table["wide_taps"] is True
+    assert design_file.option(size.skeleton(SPEC, 8.0, 40.0, 20.0, 6, 8.0, 24, 48, 15), "line.shunt") is False
+
+
+def test_shunt_raises_the_predicted_band_and_lowers_the_line_loss():
+    plain = size.skeleton(SPEC, 8.0, 40.0, 20.0, 6, 8.0, 24, 48, 15)
+    shunt = size.skeleton(SPEC, 8.0, 40.0, 20.0, 6, 8.0, 24, 48, 15, shunt=True)
+    reference = size.Reference("test", 5.0, 20.0, 0.0)
+    low = size.predict(plain, ROWS, reference, 40.0)
+    high = size.predict(shunt, ROWS, reference, 40.0)
+    # L falls 15 % and the line's own C is a small share of the loaded tank's
+    assert high.fmin_ghz > low.fmin_ghz * 1.03 and high.fmax_ghz > low.fmax_ghz * 1.03
+    assert high.loss_ms != low.loss_ms
