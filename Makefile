@@ -13,7 +13,7 @@ SHELL       := bash
 
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
-.PHONY: all deps views test size size-random size-cases search-cases crossings clean lock
+.PHONY: all deps views test size size-random size-cases search-cases predict-cases crossings clean lock
 
 # shared names
 CELLS      := swvco_active swvco_core
@@ -97,6 +97,11 @@ crossings: | $(DEPS_STAMP)
 # equation step and its 5 % check on every specification case
 size-cases: | $(DEPS_STAMP)
 	$(IMPTUNE) cases $(SIZE_CASES_SPECS) --jobs $(CASE_JOBS) --build $(BUILD)/size_cases
+
+# equation step and its check on every case, also where the report would
+# refuse it, with the ends predicted over each tap's swing beside them
+predict-cases: | $(DEPS_STAMP)
+	$(IMPTUNE) cases $(SIZE_CASES_SPECS) --no-refuse --jobs $(CASE_JOBS) --build $(BUILD)/predict_cases
 
 clean:
 	rm -rf $(BUILD)

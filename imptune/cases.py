@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 import math
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import design as design_file
@@ -26,6 +26,7 @@ class Case:
     idd_high:  float = math.nan
     met:       bool = False
     hidden:    tuple = ()
+    swing:     tuple = ()            # ends predicted with each tap's C over its own swing
 
     @property
     def errors_pct(self):
@@ -63,19 +64,37 @@ def check(spec, design_path, folder):
                 met=search.meets_rows(found, spec), hidden=hidden)
 
 
-def run_case(spec_path, folder, trials=None, seed=search.SEED):
-    """Size one specification, by the equations or by a search of that many trials, and check it."""
+def swing_ends(spec, design, context):
+    """Tuning ends of the equation result with each tap's varactor C averaged over its predicted swing."""
+    tail = size.tail_of(context, design, spec)
+    found = size.predict(design, context.all_rows["tt"], context.reference, context.pair_ff, spec.supply[1],
+                         tail_ma=tail)
+    return found.fmin_ghz, found.fmax_ghz
+
+
+def run_case(spec_path, folder, trials=None, seed=search.SEED, refuse=True):
+    """Size one specification, by the equations or by a search of that many trials, and check it.
+
+    Without refusal the equation result is checked whatever its report
+    says, so that every case's prediction meets a tune run, and its ends
+    are also predicted over the swing.
+    """
     name = Path(spec_path).stem
     try:
         spec = spec_file.read(spec_path)
         name = spec.name
         folder = Path(folder) / spec.name
         out = folder / f"{spec.name}.toml"
-        if trials is None:
+        swing = ()
+        if trials is None and refuse:
             size.size(spec_path, out, folder / "size")
+        elif trials is None:
+            _, design, context = size.size(spec_path, out, folder / "size", refuse=False)
+            swing = swing_ends(spec, design, context)
         else:
             search.search(spec_path, out, folder / "search", trials, seed, log=lambda line: None)
-        return check(spec, out, folder / "check")
+        case = check(spec, out, folder / "check")
+        return replace(case, swing=swing)
     except size.Refusal as refusal:
         return Case(name, "refused", str(refusal))
     except ImptuneError as error:
@@ -89,6 +108,10 @@ def line(case):
     ends = "  ".join(f"{label} {guess:6.3f}/{value:6.3f} GHz {error:+6.2f} %" for label, guess, value, error
                      in zip(("fmin", "fmax"), case.predicted, case.simulated, case.errors_pct))
     hides = ", ".join(["halved varactor" if "varactor" in miss else "quarter pair" for miss in case.hidden]) or "none"
+    if case.swing:
+        ends += "  over the swing " + "  ".join(
+            f"{label} {100 * (guess - value) / value:+6.2f} %"
+            for label, guess, value in zip(("fmin", "fmax"), case.swing, case.simulated))
     return (f"{case.name:22s} sized    {ends}  {'within 5 %' if case.within else 'MISSED 5 %'}  "
             f"range {found.range_weak_pct:5.2f} %  loop gain {found.loop_gain_ss:4.2f} nominal at "
             f"{found.ss_corner}, {found.loop_gain_low:4.2f} lowest tail  start about {found.start_ns:5.1f} ns  "
@@ -96,14 +119,14 @@ def line(case):
             f"rows {'met' if case.met else 'missed'}  hides {hides}")
 
 
-def run(spec_paths, folder, trials=None, seed=search.SEED, jobs=1, out=print):
+def run(spec_paths, folder, trials=None, seed=search.SEED, jobs=1, out=print, refuse=True):
     """Every case, jobs at a time, one line each in the order given; True when no case missed."""
     if not spec_paths:
         raise CaseError("no specification given")
     if jobs < 1:
         raise CaseError("--jobs must be at least 1")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        cases = list(pool.map(lambda path: run_case(path, folder, trials, seed), spec_paths))
+        cases = list(pool.map(lambda path: run_case(path, folder, trials, seed, refuse=refuse), spec_paths))
     for case in cases:
         out(line(case))
     counts = {outcome: sum(case.outcome == outcome for case in cases) for outcome in ("sized", "refused", "error")}
@@ -123,10 +146,14 @@ def add_arguments(parser):
     parser.add_argument("--trials", type=int, default=8)
     parser.add_argument("--seed", type=int, default=search.SEED)
     parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--no-refuse", dest="refuse", action="store_false",
+                        help="check every equation result, also one that its report would refuse")
 
 
 def command(args):
     if args.search and args.trials < 1:
         raise CaseError("--trials must be at least 1")
+    if args.search and not args.refuse:
+        raise CaseError("--no-refuse applies to the equation step, not to --search")
     return run(args.specs, Path(args.build), args.trials if args.search else None, args.seed, args.jobs,
-               out=lambda text: print(text, flush=True))
+               out=lambda text: print(text, flush=True), refuse=args.refuse)

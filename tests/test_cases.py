@@ -2,11 +2,12 @@
 #  test_cases.py : sizing cases, one line each
 # ---------------------------------------------------------------------------
 import threading
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from imptune import cases, size
+from imptune import cases, cli, size
 from imptune.cases import Case, CaseError
 from imptune.search import Figures
 
@@ -70,6 +71,29 @@ def test_line_of_a_sized_case():
         assert part in text, part
 
 
+def test_line_of_a_case_checked_without_refusal_gives_both_predictions():
+    case = replace(sized((24.0, 25.5), (24.0, 25.0)), swing=(23.76, 25.25))
+    text = cases.line(case)
+    assert "fmax 25.500/25.000 GHz  +2.00 %  over the swing fmin  -1.00 %  fmax  +1.00 %" in text
+
+
+def test_no_refuse_with_a_search_fails():
+    assert cli.main(["cases", str(ROOT / "specs" / "lo24.toml"), "--search", "--no-refuse"]) == cli.FAILURE
+
+
+def test_case_without_refusal_checks_the_equation_result_and_predicts_over_the_swing(monkeypatch, tmp_path):
+    calls = {}
+
+    def equations(spec_path, out, folder, refuse=True):
+        calls["refuse"] = refuse
+        return out, {"pair": {"fingers": 16}}, "context"
+    monkeypatch.setattr(size, "size", equations)
+    monkeypatch.setattr(cases, "swing_ends", lambda spec, design, context: (23.5, 25.1))
+    monkeypatch.setattr(cases, "check", lambda spec, out, folder: sized((23.0, 24.5), (23.6, 25.2)))
+    case = cases.run_case(ROOT / "specs" / "lo24.toml", tmp_path, refuse=False)
+    assert calls == {"refuse": False} and case.swing == (23.5, 25.1)
+
+
 def test_line_of_a_sized_case_past_5_percent():
     text = cases.line(sized((24.0, 26.5), (24.0, 25.0), met=False))
     assert "MISSED 5 %" in text and "rows missed" in text and "hides none" in text
@@ -81,7 +105,7 @@ def test_line_of_a_sized_case_past_5_percent():
 
 def run_with(monkeypatch, outcomes, jobs=1):
     """run() over stand-in cases named by outcomes, with the lines it prints."""
-    monkeypatch.setattr(cases, "run_case", lambda path, folder, trials, seed: outcomes[path])
+    monkeypatch.setattr(cases, "run_case", lambda path, folder, trials, seed, refuse=True: outcomes[path])
     lines = []
     passed = cases.run(list(outcomes), Path("unused"), jobs=jobs, out=lines.append)
     return passed, lines
@@ -127,7 +151,7 @@ def test_lines_come_out_in_the_order_given_whatever_order_the_cases_finish(monke
     released = {name: threading.Event() for name in names}
 
     # each case waits for the one after it, so the last given finishes first
-    def run_case(path, folder, trials, seed):
+    def run_case(path, folder, trials, seed, refuse=True):
         if path != names[-1]:
             assert released[names[names.index(path) + 1]].wait(10)
         finished.append(path)
