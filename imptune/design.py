@@ -94,7 +94,7 @@ BOUNDS = {
     "line.cells":                  (8,           24),
     "line.pitch_um":               (10.0,        25.0),
     "line.width_um":               (4.0,         14.0),
-    "line.spacing_um":             (20.0,        40.0),
+    "line.spacing_um":             (20.0,        60.0),
     "varactor.fingers":            (2,           12),
     "varactor.finger_width_um":    (0.5,         2.0),
     "varactor.length_um":          (0.13,        0.5),

@@ -127,6 +127,14 @@ def check_geometry(width_um, spacing_um, shunt=False, stack=SG13G2):
     return width_um, spacing_um
 
 
+def widest_spacing(width_um, shunt=False, stack=SG13G2):
+    """Widest gap that the model holds for a strip of this width, on the 0.5 um grid."""
+    widest = SPAN_MAX_UM - 2 * width_um
+    if stack.shielded:
+        widest = min(widest, FIT_MAX * (stack.shield_height_um + conductor(shunt, stack).bottom_um))
+    return math.floor(widest * 2 + 1e-9) / 2
+
+
 def check_frequency(freq_hz):
     freq_hz = _number("frequency", freq_hz)
     if not 0 < freq_hz <= FREQ_MAX_HZ:

@@ -11,6 +11,7 @@ import optuna
 
 from . import design as design_file
 from . import fom, openend, size, spec as spec_file, startup, trial, tune
+from . import line as line_model
 from .errors import ImptuneError
 
 GENERATOR = "imptune search"
@@ -234,15 +235,15 @@ def need_text(sizing):
 # the pair is tail-limited. The fixed load and pitch are not searched: each
 # trial centres its band with the equations, on a target moved by the
 # searched shift, which takes up the model's error on the extracted cell.
-# The gap stays at the widest that the line model holds, because a wider
-# gap lowers the tank's capacitance and loss at the same frequency.
+# The gap is searched from 40 um up to the widest that the line model
+# holds, because a wider gap lowers the line's loss at the same frequency.
 # TopMetal1 under the strip is searched both ways, and the tap straps are
 # always wide.
 CELL_SPREAD    = 4
 WIDTH_SPREAD   = 2
-SPACING_UM     = 40.0
+SPACING_RANGE  = (40, 60)
 FINGER_SPREAD  = 2
-PAIR_RANGE     = (16, 40)
+PAIR_RANGE     = (16, 32)
 SHIFT_RANGE    = (-6.0, 2.0)
 
 
@@ -276,8 +277,10 @@ def place(design, spec, context, shift_pct):
     tail_ma = size.tail_of(context, design, spec)
     hold_tail(spec, design["mirror"]["nmos_tail_fingers"], tail_ma)
     fingers = design["pair"]["fingers"]
-    pair_ff = size.pair_admittance(fingers, tail_ma, context.folder / "pair_search" / f"pair_{fingers}_{tail_ma:.4f}",
-                                   "tt", 27, vdd)[0]
+    width = design["pair"]["finger_width_um"]
+    pair_ff = size.pair_admittance(fingers, tail_ma,
+                                   context.folder / "pair_search" / f"pair_{fingers}_{width:g}_{tail_ma:.4f}",
+                                   "tt", 27, vdd, finger_width_um=width)[0]
     longest = size.longest_pitch(design)
     target = (spec.fmin_goal_ghz + spec.fmax_goal_ghz) / 2 * (1 + shift_pct / 100)
     fixed, pitch = size.centre(design, context.all_rows["tt"], context.reference, pair_ff, target, vdd, longest)
@@ -295,9 +298,11 @@ def suggest(trial_, base, spec, context):
     fingers = _around(_even(base["varactor"]["fingers"]), FINGER_SPREAD, *bounds["varactor.fingers"])
     line["cells"] = trial_.suggest_int("cells", *cell_range(base))
     line["width_um"] = float(trial_.suggest_int("width_um", *width))
-    line["spacing_um"] = SPACING_UM
     line["shunt"] = trial_.suggest_categorical("shunt", [False, True])
     line["wide_taps"] = True
+    # the widest gap that the line model holds at this width, if less
+    spacing = trial_.suggest_int("spacing_um", *SPACING_RANGE, step=5)
+    line["spacing_um"] = float(min(spacing, line_model.widest_spacing(line["width_um"], line["shunt"])))
     design["varactor"]["fingers"] = trial_.suggest_int("varactor_fingers", *fingers, step=2)
     design["pair"]["fingers"] = trial_.suggest_int("pair_fingers", *PAIR_RANGE, step=8)
     shift = trial_.suggest_float("centre_shift_pct", *SHIFT_RANGE, step=0.25)
@@ -310,6 +315,7 @@ def params_of(design):
         "cells": design["line"]["cells"],
         "width_um": int(round(design["line"]["width_um"])),
         "shunt": design_file.option(design, "line.shunt"),
+        "spacing_um": min(SPACING_RANGE[1], max(SPACING_RANGE[0], 5 * round(design["line"]["spacing_um"] / 5))),
         "varactor_fingers": _even(design["varactor"]["fingers"]),
         "pair_fingers": min(PAIR_RANGE[1], max(PAIR_RANGE[0], 8 * round(design["pair"]["fingers"] / 8))),
         "centre_shift_pct": 0.0,

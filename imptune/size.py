@@ -26,10 +26,12 @@ METHOD    = "equations"
 # most gm, and 1 um fingers keep the varactor's gate resistance small
 # against its channel. The mirror is the short-gate form that settles
 # within the start-up budget (Tail mirror settling, candidate B).
-LINES    = [(width, spacing, shunt) for width in (6.0, 8.0, 10.0) for spacing in (35.0, 40.0)
+LINES    = [(width, spacing, shunt) for width in (6.0, 8.0, 10.0) for spacing in (35.0, 40.0, 50.0, 55.0)
             for shunt in (False, True)]
 VARACTOR = {"finger_width_um": 1.0, "length_um": 0.13}
-PAIR     = {"finger_width_um": 1.0, "length_um": 0.13}
+# 2 um pair fingers give more negative conductance for less C than 1 um
+# ones (Sizing, section 9)
+PAIR     = {"finger_width_um": 2.0, "length_um": 0.13}
 # a multiple of 8, so that a quarter of the pair is still an even count
 PAIRS    = tuple(range(8, 41, 8))
 MIRROR   = {
@@ -204,9 +206,11 @@ def tail_fingers(spec, folder):
     return found
 
 
-def pair_admittance(fingers, tail_ma, folder, process="tt", temp=27, vdd=1.2, freq_ghz=PREDICT_GHZ):
+def pair_admittance(fingers, tail_ma, folder, process="tt", temp=27, vdd=1.2, freq_ghz=PREDICT_GHZ,
+                    finger_width_um=PAIR["finger_width_um"]):
     """Pair capacitance per conductor (fF) and its differential conductance (mS)."""
-    design = {"pair": {"fingers": fingers, **PAIR}, "mirror": {"tail_ma": tail_ma}}
+    design = {"pair": {**PAIR, "fingers": fingers, "finger_width_um": finger_width_um},
+              "mirror": {"tail_ma": tail_ma}}
     log = spice.run(folder, "pair_load.sp", preview.pair_deck(design, process, temp, vdd, freq_ghz, tail_ma))
     values = spice.measures(log, "cpair", "gpair")
     # Each side sees the other in antiphase, so across the pair the
@@ -478,14 +482,15 @@ def report(spec, design, context):
     fingers = design["pair"]["fingers"]
     quarter, half = fault_sizes(design)
     tail_ma = tail_of(context, design, spec)
-    pair_ff = pair_admittance(fingers, tail_ma, context.folder / "pair_chosen" / f"pair_{fingers}",
-                              "tt", 27, vdd)[0]
+    width = design["pair"]["finger_width_um"]
+    pair_ff = pair_admittance(fingers, tail_ma, context.folder / "pair_chosen" / f"pair_{fingers}_{width:g}",
+                              "tt", 27, vdd, finger_width_um=width)[0]
     low_tail = tail_ma * spec.lowest_current_factor
 
     # pair conductance at the slow corners and the low supply
     def weak(count, tail, name, temp):
-        return pair_admittance(count, tail, context.folder / "pair_chosen" / f"{name}_{temp:g}_{count}", "ss", temp,
-                               low_vdd)[1]
+        return pair_admittance(count, tail, context.folder / "pair_chosen" / f"{name}_{temp:g}_{count}_{width:g}",
+                               "ss", temp, low_vdd, finger_width_um=width)[1]
 
     found = predict(design, all_rows["tt"], reference, pair_ff, vdd)
     start = {}

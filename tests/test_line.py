@@ -219,3 +219,12 @@ def test_plate_ratio_needs_cross_ratio_of_one_or_more():
     assert cps.plate_ratio(1.0) == 0.0
     with pytest.raises(LineError):
         cps.plate_ratio(0.999)
+
+
+@pytest.mark.parametrize("width", [5.0, 7.0, 10.0, 12.0])
+@pytest.mark.parametrize("shunt", [False, True])
+def test_widest_spacing_holds_and_half_a_micron_more_does_not(width, shunt):
+    widest = cps.widest_spacing(width, shunt)
+    cps.check_geometry(width, widest, shunt)
+    with pytest.raises(LineError):
+        cps.check_geometry(width, widest + 0.5 + 1e-6, shunt)

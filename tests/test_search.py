@@ -214,7 +214,7 @@ ROWS = [{"vctrl_v": v, "c_eff_ff": c, "q_rf": q}
 def test_placing_centres_the_predicted_band_on_the_shifted_target(monkeypatch, tmp_path, shift):
     context = size.Context(tmp_path, {"tt": ROWS}, 52, 1.9, 24, {}, 60.0, size.Reference("test", 5.0, 20.0, 0.1))
     monkeypatch.setattr(size, "tail_of", lambda context, design, spec: 1.9)
-    monkeypatch.setattr(size, "pair_admittance", lambda *args: (60.0, -2.0))
+    monkeypatch.setattr(size, "pair_admittance", lambda *args, **kwargs: (60.0, -2.0))
     base = size.skeleton(SPEC, 8.0, 40.0, 18.0, 6, 0.0, 24, 52)
     placed = search.place(base, SPEC, context, shift)
     found = size.predict(placed, ROWS, context.reference, 60.0)
@@ -253,7 +253,7 @@ def test_every_sampled_tail_is_the_equation_results(monkeypatch):
 def placed_with_tail(monkeypatch, tmp_path, tail_ma):
     context = size.Context(tmp_path, {"tt": ROWS}, 48, 1.882, 24, {}, 60.0, size.Reference("test", 5.0, 20.0, 0.1))
     monkeypatch.setattr(size, "tail_of", lambda context, design, spec: tail_ma)
-    monkeypatch.setattr(size, "pair_admittance", lambda *args: (60.0, -2.0))
+    monkeypatch.setattr(size, "pair_admittance", lambda *args, **kwargs: (60.0, -2.0))
     return search.place(size.skeleton(SPEC, 8.0, 40.0, 18.0, 6, 0.0, 24, 46), SPEC, context, 0.0)
 
 
@@ -446,3 +446,13 @@ def test_shunt_is_searched_both_ways_and_taps_are_always_wide(monkeypatch, shunt
     design = search.suggest(optuna.trial.FixedTrial(params), base, SPEC, None)
     assert design["line"]["shunt"] is shunt and design["line"]["wide_taps"] is True
     assert search.params_of(design)["shunt"] is shunt
+
+
+@pytest.mark.parametrize("shunt, width, spacing, expected", [
+    (False, 7, 60, 60.0), (False, 10, 60, 55.0), (True, 7, 60, 49.0), (True, 7, 45, 45.0), (False, 5, 40, 40.0),
+])
+def test_searched_gap_stops_at_the_widest_that_the_model_holds(monkeypatch, shunt, width, spacing, expected):
+    base = size.skeleton(SPEC, 8.0, 40.0, 18.0, 6, 8.0, 24, 52)
+    monkeypatch.setattr(search, "place", lambda design, spec, context, shift: design)
+    params = dict(search.params_of(base), shunt=shunt, width_um=width, spacing_um=spacing)
+    assert search.suggest(optuna.trial.FixedTrial(params), base, SPEC, None)["line"]["spacing_um"] == expected

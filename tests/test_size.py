@@ -326,7 +326,7 @@ def test_pair_takes_the_fewest_fingers_near_the_most(monkeypatch, tmp_path, orde
     values = {8: -1.0, 16: -2.0, 24: -2.3, 32: -2.4, 40: -2.39}
     if order < 0:
         values[32], values[40] = values[40], values[32]
-    monkeypatch.setattr(size, "pair_admittance", lambda fingers, *args: (50.0, values[fingers]))
+    monkeypatch.setattr(size, "pair_admittance", lambda fingers, *args, **kwargs: (50.0, values[fingers]))
     chosen, conductances = size.pair_fingers(SPEC, 1.9, tmp_path)
     assert chosen == 24
     assert conductances == values
@@ -335,13 +335,13 @@ def test_pair_takes_the_fewest_fingers_near_the_most(monkeypatch, tmp_path, orde
 @pytest.mark.parametrize("past, chosen", [(0.0, 24), (1e-6, 32)])
 def test_pair_at_95_percent_is_taken_and_just_short_is_not(monkeypatch, tmp_path, past, chosen):
     values = {8: -0.5, 16: -1.0, 24: 0.95 * -2.0 + past, 32: -1.95, 40: -2.0}
-    monkeypatch.setattr(size, "pair_admittance", lambda fingers, *args: (50.0, values[fingers]))
+    monkeypatch.setattr(size, "pair_admittance", lambda fingers, *args, **kwargs: (50.0, values[fingers]))
     assert size.pair_fingers(SPEC, 1.9, tmp_path)[0] == chosen
 
 
 @pytest.mark.parametrize("conductance", [0.1, 0.0])
 def test_pair_without_negative_conductance_fails(monkeypatch, tmp_path, conductance):
-    monkeypatch.setattr(size, "pair_admittance", lambda fingers, *args: (50.0, conductance))
+    monkeypatch.setattr(size, "pair_admittance", lambda fingers, *args, **kwargs: (50.0, conductance))
     with pytest.raises(size.Refusal, match="no pair of 8 to 40 fingers gives a negative conductance") as refusal:
         size.pair_fingers(SPEC, 1.9, tmp_path)
     assert refusal.value.row == "startup"
@@ -378,7 +378,7 @@ def fake_pair(monkeypatch, losses, low_gain, nominal_gain, quarter_gain=0.5, pai
     """
     losses, low_gain, nominal_gain, quarter_gain = map(per_corner, (losses, low_gain, nominal_gain, quarter_gain))
 
-    def admittance(fingers, tail_ma, folder, process="tt", temp=27, vdd=1.2, freq_ghz=24.0):
+    def admittance(fingers, tail_ma, folder, process="tt", temp=27, vdd=1.2, freq_ghz=24.0, finger_width_um=2.0):
         if process == "tt":
             return 60.0, -1.0
         if fingers != pair:

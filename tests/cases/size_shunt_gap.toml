@@ -1,0 +1,56 @@
+# ---------------------------------------------------------------------------
+#  size_shunt_gap.toml : shunt line at its widest gap
+# ---------------------------------------------------------------------------
+# The client design, designs/lo24.toml, without its [sizing] table, with
+# TopMetal1 under a 7 um strip at a 49 um gap, the widest that the line
+# model holds over the shunt, wide taps and a 2 um pair of 16 fingers.
+
+name   = "size_shunt_gap"
+kit    = "ihp-sg13g2"
+origin = "test case of the tank loss levers"
+
+[line]
+cells      = 15
+pitch_um   = 21.55
+width_um   = 7.0
+spacing_um = 49.0
+shunt      = true
+wide_taps  = true
+
+[shield]
+bar_width_um = 1.0
+bar_pitch_um = 2.0
+row_gap_um   = 8.0
+
+[varactor]
+fingers         = 6
+finger_width_um = 1.0
+length_um       = 0.13
+
+[load]
+fixed_ff  = 8.88
+buffer_ff = 10.0
+
+[pair]
+fingers         = 16
+finger_width_um = 2.0
+length_um       = 0.13
+
+# tail_ma is the drawn NMOS ratio times stage_ua, not the tail that the
+# mirror settles to.
+[mirror]
+reference_ua         = 2.0
+stage_ua             = 60.0
+pmos_finger_width_um = 0.5
+pmos_length_um       = 0.13
+pmos_input_fingers   = 2
+pmos_output_fingers  = 60
+nmos_finger_width_um = 3.0
+nmos_length_um       = 0.25
+nmos_input_fingers   = 2
+tail_ma              = 1.44
+nmos_tail_fingers    = 48
+
+[bypass]
+count   = 6
+side_um = 14.0

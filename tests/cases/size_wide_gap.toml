@@ -1,0 +1,55 @@
+# ---------------------------------------------------------------------------
+#  size_wide_gap.toml : client design with a 55 um gap
+# ---------------------------------------------------------------------------
+# The client design, designs/lo24.toml, without its [sizing] table, with a
+# 10 um strip and a 55 um gap, the widest that the line model holds at that
+# width, wide taps and a 2 um pair.
+
+name   = "size_wide_gap"
+kit    = "ihp-sg13g2"
+origin = "test case of the tank loss levers"
+
+[line]
+cells      = 15
+pitch_um   = 21.55
+width_um   = 10.0
+spacing_um = 55.0
+wide_taps  = true
+
+[shield]
+bar_width_um = 1.0
+bar_pitch_um = 2.0
+row_gap_um   = 8.0
+
+[varactor]
+fingers         = 6
+finger_width_um = 1.0
+length_um       = 0.13
+
+[load]
+fixed_ff  = 8.88
+buffer_ff = 10.0
+
+[pair]
+fingers         = 12
+finger_width_um = 2.0
+length_um       = 0.13
+
+# tail_ma is the drawn NMOS ratio times stage_ua, not the tail that the
+# mirror settles to.
+[mirror]
+reference_ua         = 2.0
+stage_ua             = 60.0
+pmos_finger_width_um = 0.5
+pmos_length_um       = 0.13
+pmos_input_fingers   = 2
+pmos_output_fingers  = 60
+nmos_finger_width_um = 3.0
+nmos_length_um       = 0.25
+nmos_input_fingers   = 2
+tail_ma              = 1.44
+nmos_tail_fingers    = 48
+
+[bypass]
+count   = 6
+side_um = 14.0
