@@ -2,7 +2,8 @@
 #  cases.py : sizing cases, one line each
 # ---------------------------------------------------------------------------
 import math
-from concurrent.futures import ThreadPoolExecutor
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -119,14 +120,22 @@ def line(case):
             f"rows {'met' if case.met else 'missed'}  hides {hides}")
 
 
+def _one(arguments):
+    path, folder, trials, seed, refuse = arguments
+    return run_case(path, folder, trials, seed, refuse=refuse)
+
+
 def run(spec_paths, folder, trials=None, seed=search.SEED, jobs=1, out=print, refuse=True):
     """Every case, jobs at a time, one line each in the order given; True when no case missed."""
     if not spec_paths:
         raise CaseError("no specification given")
     if jobs < 1:
         raise CaseError("--jobs must be at least 1")
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        cases = list(pool.map(lambda path: run_case(path, folder, trials, seed, refuse=refuse), spec_paths))
+    # Cases run in processes of their own, because the equation step is
+    # Python-bound and threads would take turns on the interpreter lock.
+    context = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=context) as pool:
+        cases = list(pool.map(_one, [(path, folder, trials, seed, refuse) for path in spec_paths]))
     for case in cases:
         out(line(case))
     counts = {outcome: sum(case.outcome == outcome for case in cases) for outcome in ("sized", "refused", "error")}

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 #  test_cases.py : sizing cases, one line each
 # ---------------------------------------------------------------------------
-import threading
+import multiprocessing
 from dataclasses import replace
 from pathlib import Path
 
@@ -147,20 +147,21 @@ def test_run_with_fewer_than_one_job_fails(jobs):
 
 def test_lines_come_out_in_the_order_given_whatever_order_the_cases_finish(monkeypatch):
     names = ["first", "second", "third"]
-    finished = []
-    released = {name: threading.Event() for name in names}
+    context = multiprocessing.get_context("fork")
+    finished = context.Queue()
+    released = {name: context.Event() for name in names}
 
     # each case waits for the one after it, so the last given finishes first
     def run_case(path, folder, trials, seed, refuse=True):
         if path != names[-1]:
             assert released[names[names.index(path) + 1]].wait(10)
-        finished.append(path)
+        finished.put(path)
         released[path].set()
         return Case(path, "refused", f"{path} refused")
     monkeypatch.setattr(cases, "run_case", run_case)
     lines = []
     assert cases.run(names, Path("unused"), jobs=3, out=lines.append)
-    assert finished == names[::-1]
+    assert [finished.get(timeout=10) for _ in names] == names[::-1]
     assert [line.split()[0] for line in lines[:-1]] == names
 
 
