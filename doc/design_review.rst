@@ -556,3 +556,57 @@ The table below gives each finding with the test or run that covers it.
      - A trial whose tune runs do not settle carries its least open-end loop gains at tt and at the slow corners, and a search in which no trial starts is refused on the start-up row with the best of them. A search with any other failure and no completed trial stays an error.
      - ``tests/test_search.py`` (the gains carried, a refusal with the best gains in either order, a crash beside an unstarted trial stays an error, a missing or garbled equation figure). ``imptune cases`` on that case at commit 5f5d1c6 refused it (best 0.895 at tt, 0.724 at ss, -40 C).
      - Fixed
+
+11 Review of the tank's loss
+----------------------------
+
+Splitting the tank's loss by part changed the sizing flow of *Imptune architecture*, section 8.1: the equation step's cascade puts the varactor's Q on the varactor alone, the line's gap is searched past 40 um, TopMetal1 under the strip is searched, the tap straps are always wide and the pair takes 2 um fingers (*Sizing*, sections 8 and 9).
+
+The table below gives each finding with the test or run that covers it.
+
+.. list-table:: Findings of the loss split
+   :header-rows: 1
+   :widths: 7 26 8 24 25 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - The equation step's cascade gave the varactor's RF-form Q to the whole tap capacitance, fixed load and wiring included, so its varactor part was 0.61 to 0.90 mS against 0.30 to 0.43 mS on the extracted cell, and its routing term, taken against that cascade, was 0.073 mS against 0.21 to 0.24 mS on the cell (``imptune loss designs/lo24.toml`` at commit 233a3fb).
+     - Medium
+     - The cascade carries the fixed load and wiring as a lossless capacitance beside the lossy varactor.
+     - ``tests/test_loaded.py`` (a lossless fixed part adds to the cell, the Q on part of the C loses less, a garbled value fails) and ``tests/test_loss.py`` (the model's varactor part against G = wC/Q)
+     - Fixed. The client file's routing term still came from the old cascade, so the swing test against its trial is a listed miss until the design is re-sized.
+   * - L2
+     - The line's conductors are 57 to 62 % of the loss, and the gap was held at 40 um by the design bound, although the line model holds wider gaps.
+     - High
+     - The bound reaches 60 um, and the search takes the gap from 40 um up to the widest that the model holds at the trial's width and metal.
+     - The lever table of *Sizing*, section 9 (S 55 gave 1.164 against 1.051), ``make size-case`` on ``size_wide_gap`` and ``size_shunt_gap`` (drc, lvs and pex passed), ``tests/test_line.py`` and ``tests/test_search.py`` (the widest gap holds and half a micron more does not)
+     - Fixed
+   * - L3
+     - Pair fingers of 1 um gave less negative conductance for more capacitance than 2 um ones, and the best 2 um counts (10 and 12) leave a quarter-width pair of under 4 or an odd count of fingers.
+     - Medium
+     - The pair takes 2 um fingers in multiples of 8, so the quarter-width pair stays a whole design.
+     - The lever table of *Sizing*, section 9, and the search of the client case
+     - Open. Counts of 10 and 12 would give about 0.04 more loop gain and need a quarter-width fault that cuts the finger width instead of the count.
+   * - L4
+     - TopMetal1 under the strip lowers R by 31 % but raises C by 51 % in the closed form and by 66 % in the solve of the tests, so the closed form reads the shunt line's C 7 % low.
+     - Medium
+     - The shunt is searched both ways. The closed form is not mended.
+     - ``tests/test_line_solve.py`` (the shunt's C within 3 % of the solve, a listed miss at 0.929)
+     - Open
+   * - L5
+     - The layout contacts each varactor finger at one end, while the kit's subcircuit fixes two gate contacts, so the simulated varactor is about 1 % of loop gain kinder than the drawn one (150.2 against 143.3 ohm of gate resistance by hand).
+     - Low
+     - None. Simulating one contact needs a local copy of the kit's subcircuit, which the project does not make.
+     - The hand figure in *Sizing*, section 9
+     - Open
+   * - L6
+     - The equation step predicts the band 1 to 5 % low on every case, and the cause named at the last review, the varactor C averaged over a fixed 0.6 V peak, had never been tested.
+     - Medium
+     - The step can average each tap's C over its own predicted swing. That moves both ends by under 0.6 points, so the tool keeps the fixed average. The pair's large-signal C is the next suspect.
+     - ``tests/test_swing.py`` and ``make predict-cases`` (*Sizing*, section 10)
+     - Open

@@ -71,8 +71,10 @@ The table below gives the choices that the equation step does not search, with t
      - Reason
    * - Varactor fingers of 1 um at L = 0.13 um
      - The shortest gate gives the best RF-form Q near threshold (13.6 against 3.6 at 0.25 um). Fingers of 0.5 um lose Q to the gate contact, and fingers of 2 um gain under 10 % (*Varactor*).
-   * - Pair fingers of 1 um at L = 0.13 um
-     - The most transconductance for the pair's capacitance.
+   * - Pair fingers of 2 um at L = 0.13 um
+     - More negative conductance for less capacitance than 1 um fingers of the same total width (section 9). The finger count stays a multiple of 8, because the quarter-width pair must be a whole design of at least 4 fingers.
+   * - Wide tap straps (``wide_taps``)
+     - They take about 0.055 mS off the client core's loss at ss, -40 C for 1.9 fF more wiring a tap (section 9).
    * - Short-gate tail mirror, 2 uA to 60 uA to the tail
      - It settles within the start-up budget (*Tail mirror settling within the start-up budget*, candidate B).
 
@@ -82,10 +84,10 @@ The step then runs in this order. Every ngspice run uses one thread and its own 
 2. The tail takes the most even NMOS fingers whose settled current (``imptune mirror``'s testbench at tt) lies within the specification's tail bounds and keeps the core within the budget at the highest corner, that is the budget over 1.26 x 1.08 for the client case. That settled tail is the design file's ``settled_tail_tt_ma``. The ``tail_ma`` of the ``[mirror]`` table is the drawn ratio times the stage current, which the mirror exceeds at tt (1.44 mA drawn against 1.882 mA settled for 48 fingers in the equation step of ``make size-cases`` at commit 53b5eae).
 3. The pair takes the fewest fingers that reach 95 % of the largest negative conductance at ss, 85 C, the low supply and the lowest budgeted tail (0.74 x 0.92 of the nominal tail), because the pair is tail-limited and more fingers add only capacitance.
 4. The cell count is the fewest whose pitch on the longest line that fits the core stays within the 25 um pitch bound, whose varactor row fits its cell and whose Bragg cut-off, with the largest cell capacitance, is at least three times the predicted fmax. Each tap costs its own routing loss and wiring capacitance (6.16 fF per tap on the client's first pass, ``make size`` at commit e6c5354), so fewer taps leave more of the tank to the varactor. For the client case that is 13 cells. The Bragg cut-off of a uniformly loaded quarter-wave line is 4 N / pi times its resonance, so any count from 3 holds it, and the pitch bound is what sets the count in this range.
-5. For each line of W = 6, 8 or 10 um and S = 35 or 40 um, and the cell count of step 4, the varactor fingers (an even count, so that half of them is a whole design) are chosen so that the least range over the seven corners lies nearest the middle of the target window, and the fixed load and pitch centre the predicted band on the middle of the band goals. The longest pitch that keeps the core inside 400 um is tried first with the fixed load that centres the band. Where less than the smallest cap_cmim would do, the load is 0 or that cap and the pitch is shortened. The line with the least predicted loss at the varactor's least Q is kept.
+5. For each line of W = 6, 8 or 10 um and S = 35, 40, 50 or 55 um, with and without TopMetal1 under the strip, where the line model holds that geometry, and the cell count of step 4, the varactor fingers (an even count, so that half of them is a whole design) are chosen so that the least range over the seven corners lies nearest the middle of the target window, and the fixed load and pitch centre the predicted band on the middle of the band goals. The longest pitch that keeps the core inside 400 um is tried first with the fixed load that centres the band. Where less than the smallest cap_cmim would do, the load is 0 or that cap and the pitch is shortened. The line with the least predicted loss at the varactor's least Q is kept.
 6. This first pass is drawn, extracted and merged (``imptune reduce``). Its wiring capacitance per tap, its wiring at the open end and its routing loss, the open-end loss of the extracted cell less the cascade's, are the reference of the second pass, which repeats step 4 with them. The design file names the reference cell.
 
-The prediction is the transverse resonance of the cascade with the large-signal varactor C (averaged over a 0.6 V peak swing), the fixed load and the reference wiring on every tap, and the pair's RF-form capacitance, the buffer load and the reference wiring at the open end. The design file's ``[sizing]`` table records the specification, the method, the predicted tuning ends and range, the range with half the varactor fingers, the predicted loop gain at ss, 85 C and the low supply with the lowest budgeted tail and with the nominal one, the quarter-width pair's conductance at the weakest point, the settled tail at tt, the band with every MIM at cap_wcs and cap_bcs, and the reference. The routing loss of the reference is kept as measured, and a negative one means that the cascade overstates the cell's loss. A pair that is no multiple of 4 or an odd varactor count is refused, because the quarter-width pair or the halved varactor would then be no whole design.
+The prediction is the transverse resonance of the cascade with the large-signal varactor C (averaged over a 0.6 V peak swing) and its RF-form Q, with the fixed load and the reference wiring lossless beside it on every tap, and the pair's RF-form capacitance, the buffer load and the reference wiring at the open end. The design file's ``[sizing]`` table records the specification, the method, the predicted tuning ends and range, the range with half the varactor fingers, the predicted loop gain at ss, 85 C and the low supply with the lowest budgeted tail and with the nominal one, the quarter-width pair's conductance at the weakest point, the settled tail at tt, the band with every MIM at cap_wcs and cap_bcs, and the reference. The routing loss of the reference is kept as measured, and a negative one means that the cascade overstates the cell's loss. A pair that is no multiple of 4 or an odd varactor count is refused, because the quarter-width pair or the halved varactor would then be no whole design.
 
 The start-up prediction is made at both slow corners, ss at 85 C and at -40 C with the low supply. At each, the pair's conductance is taken at the lowest budgeted tail and at the nominal one, and the tank's loss with the varactor rows of that corner (characterised at 1.2 V). The corner with the lower loop gain at the nominal tail is reported as ``startup_corner``. The design file also holds the tail at tt that would give a loop gain of 1 there, from a power law through the two tails, the Bragg cut-off and the tail at the highest corner.
 
@@ -180,7 +182,7 @@ The one sized case is within 5 % at both ends, and the equations predict both en
 * the open-end sweep, ``vctrl`` at 0, 0.2, 0.4 to 0.8 in 0.1 V steps, 1.0 and 1.2 V, at tt, 27 C and 1.2 V; at ss, 85 C and -40 C and at ff, 85 C, all at the low supply with the reference at its lowest budgeted value (0.74 of nominal for the client case); at ff, -40 C and the high supply; and at ss, 85 C and -40 C, both at the low supply with the nominal reference;
 * the sign-off tune deck at tt, 27 C and 1.2 V, at ``vctrl`` = 0, vdd/2 and vdd.
 
-A trial that does not draw, extract, simulate or settle is a failed trial and scores nothing. The searched parameters are the cell count (the equation result's up to 4 more, because fewer cells would need a pitch past its bound), the strip width (the equation result's, plus or minus 2 um, 5 to 10 um), the varactor fingers (the equation result's, rounded up to an even count, plus or minus 2, in even counts so that half of them is a whole design), the pair (16 to 40 fingers in steps of 8, so that a quarter of it is a whole number of fingers), and a shift of the band's target of -6 to +2 % in steps of 0.25 %. The tail is not searched. It stays at the equation step's count, the most fingers whose settled tail at tt keeps within the specification's bounds and the budget at the highest corner, because the pair is tail-limited and its loop gain follows the tail. The gap stays at 40 um, the widest that the line model holds, because a wider gap gives less capacitance and less loss at the same frequency. The fixed load and the pitch are not searched: each trial centres its predicted band on the shifted target with the equation step, and the shift takes up the equations' error on the extracted cell.
+A trial that does not draw, extract, simulate or settle is a failed trial and scores nothing. The searched parameters are the cell count (the equation result's up to 4 more, because fewer cells would need a pitch past its bound), the strip width (the equation result's, plus or minus 2 um, 5 to 10 um), TopMetal1 under the strip or not, the gap (40 to 60 um in steps of 5 um, held to the widest that the line model holds at that width: 2W + S up to 75 um, and S up to 10 times the shield depth, 49 um over the shunt), the varactor fingers (the equation result's, rounded up to an even count, plus or minus 2, in even counts so that half of them is a whole design), the pair (16 to 32 fingers of 2 um in steps of 8, so that a quarter of it is a whole design), and a shift of the band's target of -6 to +2 % in steps of 0.25 %. The tail is not searched. It stays at the equation step's count, the most fingers whose settled tail at tt keeps within the specification's bounds and the budget at the highest corner, because the pair is tail-limited and its loop gain follows the tail. The tap straps are always wide. The fixed load and the pitch are not searched: each trial centres its predicted band on the shifted target with the equation step, and the shift takes up the equations' error on the extracted cell.
 
 The objective is the least margin over the rows that the trial measures: the loop gain at the lowest budgeted tail against the specification's 1.5, the band ends at tt against the band with its 3 % margin, the range at the weakest corner (the tt range scaled by the least sweep span over the tt one) against the target window, earning nothing above its top, the core current times the highest corner factor against the budget, and the least swing against 0.6 Vpp. A trial that misses one of the last five scores -1 less its worst miss, below every trial that meets them. A trial that meets them scores its least margin, less a thousandth of its current over the budget. The quarter-width pair is never an objective.
 
@@ -407,3 +409,167 @@ The table below gives ``python3 -m imptune.cli loss designs/lo24.toml`` at commi
 The parts add to the whole within 3.7 % at every corner, inside the 10 % that the command holds, and the run with every part removed leaves no loss. The remainder is an interaction of the pair with the tap routing: with the ``la`` and ``lb`` resistors shorted, the pair's part at ss, -40 C rises from 0.006 to 0.063 mS. The line part agrees with a hand calculation of a shorted line's conductor loss seen at its open end, from the model line's R and the measured frequency, to 0.996 at each corner. At ss, -40 C the split is close to the one made on the 16-cell design of the first sizing review (1.64 mS, line 55 %, varactors 27 %, routing 13 %).
 
 The equation step's cascade overstates the whole by 10 to 20 %, with its line part close to the cell's (0.96 to 1.03 mS) and its varactor part 0.61 to 0.90 mS. The cascade applies the varactor's Q to the whole tap capacitance, fixed load and wiring included. With that Q on the varactor's own C its part would be 0.357, 0.565 and 0.354 mS, against 0.312, 0.425 and 0.295 mS on the cell. Its routing term is 0.073 mS, because it was taken as the cell's loss less the overstated cascade of the first pass.
+
+9 Levers on the tank's loss
+---------------------------
+
+Each lever below was tried on the client design of section 6, with its extracted cell and the open-end sweeps of a search trial: the least loop gain over the scaled corners and tt at the lowest budgeted tail, and over ss with the nominal tail. Where the lever moves the band, the fixed load (or, under the smallest cap_cmim, the pitch) recentres the tt open-end band on the client's own centre of 23.92 GHz within 0.15 %. The runs were made on the working tree between commits 233a3fb and da09783, with the gap bound raised in a copy of it for gaps above 40 um. Their scripts were not committed, and every lever that was kept is now a design key or a choice of the sizing flow, so a search trial repeats it.
+
+.. list-table:: Levers on the client design, open-end sweeps of the extracted cell
+   :header-rows: 1
+   :widths: 34 16 14 14 22
+
+   * - Variant
+     - Loss at ss, -40 C (mS)
+     - Loop gain, lowest tail
+     - Loop gain, ss nominal
+     - Range at tt and weakest corner, width
+   * - Client design (W 7, S 40, 1 um x 16 pair)
+     - 1.625
+     - 1.051
+     - 1.244
+     - 8.81 / 8.31 %, 399.7 um
+   * - TopMetal1 under the strip, not recentred (band up 7.2 %)
+     - 1.578
+     - 1.266 at tt
+     - 1.266
+     - 24.5 to 26.7 GHz at tt
+   * - Wide tap straps, not recentred (band down 2.5 %)
+     - 1.570
+     - 1.312 at tt
+     - 1.312
+     - 22.3 to 24.3 GHz at tt
+   * - Strip W 5, 10 or 14 um at S 40
+     - 1.709, 1.616, 1.586
+     - 0.990, 1.052, 1.078
+     - 1.171, 1.246, 1.276
+     - 9.45, 8.17, 7.55 % at tt
+   * - Gap S 30 or 35 um
+     - 1.853, 1.723
+     - 0.919, 0.990
+     - 1.081, 1.169
+     - 8.07, 8.46 % at tt
+   * - Gap S 45, 50 or 55 um
+     - 1.554, 1.510, 1.469
+     - 1.100, 1.126, 1.164
+     - 1.302, 1.334, 1.377
+     - 9.12, 9.41, 9.44 % at tt
+   * - W 10, S 55
+     - 1.411
+     - 1.212
+     - 1.435
+     - 8.96 / 8.46 %, 399.7 um
+   * - Varactor fingers 0.5 um x 12 or 0.75 um x 8
+     - 2.053, 1.751
+     - 0.845, 0.978
+     - 0.999, 1.157
+     - 11.24, 9.75 % at tt
+   * - Varactor fingers 1.5 um x 4 or 2 um x 3
+     - 1.537, 1.511
+     - 1.108, 1.112
+     - 1.289, 1.293
+     - 7.87, 7.36 % at tt
+   * - Varactor length 0.18 um, 3 to 5 fingers
+     - 1.709 to 2.128
+     - 0.816 to 0.997
+     - 0.965 to 1.181
+     - 7.75 to 12.84 % at tt
+   * - No fixed load, 8 varactor fingers
+     - 1.836
+     - 0.938
+     - 1.109
+     - 11.52 % at tt, 394.5 um
+   * - Pair 1 um x 8, 20, 24 or 32
+     - 1.600 to 2.119
+     - 0.821, 1.056, 1.018, 0.881
+     - 0.922 to 1.263
+     - 7.46 to 8.87 % at tt
+   * - Pair 2 um x 8, 10 or 12
+     - 1.638, 1.680, 1.717
+     - 1.112, 1.148, 1.175
+     - 1.305, 1.366, 1.407
+     - 8.75 to 8.85 % at tt, 397.3 um
+   * - Pair 2 um x 16
+     - 1.881
+     - 1.131
+     - 1.371
+     - 8.03 / 7.63 %, 374.2 um
+   * - Pair 2 um x 10 with W 10, S 55
+     - 1.454
+     - 1.338
+     - 1.590
+     - 8.95 / 8.45 %, 397.3 um
+
+A narrower range gives a higher loop gain through fewer varactor fingers, about 0.045 of loop gain for each point of tt range on the client design (4, 5, 6 and 7 fingers), so levers are judged at equal range.
+
+* The gap pays most. At S 55 the line's part of the loss falls from 0.92 to 0.70 mS, while the varactor and routing parts barely move. Gaps above 40 um were outside the design bound, which now reaches 60 um, and the line model holds them up to 2W + S = 75 um and, over the TopMetal1 shunt, up to 49 um (S/h of 10 over the shield). ``make size-case`` passed DRC, LVS and extraction at W 10, S 55 (``size_wide_gap``) and with the shunt at W 7, S 49 (``size_shunt_gap``).
+* Pair fingers of 2 um pay 6 to 12 %. At ss, -40 C and the lowest tail, 8 fingers of 2 um give -2.37 mS with 47.8 fF against -2.28 mS with 55.9 fF for 16 of 1 um. Counts of 10 and 12 do best, but the quarter-width pair of either is no whole design (under 4 fingers, or odd), so the sizing flow keeps multiples of 8 and 16 fingers of 2 um (1.131) are the best it can draw. The tap routing's part rises from 0.17 to 0.27 mS with 12 fingers of 2 um, which was not traced further.
+* The wide tap straps take 0.055 mS off at ss, -40 C. Their route resistance falls from 5.29 to 2.43 ohm at the varactor gate, and from 9.17 and 8.37 to 4.99 and 4.65 ohm at the pair's gates, for 1.9 fF more wiring a tap. They are now always drawn. Filling the whole landing pad with TopVia1 gave 2.21 ohm but 2.55 fF more a tap and a higher loss, so it was not kept.
+* TopMetal1 under the strip lowers the line's R by 31 % (loop R 5.69 against 8.21 ohm/mm at W 7, S 40, against 5.49 and 7.78 ohm/mm from the eddy-current solve of the tests) and raises its C by 51 % (66 % in the solve, so the closed form reads the shunt's C 7 % low, a listed miss). Its attenuation falls only 7.7 %, and its band rises 7.2 % because L falls by 15 %. It is searched both ways.
+* The strip width at S 40 pays nothing at equal range. Narrower varactor fingers and the 0.18 um length lose Q. Wider varactor fingers are within the recentring's scatter at equal range.
+* The fixed loads carry no loss (0.0004 mS), so fewer and larger ones cannot lower it. Replacing them with varactor costs 10.7 %.
+* Gate contacts at both ends of a varactor finger are no lever in simulation. The kit's ``sg13_lv_nmos`` subcircuit fixes ``ngcon = 2`` and the extracted netlist carries none, while the layout contacts each finger at one end. The hand formula gives 150.2 ohm for the drawn gate against 143.3 ohm modelled, about 1 % of loop gain, so the model is slightly kind to the drawn varactor.
+
+10 Prediction of the band
+-------------------------
+
+The equation step predicts both tuning ends low on every case, the top end by more. One cause that no run had tested is the varactor's large-signal C, which the step averages over a fixed 0.6 V peak, while the extracted core swings 0.6 to 1.9 Vpp differentially and the swing along the line falls to zero at the short. The step can instead give each tap the C averaged over its own swing. The open-end swing is that of a tail-limited pair, a differential peak of (2/pi) I R with R the cascade's parallel loss resistance, held to twice vdd less 0.5 V. Each tap takes half of it on the cascade's standing wave, and the cascade takes the C of each cell, repeated until the resonance moves by less than 1e-6.
+
+The table below gives ``make predict-cases CASE_JOBS=4`` at commit a582a91 (705 s on 8 cores). Each case is sized by the equation step without refusal, and its tuning ends are predicted by the tool (fixed 0.6 V peak) and over each tap's own swing, against the tune run at tt of its extracted cell.
+
+.. list-table:: Prediction error of every case, equation results
+   :header-rows: 1
+   :widths: 26 26 24 24
+
+   * - Case
+     - Tune run at tt (GHz)
+     - Tool, fmin / fmax
+     - Over the swing, fmin / fmax
+   * - ``specs/lo24.toml``
+     - 23.645 to 26.341
+     - -2.30 / -4.41 %
+     - -2.66 / -3.92 %
+   * - ``spec_lo20``
+     - 19.939 to 22.086
+     - -3.81 / -5.55 %, a miss
+     - -4.15 / -5.08 %
+   * - ``spec_lo22``
+     - 21.867 to 24.311
+     - -2.74 / -4.67 %
+     - -3.09 / -4.18 %
+   * - ``spec_lo24_heavy_load``
+     - 23.631 to 26.242
+     - -2.07 / -4.11 %
+     - -2.43 / -3.64 %
+   * - ``spec_lo24_load30``
+     - 23.608 to 26.080
+     - -1.87 / -3.73 %
+     - -2.21 / -3.28 %
+   * - ``spec_lo24_lowest_current``
+     - not settled, a miss
+     - no figure
+     - no figure
+   * - ``spec_lo24_narrow_range``
+     - 24.148 to 26.115
+     - -3.13 / -4.62 %
+     - -3.39 / -4.28 %
+   * - ``spec_lo24_no_load``
+     - 23.540 to 26.328
+     - -2.06 / -4.19 %
+     - -2.44 / -3.68 %
+   * - ``spec_lo24_wide_range``
+     - 23.758 to 26.469
+     - -2.63 / -4.80 %
+     - -2.99 / -4.32 %
+   * - ``spec_lo26_low_current``
+     - not settled, a miss
+     - no figure
+     - no figure
+   * - ``spec_lo28``
+     - not settled, a miss
+     - no figure
+     - no figure
+
+Averaging over the swing raises the top end by about 0.5 points and lowers the bottom end by about 0.35 points on every case, so it narrows the error of the range but leaves both ends 2 to 5 % low. It does not explain the error, and no case reaches 2 % at both ends by either method. The tool keeps the fixed average, because the swing method costs an iteration of the cascade at each step of the centring and gains less than a point. Three equation results do not settle at tt (least open-end loop gain 0.743, 0.965 and 1.033), so their prediction has no tune run to meet. ``spec_lo20`` misses the 5 % at its top end with the tool's method. These four are listed misses of the prediction. Each was checked here without refusal, and the tool writes no equation result that its own start-up check refuses.
+
+The swing itself was compared with the tune bench at one point, on the tree of commit a01f192, before the cascade put the varactor's Q on the varactor alone: for the client design of section 6 the method gave 1.364 Vpp at ``vctrl`` = 0 against 1.296 Vpp from its tune run (+5 %), and 1.917 against 1.799 Vpp at 1.2 V. On equation results with a 32-finger pair it gives 1.8 to 2.3 times the bench, the same kind prediction of the pair's strength as the start-up's. The pair's large-signal capacitance is the next suspect for the band. A transient of the client's pair driven at its own swing gave 50.7 fF per conductor against 56.75 fF from the small-signal deck, and with that value the client design's error becomes -2.02 and -2.55 %. That run is not part of the tool.

@@ -42,6 +42,8 @@ The commands below are run from the top of the repository. `PDK_ROOT` must name 
 | `make size-random` | The same search with Optuna's random sampler, written to `build/search/random.toml` for comparison |
 | `make size-cases` | Runs the equation step on `SPEC` and on every `tests/cases/spec_*.toml`, then draws and extracts each design and runs the tune deck at tt and the open-end sweeps of a search trial on it. It prints one line a case (predicted against simulated tuning ends, range at the weakest corner, loop gain at ss with the nominal tail and at the lowest budgeted tail, core current at the highest corner, rows met, hidden faults) or the refusal, and fails when a sized case misses the 5 % or a case cannot be sized or checked. A refusal is no miss |
 | `make search-cases` | The same with the search of `CASE_TRIALS` trials on every `tests/cases/spec_*.toml`. It runs on a developer's machine only |
+| `make predict-cases` | The equation step and its check on `SPEC` and every case, also where the step would refuse its result, with the tuning ends predicted over each tap's own swing printed beside the tool's. A case whose tune run at tt does not settle is an error. It runs on a developer's machine only |
+| `python3 -m imptune.cli loss DESIGN` | Splits the open-end loss of the design's extracted cell at tt and at ss, -40 C and 85 C into the line, the varactors, the loads, the routing and the pair, one loss removed at a time, beside the equation step's own split. It fails where the parts miss the whole by more than 10 % |
 | `make crossings` | Runs the specification rows in signoff at the corners of the limits and at the crossings of `signoff/corners/crossings.toml` (slow and cold, fast and hot at the low supply, the MIM corners against the transistor corners), as `signoff run signoff/swvco.toml -D corners=crossings --only spec`. Signoff's exit status decides. It runs outside CI |
 | `make size-corners` | Draws every `tests/cases/size_*.toml` and runs drc, lvs and pex in signoff on each, one line a case. Each case is decided by the exit status of its signoff run |
 | `make openend` | Prints the open-end admittance and loop gain of the extracted core on the model line at four corners, `vctrl` from 0 to 1.2 V, and fails where the core cannot start. It reads the netlist of the last signoff run |
