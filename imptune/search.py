@@ -2,6 +2,7 @@
 #  search.py : Optuna search on the extracted cell around the equations
 # ---------------------------------------------------------------------------
 import copy
+import dataclasses
 import hashlib
 import math
 from dataclasses import asdict, dataclass, fields
@@ -399,6 +400,22 @@ def next_place(study, trials):
 #  Search
 # ---------------------------------------------------------------------------
 
+def own_context(spec, design, context, folder):
+    """The equation step's context with the reference wiring of the design's own extracted cell."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "design.toml"
+    path.write_text(size.dumps(design))
+    vdd = spec.supply[1]
+    tail_ma = size.tail_of(context, design, spec)
+    width = design["pair"]["finger_width_um"]
+    pair_ff = size.pair_admittance(design["pair"]["fingers"], tail_ma, folder / "pair", "tt", 27, vdd,
+                                   finger_width_um=width)[0]
+    reference = size.measure_reference(path, design_file.load(path), folder / "reference", context.all_rows,
+                                       pair_ff, vdd, f"the chosen design of {spec.path}")
+    return dataclasses.replace(context, reference=reference)
+
+
 def search(spec_path, out_path, folder, trials=TRIALS, seed=SEED, sampler="tpe", log=print, storage=None):
     spec = spec_file.read(spec_path)
     folder = Path(folder)
@@ -494,8 +511,11 @@ def search(spec_path, out_path, folder, trials=TRIALS, seed=SEED, sampler="tpe",
     found = figures_of[best_place]
     first_met = min(one.user_attrs[PLACE] for one in meeting)
 
-    # the equation step's prediction for the chosen design, for the 5 % check
-    predicted = size.report(spec, design, context)
+    # The equation step's prediction for the chosen design, for the 5 % check,
+    # takes the wiring and routing of the chosen design's own extracted cell,
+    # as the equation step's second pass takes those of its first. The first
+    # pass of the search can differ from the chosen design by half its pair.
+    predicted = size.report(spec, design, own_context(spec, design, context, folder / "chosen"))
     design["origin"] = f"{GENERATOR} {spec_path}"
     design["sizing"] = {
         "spec": str(spec_path), "method": f"equations, then Optuna ({sampler})",

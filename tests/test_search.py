@@ -297,6 +297,7 @@ def run_search(monkeypatch, tmp_path, found_list, failed=(), equations_gain=1.7,
     monkeypatch.setattr(search, "place", lambda design, spec, context, shift:
                         size._with(design, line__pitch_um=size.longest_pitch(design)))
     monkeypatch.setattr(size, "report", lambda spec, design, context: {"predicted_fmin_ghz": 23.0})
+    monkeypatch.setattr(search, "own_context", lambda spec, design, context, folder: context)
 
     def run(path, folder, corners):
         number = int(Path(folder).name.split("_")[1])
@@ -456,3 +457,22 @@ def test_searched_gap_stops_at_the_widest_that_the_model_holds(monkeypatch, shun
     monkeypatch.setattr(search, "place", lambda design, spec, context, shift: design)
     params = dict(search.params_of(base), shunt=shunt, width_um=width, spacing_um=spacing)
     assert search.suggest(optuna.trial.FixedTrial(params), base, SPEC, None)["line"]["spacing_um"] == expected
+
+
+def test_chosen_design_is_predicted_with_its_own_extracted_wiring(monkeypatch, tmp_path):
+    design = size.skeleton(SPEC, 8.0, 49.0, 24.1, 12, 0.0, 16, 48, 13, shunt=True)
+    first = size.Reference("first pass", 10.2, 44.3, 0.74)
+    own = size.Reference("chosen", 7.1, 30.2, 0.31)
+    context = size.Context(tmp_path, {"tt": ROWS}, 48, 1.882, 32, {}, 60.0, first)
+    calls = {}
+
+    def measured(path, loaded_design, folder, all_rows, pair_ff, vdd, name):
+        calls.update(pair_ff=pair_ff, fingers=loaded_design["pair"]["fingers"])
+        return own
+    monkeypatch.setattr(size, "tail_of", lambda context, design, spec: 1.882)
+    monkeypatch.setattr(size, "pair_admittance", lambda fingers, tail, folder, *args, finger_width_um=1.0:
+                        (25.0 * finger_width_um, -2.0))
+    monkeypatch.setattr(size, "measure_reference", measured)
+    found = search.own_context(SPEC, design, context, tmp_path / "chosen")
+    assert found.reference == own and context.reference == first
+    assert calls == {"pair_ff": 50.0, "fingers": 16}

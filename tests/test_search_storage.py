@@ -44,6 +44,7 @@ class Stand:
         monkeypatch.setattr(search, "place", lambda design, spec, context, shift:
                             size._with(design, line__pitch_um=size.longest_pitch(design)))
         monkeypatch.setattr(size, "report", lambda spec, design, context: {"predicted_fmin_ghz": 23.0})
+        monkeypatch.setattr(search, "own_context", lambda spec, design, context, folder: context)
         monkeypatch.setattr(trial, "run", self.run)
         monkeypatch.setattr(search, "figures", figures_of)
 
