@@ -231,7 +231,7 @@ No trial reached the loop gain of 1.5 at the lowest tail that the specification 
 6 Client design
 ---------------
 
-``designs/lo24.toml`` is the result of ``make size`` at commit e6c5354 (trial 28 of 40), the first search with the cell count searched and the tail fixed at the most that the budget allows. The table below gives its sizes.
+``designs/lo24.toml`` is the result of ``make size`` at commit da09783 (trial 34 of 40, 2725 s on 8 cores beside ``make predict-cases``), written again by the same command at commit 27f6e8a, which resumed the finished study and predicted the chosen design with the wiring of its own extracted cell (151 s). The table below gives its sizes.
 
 .. list-table:: Sizes of the client design
    :header-rows: 1
@@ -240,21 +240,21 @@ No trial reached the loop gain of 1.5 at the lowest tail that the specification 
    * - Part
      - Size
    * - Line
-     - 15 cells of 21.55 um, W = 7 um, S = 40 um on TopMetal2
+     - 13 cells of 24.1 um, W = 8 um, S = 49 um, TopMetal2 on TopMetal1, wide tap straps
    * - Varactor
-     - 6 fingers of 1 um at L = 0.13 um per conductor per cell
+     - 12 fingers of 1 um at L = 0.13 um per conductor per cell
    * - Fixed load
-     - 8.88 fF of cap_cmim per tap
+     - none
    * - Pair
-     - 16 fingers of 1 um at L = 0.13 um per side
+     - 16 fingers of 2 um at L = 0.13 um per side
    * - Tail mirror
      - 2 uA to 60 uA in the PMOS stage, 2 to 48 NMOS fingers of 3 um at L = 0.25 um, 1.882 mA settled at tt in the mirror testbench
    * - Core
-     - 399.71 x 128 um
+     - 389.76 x 128 um
 
-The search took 39 min on 8 cores. Its equation result (trial 0) had 13 cells, a 6 um strip, 8 varactor fingers, no fixed load and a 32-finger pair, and an estimated start of 32.4 ns at ss, -40 C, 1.08 V. Trials 2, 3 and 8 failed because a tune point did not settle, trial 1 was the first to meet the rows that the search measures, and the best objective was -0.329, -0.329, -0.300 and -0.300 after 10, 20, 30 and 40 trials. The design before it (``make size`` at commit 53b5eae) had 16 cells of 20.2 um, W = 8 um and 7.96 fF of fixed load, and an objective of -0.306.
+Trial 2 was the first to meet the rows that the search measures. The best trial measured a least loop gain of 1.226 at the lowest budgeted tail and 1.472 at ss, -40 C, 1.08 V with the nominal tail, against 1.05 and 1.24 for the 15-cell design of commit 7248234, and an estimated start of 10.7 ns there. The equation step predicts 22.027 and 24.699 GHz for it, -2.37 % and -3.85 % against the trial's tune run at tt (22.561 and 25.689 GHz).
 
-The table below gives every binding row of the whole ``signoff run signoff/swvco.toml`` on this design with the code of commit 95b9294 (the views and netlists of commit 7248234), worst over the corners, and the start-up row over the three supplies. The run took 39 min on 8 cores, with ``make size-cases`` and the unit tests beside it. Its faults took 2040 s of that, against 496 s for the design before it. One start-up run of the quarter-pair fault (ss_hot, 1.08 V) hit ngspice's 'timestep too small' at 3.08 ns, and the deck then paused for ever until signoff's 30 min time-out (*Design review*, section 10, K7). With the pauses counted, the clean-clone ``.ci/run`` of commit b5a2764 took 932 s and its faults 532 s.
+The table below gives the binding rows of ``signoff run signoff/swvco.toml`` on this design at commit 27f6e8a with its views rebuilt (the run's ``rebuilt`` item failed on the varactor view, which carries the design's finger count and was then regenerated with ``make varactor-table``), worst over the corners, and the start-up row over the three supplies.
 
 .. list-table:: Binding rows of the client design after extraction
    :header-rows: 1
@@ -265,53 +265,47 @@ The table below gives every binding row of the whole ``signoff run signoff/swvco
      - Where
      - Limit
    * - tuning_range
-     - 9.06 %
+     - 12.83 %
      - tt_hot
      - 6 % or more
    * - band_low (fmin)
-     - 23.107 GHz
+     - 22.597 GHz
      - tt_hot
      - 24.00 GHz or less
    * - band_high (fmax)
-     - 25.279 GHz
+     - 25.658 GHz
      - tt_cold
      - 24.25 GHz or more
    * - startup
-     - 15.81 ns
+     - 12.38 ns
      - ss_cold, 1.08 V
      - 20 ns or less
    * - swing
-     - 1.068 Vpp
+     - 1.190 Vpp
      - ss_cold
      - 0.6 Vpp or more
    * - core_current
-     - 2.055 mA
+     - 2.154 mA
      - ff_hot
      - 3 mA or less
    * - swing_mismatch
-     - 1.162 Vpp
-     - tt, sample 10
+     - 1.248 Vpp
+     - tt, sample 4
      - 0.6 Vpp or more
-   * - core_width
-     - 399.71 um
+   * - core_width, core_height
+     - 389.76 um, 128 um
      - swvco_core
-     - 400 um or less
-   * - core_height
-     - 128 um
-     - swvco_core
-     - 150 um or less
+     - 400 um and 150 um or less
    * - core_current_mismatch
      - not measured
      - none
      - 3 mA or less, open until the bias bench exists
 
-At the worst corners 24.00 GHz lies 3.9 % above fmin and 24.25 GHz lies 4.1 % below fmax. The core width is the longest line that fits, so it has 0.29 um to spare. The tune bench reports a peak varactor gate-oxide voltage of 1.47 to 1.56 V over the corners and mismatch samples, above the 1.5 V goal at some of them, and a peak pair drain-source voltage of 1.09 to 1.17 V. Neither is gated.
+The range of 12.83 % lies above the 8 to 10 % window of the specification file, which the search does not reward but does not hold, so Kvco is about 3.2 GHz/V. Half of the 12 varactor fingers keep a predicted 6.53 % at the weakest corner, and the ``halved_varactor_fingers`` fault of the same run did not fail the tuning-range row. The fault is a pending item of the signoff, and the design is not narrowed to catch it (*Design review*, section 1, R2).
 
-The faults of the same run fail their rows on this design. Half the varactor (3 fingers) gives a tuning range of 5.08 to 5.29 % over the seven corners, all under 6 %, against a predicted 4.14 % at the weakest corner. The quarter-width pair (4 fingers) prints no start time at any of the 21 corners and supplies, each run ended by the growth rule, and its highest open-end loop gain is 0.995 (ff_cold, 1.32 V) against a predicted 0.52 at ss. The vctrl short fails LVS.
+The loop gain of 1.5 at the lowest tail is a goal of the specification file, not a binding row. The best figure is 1.226 (trial 34 above). The three recorded attempts of this issue's levers are the lever study of section 9 (best 1.338 for a 10-finger 2 um pair with W = 10 um and S = 55 um, which the quarter-width fault does not allow), the search of commit da09783 and the 15-cell design before it (1.05). The limiting loss is the line's conductors (section 8).
 
-The start estimate of the search (*Sizing*, section 4) is held against the start-up bench at one point. For this design the search estimated 13.5 ns at ss, -40 C, 1.08 V and the nominal tail, from the open-end loop gain of 1.244 there, and signoff's start-up bench gave 15.81 ns at ss_cold, 1.08 V. The estimate is 15 % short, within the factor of 2 that the comparison must catch.
-
-The loop gain of 1.5 at the lowest tail is a goal of the specification file, not a binding row, and the design misses it. The search measured 1.05 at the lowest tail and 1.24 at ss, -40 C with the nominal tail, against 1.04 and 1.24 for the design before it. The equation step predicts 1.03 and 1.30 for this design. With the attempts recorded for the design before it (the design sized on the extracted cell before the search, the search with odd varactor counts allowed, and the search of commit a902337, best 1.10 at the lowest tail with a tail over the budget), this is the fourth search. None separated the losses that hold it there, which the next sizing issue takes up. The chosen design keeps 9.9 % of the 2.7 mA budget at the highest corner.
+The least reference that still starts the core within 20 ns at ss, -40 C, 1.08 V was measured with ``imptune startup --vdd 1.08 --reference-scale K --no-early-end`` on the netlist and header of that corner's start-up run of this sign-off. At 0.80 of the 2 uA reference the core started in 16.71 ns (0.615 Vpp settled). At 0.74, the specification file's low end of the bias spread, it had not started at 21 ns (0.529 Vpp settled), nor at 0.67 or 0.60. The same runs on the 15-cell design gave a start in 18.96 ns at 0.93 and none at 0.90, so the window for the bias cell has widened from 0.93 to 0.80 of the reference.
 
 7 Other cases
 -------------
@@ -356,16 +350,16 @@ The table below gives ``make search-cases CASE_JOBS=3`` at commit 7248234 (8 tri
      - sized
      - fmin -2.67 %, fmax -4.96 %, within 5 %; range 12.30 %, loop gain 1.12 and 0.94, start about 15.4 ns, 2.430 mA, rows met
 
-Every case that the search sized is within 5 % at both ends, as is the client design (-2.74 % and -4.19 % against its best trial's tune run at tt). In the run of commit 7248234 none of the 8 trials of ``spec_lo24_lowest_current`` completed, because no tune run at tt settled, and the search ended with an error that named no row. A search in which no trial starts at tt is now refused on the start-up row with the best loop gains of its trials. Its line in the table is from ``imptune cases tests/cases/spec_lo24_lowest_current.toml --search --trials 8 --seed 24`` at commit 5f5d1c6, whose trials are the same draws as those of ``make search-cases``. The equation step predicts a loop gain of 1.35 at ss with that tail, where the extracted trials reach 0.72, which is the same kind prediction as the client case's (section 3). The refusals of ``spec_lo24_heavy_load`` and ``spec_lo24_load30`` are within 1.7 ns of the row after 8 trials and were not searched further. The start-up row holds back every refused case, so the next sizing issue, which lowers the tank's loss, takes them up.
+Every case that the search sized is within 5 % at both ends, as was the 15-cell client design of commit 7248234 (-2.74 % and -4.19 % against its best trial's tune run at tt). In the run of commit 7248234 none of the 8 trials of ``spec_lo24_lowest_current`` completed, because no tune run at tt settled, and the search ended with an error that named no row. A search in which no trial starts at tt is now refused on the start-up row with the best loop gains of its trials. Its line in the table is from ``imptune cases tests/cases/spec_lo24_lowest_current.toml --search --trials 8 --seed 24`` at commit 5f5d1c6, whose trials are the same draws as those of ``make search-cases``. The equation step predicts a loop gain of 1.35 at ss with that tail, where the extracted trials reach 0.72, which is the same kind prediction as the client case's (section 3). The refusals of ``spec_lo24_heavy_load`` and ``spec_lo24_load30`` are within 1.7 ns of the row after 8 trials and were not searched further. The start-up row holds back every refused case, so the next sizing issue, which lowers the tank's loss, takes them up.
 
 8 Tank loss by part
 -------------------
 
 The start-up margin of every case is set by the tank's loss at the open end against the pair's negative conductance. ``imptune loss`` measures that loss on the extracted cell of a design with the open-end bench and the tail off, at the ``vctrl`` of least loop gain of each corner, first whole and then with one loss removed at a time: the model line without R and G, every varactor replaced by an ideal capacitor of its small-signal C at that corner and ``vctrl``, every cap_cmim by the kit model's C, every extracted routing resistor shorted (and those of the ``la`` and ``lb`` nets alone), and the pair replaced by the ideal C that keeps the resonance where the pair puts it. A part is the whole less the run without it. The same split is made on the equation step's cascade.
 
-The table below gives ``python3 -m imptune.cli loss designs/lo24.toml`` at commit 233a3fb on the client design (15 cells, 47 s on 8 cores).
+The table below gives ``python3 -m imptune.cli loss designs/lo24.toml`` at commit 233a3fb on the 15-cell client design of commit 7248234 (47 s on 8 cores).
 
-.. list-table:: Open-end loss of the client design by part, extracted cell
+.. list-table:: Open-end loss of the 15-cell client design by part, extracted cell
    :header-rows: 1
    :widths: 30 23 23 23
 
@@ -413,9 +407,9 @@ The equation step's cascade overstates the whole by 10 to 20 %, with its line pa
 9 Levers on the tank's loss
 ---------------------------
 
-Each lever below was tried on the client design of section 6, with its extracted cell and the open-end sweeps of a search trial: the least loop gain over the scaled corners and tt at the lowest budgeted tail, and over ss with the nominal tail. Where the lever moves the band, the fixed load (or, under the smallest cap_cmim, the pitch) recentres the tt open-end band on the client's own centre of 23.92 GHz within 0.15 %. The runs were made on the working tree between commits 233a3fb and da09783, with the gap bound raised in a copy of it for gaps above 40 um. Their scripts were not committed, and every lever that was kept is now a design key or a choice of the sizing flow, so a search trial repeats it.
+Each lever below was tried on the 15-cell client design of commit 7248234, with its extracted cell and the open-end sweeps of a search trial: the least loop gain over the scaled corners and tt at the lowest budgeted tail, and over ss with the nominal tail. Where the lever moves the band, the fixed load (or, under the smallest cap_cmim, the pitch) recentres the tt open-end band on the client's own centre of 23.92 GHz within 0.15 %. The runs were made on the working tree between commits 233a3fb and da09783, with the gap bound raised in a copy of it for gaps above 40 um. Their scripts were not committed, and every lever that was kept is now a design key or a choice of the sizing flow, so a search trial repeats it.
 
-.. list-table:: Levers on the client design, open-end sweeps of the extracted cell
+.. list-table:: Levers on the 15-cell client design, open-end sweeps of the extracted cell
    :header-rows: 1
    :widths: 34 16 14 14 22
 
@@ -500,7 +494,7 @@ Each lever below was tried on the client design of section 6, with its extracted
      - 1.590
      - 8.95 / 8.45 %, 397.3 um
 
-A narrower range gives a higher loop gain through fewer varactor fingers, about 0.045 of loop gain for each point of tt range on the client design (4, 5, 6 and 7 fingers), so levers are judged at equal range.
+A narrower range gives a higher loop gain through fewer varactor fingers, about 0.045 of loop gain for each point of tt range on that design (4, 5, 6 and 7 fingers), so levers are judged at equal range.
 
 * The gap pays most. At S 55 the line's part of the loss falls from 0.92 to 0.70 mS, while the varactor and routing parts barely move. Gaps above 40 um were outside the design bound, which now reaches 60 um, and the line model holds them up to 2W + S = 75 um and, over the TopMetal1 shunt, up to 49 um (S/h of 10 over the shield). ``make size-case`` passed DRC, LVS and extraction at W 10, S 55 (``size_wide_gap``) and with the shunt at W 7, S 49 (``size_shunt_gap``).
 * Pair fingers of 2 um pay 6 to 12 %. At ss, -40 C and the lowest tail, 8 fingers of 2 um give -2.37 mS with 47.8 fF against -2.28 mS with 55.9 fF for 16 of 1 um. Counts of 10 and 12 do best, but the quarter-width pair of either is no whole design (under 4 fingers, or odd), so the sizing flow keeps multiples of 8 and 16 fingers of 2 um (1.131) are the best it can draw. The tap routing's part rises from 0.17 to 0.27 mS with 12 fingers of 2 um, which was not traced further.
@@ -572,4 +566,4 @@ The table below gives ``make predict-cases CASE_JOBS=4`` at commit a582a91 (705 
 
 Averaging over the swing raises the top end by about 0.5 points and lowers the bottom end by about 0.35 points on every case, so it narrows the error of the range but leaves both ends 2 to 5 % low. It does not explain the error, and no case reaches 2 % at both ends by either method. The tool keeps the fixed average, because the swing method costs an iteration of the cascade at each step of the centring and gains less than a point. Three equation results do not settle at tt (least open-end loop gain 0.743, 0.965 and 1.033), so their prediction has no tune run to meet. ``spec_lo20`` misses the 5 % at its top end with the tool's method. These four are listed misses of the prediction. Each was checked here without refusal, and the tool writes no equation result that its own start-up check refuses.
 
-The swing itself was compared with the tune bench at one point, on the tree of commit a01f192, before the cascade put the varactor's Q on the varactor alone: for the client design of section 6 the method gave 1.364 Vpp at ``vctrl`` = 0 against 1.296 Vpp from its tune run (+5 %), and 1.917 against 1.799 Vpp at 1.2 V. On equation results with a 32-finger pair it gives 1.8 to 2.3 times the bench, the same kind prediction of the pair's strength as the start-up's. The pair's large-signal capacitance is the next suspect for the band. A transient of the client's pair driven at its own swing gave 50.7 fF per conductor against 56.75 fF from the small-signal deck, and with that value the client design's error becomes -2.02 and -2.55 %. That run is not part of the tool.
+The swing itself was compared with the tune bench at one point, on the tree of commit a01f192, before the cascade put the varactor's Q on the varactor alone: for the 15-cell client design of commit 7248234 the method gave 1.364 Vpp at ``vctrl`` = 0 against 1.296 Vpp from its tune run (+5 %), and 1.917 against 1.799 Vpp at 1.2 V. On equation results with a 32-finger pair it gives 1.8 to 2.3 times the bench, the same kind prediction of the pair's strength as the start-up's. The pair's large-signal capacitance is the next suspect for the band. A transient of the client's pair driven at its own swing gave 50.7 fF per conductor against 56.75 fF from the small-signal deck, and with that value the client design's error becomes -2.02 and -2.55 %. That run is not part of the tool.

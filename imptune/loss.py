@@ -460,7 +460,7 @@ def model_split(design, row, wiring, pair_ff, vdd):
 
     def one(kind, q):
         cascade = kind(line["width_um"], line["spacing_um"], line["cells"], line["pitch_um"], varactor_ff, q,
-                       bar_fill=bar_fill, fixed_ff=fixed_ff)
+                       shunt=design_file.option(design, "line.shunt"), bar_fill=bar_fill, fixed_ff=fixed_ff)
         freq = loaded.resonance_hz(cascade, end_ff, **size.SCAN)
         return cascade.admittance(freq).real * 1e3 + wiring.routing_ms, freq / 1e9
 

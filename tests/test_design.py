@@ -17,6 +17,8 @@ from imptune.design import (BOUNDS, BUFFER_CAP_MAX_FF, BUFFER_RANGE_FF, CMIM_MIN
 
 ROOT = Path(__file__).resolve().parent.parent
 LO24 = ROOT / "designs" / "lo24.toml"
+# a design file that sets no drawing option
+PLAIN = ROOT / "tests" / "cases" / "size_buffer_none.toml"
 CASES = Path(__file__).resolve().parent / "cases"
 
 
@@ -65,7 +67,7 @@ def variant(tmp_path):
 def test_committed_design_loads():
     design = load(LO24)
     assert design["kit"] == "ihp-sg13g2"
-    assert design["line"]["cells"] == 15
+    assert design["line"]["cells"] == 13
     line = design["line"]
     assert design["derived"]["line_length_um"] == pytest.approx(line["cells"] * line["pitch_um"])
 
@@ -115,7 +117,7 @@ DRAWING_OPTIONS = [f"line.{key}" for key in OPTIONS["line"]]
 
 @pytest.mark.parametrize("path", DRAWING_OPTIONS)
 def test_option_left_out_is_false(path):
-    design = load(LO24)
+    design = load(PLAIN)
     assert option(design, path) is False
     assert design["derived"][path.split(".")[1]] is False
     assert path.split(".")[1] not in design["line"]
@@ -138,7 +140,7 @@ def test_option_that_is_no_boolean_fails(variant, path, value):
 
 @pytest.mark.parametrize("text", ["shunt = tru", "shunt =", "shunt = [true]"])
 def test_garbled_option_fails(tmp_path, text):
-    source = LO24.read_text().replace("spacing_um = 40.0\n", f"spacing_um = 40.0\n{text}\n", 1)
+    source = PLAIN.read_text().replace("spacing_um = 40.0\n", f"spacing_um = 40.0\n{text}\n", 1)
     assert text in source
     path = tmp_path / "garbled.toml"
     path.write_text(source)
@@ -161,11 +163,14 @@ def test_unknown_option_name_fails():
     ("size_wide_taps.toml", False, True),
 ])
 def test_lever_cases_differ_from_the_client_design_by_their_option(name, shunt, wide_taps):
-    case, client = load(CASES / name), load(LO24)
+    # both cases are the 15-cell client design of commit 7248234, each with one option
+    case, other = load(CASES / name), load(CASES / ("size_wide_taps.toml" if shunt else "size_shunt.toml"))
     assert (case["derived"]["shunt"], case["derived"]["wide_taps"]) == (shunt, wide_taps)
     for section in ("line", "shield", "varactor", "load", "pair", "mirror", "bypass"):
         table = {key: value for key, value in case[section].items() if key not in OPTIONS.get(section, {})}
-        assert table == client[section], section
+        assert table == {key: value for key, value in other[section].items()
+                         if key not in OPTIONS.get(section, {})}, section
+    assert (case["line"]["cells"], case["line"]["width_um"], case["pair"]["fingers"]) == (15, 7.0, 16)
 
 
 # ---------------------------------------------------------------------------
@@ -361,7 +366,7 @@ def test_no_buffer_load_keeps_no_room(variant):
 
 def test_cli_check_good_file(capsys):
     assert cli.main(["check", str(LO24)]) == 0
-    assert "15 cells" in capsys.readouterr().out
+    assert "13 cells" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("name", ["bad_garbled.toml", "bad_missing_key.toml", "bad_kit.toml"])

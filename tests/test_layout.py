@@ -143,11 +143,11 @@ def test_shunt_puts_topmetal1_under_both_conductors(drawn):
         assert stitched >= 3 * math.floor((x2 - x1 - 1.0) / 1.96), f"{stitched} TopVia2 cuts along the strip"
 
 
-def test_client_design_draws_no_shunt(drawn):
+def test_design_without_the_key_draws_no_shunt(drawn):
     # The TopVia2 at each tap brings its own TopMetal1, so only the strip
     # between the taps must stay empty.
-    design = design_file.load(LO24)
-    layout = drawn(LO24)
+    design = design_file.load(WIDE)
+    layout = drawn(WIDE)
     metal = region(layout, "swvco_core", TOPMETAL1)
     plan, pitch = design["derived"]["floorplan"], design["line"]["pitch_um"]
     for x1, y1, x2, y2 in strips(design):
@@ -165,7 +165,7 @@ def test_wide_taps_add_cuts_at_every_tap(drawn, layer, least):
         x = plan["x_tap0"] + k * design["line"]["pitch_um"]
         for y in (plan["y_a"], plan["y_b"]):
             counts = []
-            for path in (LO24, WIDE):
+            for path in (SHUNT, WIDE):
                 layout = drawn(path)
                 pad = window(layout, x - plan["pad_half_x"], y - 0.3, x + plan["pad_half_x"], y + half)
                 counts.append(cuts_in(layout, "swvco_active", layer, pad))

@@ -14,6 +14,8 @@ from imptune.design import load
 
 ROOT  = Path(__file__).resolve().parent.parent
 LO24  = ROOT / "designs" / "lo24.toml"
+# the client design draws the shunt, so the TopMetal2 line is a case without it
+PLAIN = ROOT / "tests" / "cases" / "size_wide_taps.toml"
 CASES = Path(__file__).resolve().parent / "cases"
 
 
@@ -40,7 +42,7 @@ def test_pins_and_one_section_per_cell_and_conductor():
 
 
 def test_totals_match_line_figures():
-    design = load(LO24)
+    design = load(PLAIN)
     text = model_line.render(design, "designs/lo24.toml")
     line = design["line"]
     figures = cps.line(line["width_um"], line["spacing_um"], 24e9)
@@ -84,7 +86,7 @@ def test_shunt_key_gives_the_shunt_values(asked):
 
 
 def test_shunt_lowers_r_and_l_and_raises_c():
-    plain = totals(model_line.render(load(LO24), "designs/lo24.toml"))
+    plain = totals(model_line.render(load(PLAIN), "designs/lo24.toml"))
     shunt = totals(model_line.render(load(SHUNT), "tests/cases/size_shunt.toml"))
     assert shunt["ra"] < 0.75 * plain["ra"]
     assert shunt["la_"] < plain["la_"]
@@ -92,7 +94,7 @@ def test_shunt_lowers_r_and_l_and_raises_c():
 
 
 def test_design_without_the_key_keeps_topmetal2_alone():
-    text = model_line.render(load(LO24), "designs/lo24.toml")
+    text = model_line.render(load(PLAIN), "designs/lo24.toml")
     assert "TopMetal2 on TopMetal1" not in text
     assert ", TopMetal2, bar fill" in text
 
@@ -179,9 +181,9 @@ def peak(freq, magnitude):
 
 
 def test_ngspice_resonance_against_cascade(tmp_path):
-    design = load(LO24)
+    design = load(PLAIN)
     folder = tmp_path / "ngspice_ac"
-    model_line.write(LO24, folder / "cps_line.spice")
+    model_line.write(PLAIN, folder / "cps_line.spice")
     cells = design["line"]["cells"]
     line = design["line"]
     cascade = loaded.Cascade(line["width_um"], line["spacing_um"], cells, line["pitch_um"], CELL_FF,

@@ -162,15 +162,23 @@ def test_netlist_follows_cell_count(lo24_n8):
     assert len(varactors(elements)) == 2 * cells
 
 
-def test_fixed_loads_on_every_tap(lo24):
-    _, elements = lo24
-    assert design_file.load(LO24)["load"]["fixed_ff"] > 0
-    cells = cells_of(LO24)
+def test_fixed_loads_on_every_tap(tmp_path):
+    # the client design has no fixed load, so a case that has one is drawn
+    path = ROOT / "tests" / "cases" / "size_buffer_none.toml"
+    _, elements = build_netlist(path, tmp_path)
+    assert design_file.load(path)["load"]["fixed_ff"] > 0
+    cells = cells_of(path)
     fixed = {name: tokens[1:3] for name, tokens in elements.items()
              if name.startswith(("CFA", "CFB"))}
     expected = {f"CF{side.upper()}[{k}]": [f"l{side}[{k}]", "vss"]
                 for side in ("a", "b") for k in range(cells)}
     assert fixed == expected
+
+
+def test_client_design_without_fixed_load_draws_none(lo24):
+    _, elements = lo24
+    assert design_file.load(LO24)["load"]["fixed_ff"] == 0
+    assert not [name for name in elements if name.startswith(("CFA", "CFB"))]
 
 
 # ---------------------------------------------------------------------------

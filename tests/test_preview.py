@@ -34,7 +34,7 @@ def test_deck_connects_every_tap_to_core_and_line():
     text = preview.deck(design, "core.spice", "line.spice", 0.6, "out.txt")
     core = next(line for line in text.splitlines() if line.startswith("xcore"))
     model = next(line for line in text.splitlines() if line.startswith("xline"))
-    taps = [f"la{k}" for k in range(15)] + [f"lb{k}" for k in range(15)]
+    taps = [f"la{k}" for k in range(13)] + [f"lb{k}" for k in range(13)]
     assert core.split()[1:-1] == ["vdd", "0", "vctrl", "ibias"] + taps
     assert model.split()[1:-1] == taps + ["vdd", "0"]
     assert "vctrl  vctrl  0    0.6" in text

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 #  size_shunt.toml : client design with TopMetal1 under the line
 # ---------------------------------------------------------------------------
-# The client design, designs/lo24.toml, without its [sizing] table and with
+# The 15-cell client design of commit 7248234, without its [sizing] table and with
 # TopMetal1 under both conductors, stitched to TopMetal2 by TopVia2.
 
 name   = "size_shunt"

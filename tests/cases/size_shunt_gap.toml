@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 #  size_shunt_gap.toml : shunt line at its widest gap
 # ---------------------------------------------------------------------------
-# The client design, designs/lo24.toml, without its [sizing] table, with
+# The 15-cell client design of commit 7248234, without its [sizing] table, with
 # TopMetal1 under a 7 um strip at a 49 um gap, the widest that the line
 # model holds over the shunt, wide taps and a 2 um pair of 16 fingers.
 

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 #  size_wide_gap.toml : client design with a 55 um gap
 # ---------------------------------------------------------------------------
-# The client design, designs/lo24.toml, without its [sizing] table, with a
+# The 15-cell client design of commit 7248234, without its [sizing] table, with a
 # 10 um strip and a 55 um gap, the widest that the line model holds at that
 # width, wide taps and a 2 um pair.
 

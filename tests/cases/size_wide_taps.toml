@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 #  size_wide_taps.toml : client design with wide tap routing
 # ---------------------------------------------------------------------------
-# The client design, designs/lo24.toml, without its [sizing] table and with
+# The 15-cell client design of commit 7248234, without its [sizing] table and with
 # the la and lb routes of the active cell drawn wide.
 
 name   = "size_wide_taps"
