@@ -579,7 +579,7 @@ The table below gives each finding with the test or run that covers it.
      - Medium
      - The cascade carries the fixed load and wiring as a lossless capacitance beside the lossy varactor.
      - ``tests/test_loaded.py`` (a lossless fixed part adds to the cell, the Q on part of the C loses less, a garbled value fails) and ``tests/test_loss.py`` (the model's varactor part against G = wC/Q)
-     - Fixed. The client file's routing term still came from the old cascade, so the swing test against its trial is a listed miss until the design is re-sized.
+     - Fixed. The client design re-sized at commit 27f6e8a takes its routing term from the new cascade, and the swing test against its trial passes.
    * - L2
      - The line's conductors are 57 to 62 % of the loss, and the gap was held at 40 um by the design bound, although the line model holds wider gaps.
      - High
@@ -610,3 +610,16 @@ The table below gives each finding with the test or run that covers it.
      - The step can average each tap's C over its own predicted swing. That moves both ends by under 0.6 points, so the tool keeps the fixed average. The pair's large-signal C is the next suspect.
      - ``tests/test_swing.py`` and ``make predict-cases`` (*Sizing*, section 10)
      - Open
+   * - L7
+     - The search predicted its chosen design with the wiring of the equation result's extracted cell, a 32-finger pair of 2 um, so the client design chosen at commit da09783 was predicted -4.83 % and -6.89 % against its trial, past the 5 % check.
+     - High
+     - The chosen design is predicted with the wiring and routing of its own extracted cell, as the equation step's second pass does with its first.
+     - ``tests/test_search.py`` (the chosen design's own reference reaches the report, the first pass's is left alone). ``make size`` at commit 27f6e8a gave -2.37 % and -3.85 %.
+     - Fixed
+   * - L8
+     - The re-sized client design tunes 12.83 % at its least corner, and half its varactor keeps a predicted 6.53 %, so the halved-varactor fault passes the 6 % row.
+     - High
+     - None in the design, which is not narrowed to catch a fault. The fault is a pending item of the signoff.
+     - The ``halved_varactor_fingers`` fault of the whole signoff run, and ``tests/test_size.py`` (the committed design hides no fault, a listed miss)
+     - Open
+

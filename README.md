@@ -1,6 +1,6 @@
 # Imptune
 
-Imptune is a 24 GHz standing-wave LO core on the IHP SG13G2 open PDK, together with the sizing tool that is rerun whenever the specification changes. The resonator is a shorted coplanar stripline on TopMetal2, loaded with inversion-mode varactors and driven by an NMOS cross-coupled pair at its open end. A microwatt bias cell will sit beside the core and is not built yet. The default design, `designs/lo24.toml`, is the result of the sizing tool's search (`make size`) on the extracted cell in the kit's RF device form for the client specification `specs/lo24.toml`.
+Imptune is a 24 GHz standing-wave LO core on the IHP SG13G2 open PDK, together with the sizing tool that is rerun whenever the specification changes. The resonator is a shorted coplanar stripline on TopMetal2, with TopMetal1 under it in the client design, loaded with inversion-mode varactors and driven by an NMOS cross-coupled pair at its open end. A microwatt bias cell will sit beside the core and is not built yet. The default design, `designs/lo24.toml`, is the result of the sizing tool's search (`make size`) on the extracted cell in the kit's RF device form for the client specification `specs/lo24.toml`.
 
 Every view is built from one sized design file. `imptune render` turns it into the Magic Tcl, the xschem sizes and the model line, and xschem and Magic build the netlists and the GDS from these. `signoff extract` extracts `swvco_active`, and `imptune reduce` merges its parallel fingers into the netlist that signoff takes as the cell's extracted netlist. `signoff run` then checks the cells and runs the tune and start-up testbenches on that netlist with the model line.
 
