@@ -589,9 +589,9 @@ The table below gives each finding with the test or run that covers it.
    * - L3
      - Pair fingers of 1 um gave less negative conductance for more capacitance than 2 um ones, and the best 2 um counts (10 and 12) leave a quarter-width pair of under 4 or an odd count of fingers.
      - Medium
-     - The pair takes 2 um fingers in multiples of 8, so the quarter-width pair stays a whole design.
+     - The pair takes 2 um fingers. Its count is still held to multiples of 8 so that the quarter-width fault stays a whole design, which keeps the design from the better counts for the sake of a fault.
      - The lever table of *Sizing*, section 9, and the search of the client case
-     - Open. Counts of 10 and 12 would give about 0.04 more loop gain and need a quarter-width fault that cuts the finger width instead of the count.
+     - Open. The fix is a quarter-width fault that cuts the finger width instead of the count, after which counts of 10 and 12 (about 0.04 more loop gain) can be searched. It was not made.
    * - L4
      - TopMetal1 under the strip lowers R by 31 % but raises C by 51 % in the closed form and by 66 % in the solve of the tests, so the closed form reads the shunt line's C 7 % low.
      - Medium
@@ -599,7 +599,7 @@ The table below gives each finding with the test or run that covers it.
      - ``tests/test_line_solve.py`` (the shunt's C within 3 % of the solve, a listed miss at 0.929)
      - Open
    * - L5
-     - The layout contacts each varactor finger at one end, while the kit's subcircuit fixes two gate contacts, so the simulated varactor is about 1 % of loop gain kinder than the drawn one (150.2 against 143.3 ohm of gate resistance by hand).
+     - The layout contacts each varactor finger at one end, while the kit's subcircuit fixes two gate contacts, so the simulated varactor is about 1 % of loop gain kinder than the drawn one (150.2 against 143.3 ohm of closed-form gate resistance for one and two contacts, evaluated once in the lever study).
      - Low
      - None. Simulating one contact needs a local copy of the kit's subcircuit, which the project does not make.
      - The hand figure in *Sizing*, section 9

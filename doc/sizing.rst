@@ -301,7 +301,7 @@ The table below gives the binding rows of ``signoff run signoff/swvco.toml`` on 
      - none
      - 3 mA or less, open until the bias bench exists
 
-The range of 12.83 % lies above the 8 to 10 % window of the specification file, which the search does not reward but does not hold, so Kvco is about 3.2 GHz/V. Half of the 12 varactor fingers keep a predicted 6.53 % at the weakest corner, and the ``halved_varactor_fingers`` fault of the same run did not fail the tuning-range row. The fault is a pending item of the signoff, and the design is not narrowed to catch it (*Design review*, section 1, R2).
+The range of 12.83 % lies above the 8 to 10 % window of the specification file, which the search does not reward but does not hold, so Kvco is about 2.6 GHz/V on average over the 1.2 V of ``vctrl`` (12.83 % of about 24.1 GHz at tt_hot in that run). Half of the 12 varactor fingers keep a predicted 6.53 % at the weakest corner, and the ``halved_varactor_fingers`` fault of the same run did not fail the tuning-range row. The fault is a pending item of the signoff, and the design is not narrowed to catch it (*Design review*, section 1, R2).
 
 The loop gain of 1.5 at the lowest tail is a goal of the specification file, not a binding row. The best figure is 1.226 (trial 34 above). The three recorded attempts of this issue's levers are the lever study of section 9 (best 1.338 for a 10-finger 2 um pair with W = 10 um and S = 55 um, which the quarter-width fault does not allow), the search of commit da09783 and the 15-cell design before it (1.05). The limiting loss is the line's conductors (section 8).
 
@@ -402,7 +402,7 @@ The table below gives ``python3 -m imptune.cli loss designs/lo24.toml`` at commi
 
 The parts add to the whole within 3.7 % at every corner, inside the 10 % that the command holds, and the run with every part removed leaves no loss. The remainder is an interaction of the pair with the tap routing: with the ``la`` and ``lb`` resistors shorted, the pair's part at ss, -40 C rises from 0.006 to 0.063 mS. The line part agrees with a hand calculation of a shorted line's conductor loss seen at its open end, from the model line's R and the measured frequency, to 0.996 at each corner. At ss, -40 C the split is close to the one made on the 16-cell design of the first sizing review (1.64 mS, line 55 %, varactors 27 %, routing 13 %).
 
-The equation step's cascade overstates the whole by 10 to 20 %, with its line part close to the cell's (0.96 to 1.03 mS) and its varactor part 0.61 to 0.90 mS. The cascade applies the varactor's Q to the whole tap capacitance, fixed load and wiring included. With that Q on the varactor's own C its part would be 0.357, 0.565 and 0.354 mS, against 0.312, 0.425 and 0.295 mS on the cell. Its routing term is 0.073 mS, because it was taken as the cell's loss less the overstated cascade of the first pass.
+In the same run, at commit 233a3fb, the equation step's cascade overstated the whole by 10 to 20 %, with its line part close to the cell's (0.96 to 1.03 mS) and its varactor part 0.61 to 0.90 mS. That cascade applied the varactor's Q to the whole tap capacitance, fixed load and wiring included. With that Q on the varactor's own C its part would have been 0.357, 0.565 and 0.354 mS, against 0.312, 0.425 and 0.295 mS on the cell, and its routing term was 0.073 mS, because it was taken as the cell's loss less the overstated cascade of the first pass. From commit 1e3030c the cascade puts the Q on the varactor alone (section 2). The split was not run again on that cascade.
 
 9 Levers on the tank's loss
 ---------------------------
@@ -425,12 +425,12 @@ Each lever below was tried on the 15-cell client design of commit 7248234, with 
      - 8.81 / 8.31 %, 399.7 um
    * - TopMetal1 under the strip, not recentred (band up 7.2 %)
      - 1.578
-     - 1.266 at tt
+     - not run (1.557 at tt, nominal tail)
      - 1.266
      - 24.5 to 26.7 GHz at tt
    * - Wide tap straps, not recentred (band down 2.5 %)
      - 1.570
-     - 1.312 at tt
+     - not run (1.594 at tt, nominal tail)
      - 1.312
      - 22.3 to 24.3 GHz at tt
    * - Strip W 5, 10 or 14 um at S 40
@@ -502,7 +502,7 @@ A narrower range gives a higher loop gain through fewer varactor fingers, about 
 * TopMetal1 under the strip lowers the line's R by 31 % (loop R 5.69 against 8.21 ohm/mm at W 7, S 40, against 5.49 and 7.78 ohm/mm from the eddy-current solve of the tests) and raises its C by 51 % (66 % in the solve, so the closed form reads the shunt's C 7 % low, a listed miss). Its attenuation falls only 7.7 %, and its band rises 7.2 % because L falls by 15 %. It is searched both ways.
 * The strip width at S 40 pays nothing at equal range. Narrower varactor fingers and the 0.18 um length lose Q. Wider varactor fingers are within the recentring's scatter at equal range.
 * The fixed loads carry no loss (0.0004 mS), so fewer and larger ones cannot lower it. Replacing them with varactor costs 10.7 %.
-* Gate contacts at both ends of a varactor finger are no lever in simulation. The kit's ``sg13_lv_nmos`` subcircuit fixes ``ngcon = 2`` and the extracted netlist carries none, while the layout contacts each finger at one end. The hand formula gives 150.2 ohm for the drawn gate against 143.3 ohm modelled, about 1 % of loop gain, so the model is slightly kind to the drawn varactor.
+* Gate contacts at both ends of a varactor finger are no lever in simulation. The kit's ``sg13_lv_nmos`` subcircuit fixes ``ngcon = 2`` and the extracted netlist carries none, while the layout contacts each finger at one end. The closed-form gate resistance gives 150.2 ohm for one contact, as drawn, against 143.3 ohm for two, as modelled, about 1 % of loop gain, so the model is slightly kind to the drawn varactor. That figure was evaluated once in the lever study and is not a committed run.
 
 10 Prediction of the band
 -------------------------

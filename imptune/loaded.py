@@ -8,6 +8,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import line as line_model
+from . import model_line
 from . import varactor
 from .fom import tuning_range_pct
 from .line import LineError, SG13G2
@@ -272,8 +273,7 @@ def report(design, design_path, freq_hz=24e9, pair_ff=0.0, pad_ff=0.0, shunt=Fal
     fingers = design["varactor"]["fingers"]
     source, points = ends if ends is not None else varactor_ends(fingers)
 
-    # the design's own shunt key holds whatever the caller passes
-    shunt = bool(shunt or line_table.get("shunt", False))
+    shunt = model_line.drawn_shunt(design, shunt)
     unloaded = line_model.line(width, spacing, freq_hz, shunt, bar_fill=bar_fill)
     out = [
         f"line of {design_path}: W = {width:g} um, S = {spacing:g} um, "

@@ -645,8 +645,7 @@ def nominal_pair_ff(design, folder):
     except (KeyError, TypeError, ValueError) as error:
         raise LossError(f"the design's sizing gives no usable {error}") from None
     process, temp, vdd = NOMINAL
-    return size.pair_admittance(design["pair"]["fingers"], tail, Path(folder) / "pair", process, temp, vdd,
-                                finger_width_um=design["pair"]["finger_width_um"])[0]
+    return size.design_pair(design, tail, Path(folder) / "pair", process, temp, vdd)[0]
 
 
 def run(design_path, folder, corners=CORNERS, reuse=False):

@@ -277,11 +277,10 @@ def place(design, spec, context, shift_pct):
     vdd = spec.supply[1]
     tail_ma = size.tail_of(context, design, spec)
     hold_tail(spec, design["mirror"]["nmos_tail_fingers"], tail_ma)
-    fingers = design["pair"]["fingers"]
-    width = design["pair"]["finger_width_um"]
-    pair_ff = size.pair_admittance(fingers, tail_ma,
-                                   context.folder / "pair_search" / f"pair_{fingers}_{width:g}_{tail_ma:.4f}",
-                                   "tt", 27, vdd, finger_width_um=width)[0]
+    fingers, width = design["pair"]["fingers"], design["pair"]["finger_width_um"]
+    pair_ff = size.design_pair(design, tail_ma,
+                               context.folder / "pair_search" / f"pair_{fingers}_{width:g}_{tail_ma:.4f}",
+                               "tt", 27, vdd)[0]
     longest = size.longest_pitch(design)
     target = (spec.fmin_goal_ghz + spec.fmax_goal_ghz) / 2 * (1 + shift_pct / 100)
     fixed, pitch = size.centre(design, context.all_rows["tt"], context.reference, pair_ff, target, vdd, longest)
@@ -408,9 +407,7 @@ def own_context(spec, design, context, folder):
     path.write_text(size.dumps(design))
     vdd = spec.supply[1]
     tail_ma = size.tail_of(context, design, spec)
-    width = design["pair"]["finger_width_um"]
-    pair_ff = size.pair_admittance(design["pair"]["fingers"], tail_ma, folder / "pair", "tt", 27, vdd,
-                                   finger_width_um=width)[0]
+    pair_ff = size.design_pair(design, tail_ma, folder / "pair", "tt", 27, vdd)[0]
     reference = size.measure_reference(path, design_file.load(path), folder / "reference", context.all_rows,
                                        pair_ff, vdd, f"the chosen design of {spec.path}")
     return dataclasses.replace(context, reference=reference)

@@ -218,6 +218,13 @@ def pair_admittance(fingers, tail_ma, folder, process="tt", temp=27, vdd=1.2, fr
     return values["cpair"] * 1e15, values["gpair"] * 1e3 / 2
 
 
+def design_pair(design, tail_ma, folder, process="tt", temp=27, vdd=1.2):
+    """pair_admittance of the design's own pair, its finger count and width."""
+    pair = design["pair"]
+    return pair_admittance(pair["fingers"], tail_ma, folder, process, temp, vdd,
+                           finger_width_um=pair["finger_width_um"])
+
+
 def pair_fingers(spec, tail_ma, folder):
     """Fewest fingers that reach 95 % of the most negative conductance at the weakest point."""
     low_tail = tail_ma * spec.lowest_current_factor
@@ -483,8 +490,8 @@ def report(spec, design, context):
     quarter, half = fault_sizes(design)
     tail_ma = tail_of(context, design, spec)
     width = design["pair"]["finger_width_um"]
-    pair_ff = pair_admittance(fingers, tail_ma, context.folder / "pair_chosen" / f"pair_{fingers}_{width:g}",
-                              "tt", 27, vdd, finger_width_um=width)[0]
+    pair_ff = design_pair(design, tail_ma, context.folder / "pair_chosen" / f"pair_{fingers}_{width:g}",
+                          "tt", 27, vdd)[0]
     low_tail = tail_ma * spec.lowest_current_factor
 
     # pair conductance at the slow corners and the low supply

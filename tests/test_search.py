@@ -476,3 +476,18 @@ def test_chosen_design_is_predicted_with_its_own_extracted_wiring(monkeypatch, t
     found = search.own_context(SPEC, design, context, tmp_path / "chosen")
     assert found.reference == own and context.reference == first
     assert calls == {"pair_ff": 50.0, "fingers": 16}
+
+
+@pytest.mark.parametrize("spacing, expected", [(35.0, 40), (40.0, 40), (49.0, 50), (52.4, 50), (60.0, 60), (61.0, 60)])
+def test_gap_of_the_equation_result_enters_the_search_on_its_grid(spacing, expected):
+    base = size.skeleton(SPEC, 8.0, spacing, 18.0, 6, 8.0, 24, 52)
+    assert search.params_of(base)["spacing_um"] == expected
+
+
+def test_client_design_comes_back_from_its_parameters(monkeypatch):
+    client = design_file.load(ROOT / "designs" / "lo24.toml")
+    base = {key: value for key, value in client.items() if key not in ("derived", "sizing")}
+    monkeypatch.setattr(search, "place", lambda design, spec, context, shift: design)
+    again = search.suggest(optuna.trial.FixedTrial(search.params_of(base)), base, SPEC, None)
+    for section in ("line", "varactor", "pair"):
+        assert again[section] == base[section], section

@@ -812,3 +812,14 @@ def test_shunt_raises_the_predicted_band_and_lowers_the_line_loss():
     # L falls 15 % and the line's own C is a small share of the loaded tank's
     assert high.fmin_ghz > low.fmin_ghz * 1.03 and high.fmax_ghz > low.fmax_ghz * 1.03
     assert high.loss_ms != low.loss_ms
+
+
+@pytest.mark.parametrize("width", [1.0, 2.0])
+def test_design_pair_passes_the_design_s_own_count_and_width(monkeypatch, width):
+    calls = []
+    monkeypatch.setattr(size, "pair_admittance", lambda fingers, tail, folder, process, temp, vdd,
+                        finger_width_um: calls.append((fingers, tail, process, temp, vdd, finger_width_um)) or (1, 2))
+    design = size.skeleton(SPEC, 8.0, 40.0, 20.0, 6, 8.0, 24, 48, 15)
+    design["pair"]["finger_width_um"] = width
+    assert size.design_pair(design, 1.9, "unused", "ss", -40, 1.08) == (1, 2)
+    assert calls == [(24, 1.9, "ss", -40, 1.08, width)]
