@@ -59,6 +59,7 @@ views: $(VIEWS)
 # ---------------------------------------------------------------------------
 
 test: views
+	$(MAKE) --no-print-directory line-check
 	$(PYTHON) -m pytest -q
 	signoff run signoff/swvco.toml
 

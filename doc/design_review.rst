@@ -82,8 +82,8 @@ The table below gives each case with its fix and the test or run that covers it.
      - A Metal1 shield bar that touches the via stacks of ``la[0]`` and ``lb[0]`` shorts the open end, and DRC, LVS of ``swvco_core`` and a bar count all pass it. A tap on the wrong conductor passes in the same way.
      - High
      - The line check removes the far-end short, traces every metal layer and fails unless conductor A with its taps, conductor B with its taps, vdd and each bar are separate nets.
-     - The connectivity rule of the own line check
-     - Open, because the line check is not built
+     - The own line check (``layout/line_check.py``), which runs on the built core from ``make test`` before ``signoff run`` and as the command of the ``deleted_shield_bar_row`` fault. Its tests draw a bar joined to the open-end stack of ``la[0]`` and a tap of ``la[1]`` on conductor B, and both fail with a message that names them.
+     - Covered
    * - S2
      - Start-up was planned at ``vctrl`` = 0 only, while the varactor Q at ss, 85 C and 1.08 V is least near 0.6 V (3.52 in the RF form, *Varactor*, section 5).
      - High
@@ -392,8 +392,8 @@ The table below gives each finding with its fix and the issue or run that covers
      - A shield bar cut in the gap keeps its count and passes every planned check.
      - Medium
      - Each bar must be one polygon from the outer edge of conductor A to the outer edge of conductor B.
-     - The own line check and its split-bar layout (*Core completion, part 1*)
-     - Open, in ``imptune:core:line_check``
+     - The own line check, whose test of a bar cut in the gap fails with the cut bar named and the cell one bar short
+     - Covered
    * - W5
      - The planned passive crossings paired the resistor the kind way, so slow MOS and fast MOS were both softened.
      - Medium

@@ -4,7 +4,7 @@ Resonator
 1 Line
 ------
 
-The resonator is a shorted differential coplanar stripline on TopMetal2 over floating Metal1 shield bars. It is loaded at every cell by one ``sg13_lv_nmos`` varactor per conductor, simulated in the kit's RF form, and driven at its open end by the cross-coupled pair. The present design (``designs/lo24.toml``) has 15 cells of 21.55 um, with strips 7 um wide and 40 um apart.
+The resonator is a shorted differential coplanar stripline on TopMetal2 over floating Metal1 shield bars. It is loaded at every cell by one ``sg13_lv_nmos`` varactor per conductor, simulated in the kit's RF form, and driven at its open end by the cross-coupled pair. The present design (``designs/lo24.toml``) has 13 cells of 24.1 um, with strips 8 um wide and 49 um apart and TopMetal1 under each strip.
 
 No field solver is installed, so the per-unit-length values come from a closed form in ``imptune/line.py``. Every line report and model line prints its assumption:
 
@@ -269,3 +269,65 @@ Each figure of the model and of the benches is compared once with an independent
      - Hand estimate from the gate resistance and Rch/12 (*Varactor*, section 7)
      - ratio 1.02 at L = 0.25 um and 0.99 at L = 0.13 um, limit 0.9 to 1.1
      - ``tests/test_varactor.py``
+   * - Shield-bar count of the line check
+     - The bars that ``tests/line_fixture.py`` draws into a three-cell line and counts as it draws them
+     - exact, 24 of 24
+     - ``tests/test_line_check.py``
+   * - Model line from the measured geometry
+     - The model line from the design file, element by element
+     - within 0.02 % for strip B one grid wider (``tests/cases/line_geometry.toml``), equal on the built client core
+     - ``tests/test_model_line.py``
+
+6 Line check
+------------
+
+The line cannot be extracted as a device, so LVS of ``swvco_core`` ties every tap to ``vdd`` and sees nothing of the line itself. The line check ``layout/line_check.py`` stands in for that extraction. It reads the GDS of ``swvco_core`` with KLayout's Python module, takes the layer numbers from the kit's layer table, and compares what was drawn with the design file. It runs from ``make test`` before ``signoff run``, and ``make line-check`` runs it alone.
+
+The check measures the following on the drawing:
+
+* the width of each strip, the gap and the far-end short, from the edges of TopMetal2 between the open end and the short, which must form two straight bands;
+* the position of every tap, from its TopVia1 stack under the strip, with the TopMetal1 pad and the TopVia2 that join it to the strip, and the cell pitch and length from those positions;
+* whether TopMetal1 runs under the whole of both strips, against the design's ``line.shunt``;
+* the Metal1 shield bars between each pair of taps, which must each be one rectangle from the outer edge of strip A to the outer edge of strip B, with their width and pitch.
+
+It then cuts the far-end short away and traces every metal and via layer from Metal1 to TopMetal2. Strip A with every ``la`` label, strip B with every ``lb`` label, ``vdd`` and each shield bar must be separate nets. Contacts, poly and the MIM are left out of the trace, so the devices and capacitors do not join nets.
+
+A figure that differs from the design file by more than one manufacturing grid (5 nm) fails, as does a missing bar, a bar cut in the gap or joined to other metal, a tap off its cell position or on the wrong strip, and an input that cannot be read. The expected bar count follows the drawing rule of the layout template, which fills each cell at the bar pitch with the row gap left clear around the tap. Where a cell holds one bar only, no pitch can be measured and the design's is written, and the report says so. The measured geometry goes to ``build/line/geometry.toml``, and ``imptune model-line`` builds the model line from it, so every bench simulates the line that was drawn.
+
+The table below gives the report of ``make line-check`` on the client core, built from ``designs/lo24.toml`` with the check as committed beside this section.
+
+.. list-table:: Line check of the client core
+   :header-rows: 1
+
+   * - Figure
+     - Measured
+     - Design
+   * - Strip width A and B
+     - 8.000 and 8.000 um
+     - 8 um
+   * - Gap
+     - 49.000 um
+     - 49 um
+   * - Cell pitch (mean tap step)
+     - 24.1000 um
+     - 24.1 um
+   * - Length, first tap to the short
+     - 313.300 um
+     - 313.3 um
+   * - Taps
+     - 13 under each strip, largest offset 0 nm
+     - 13 cells
+   * - TopMetal1 shunt
+     - under both strips
+     - shunt
+   * - Shield bars
+     - 104, 8 in each of 13 cells, 1.000 um wide at 2.000 um pitch
+     - 8 a cell, 1 um at 2 um
+   * - Nets with the short cut away
+     - strip A with 13 ``la`` taps, strip B with 13 ``lb`` taps, ``vdd`` and 104 bars apart
+     - separate
+
+The check was also run outside CI on the cores of eight size cases (``size_wide_gap``, ``size_smallest``, ``size_largest``, ``size_buffer_series``, ``size_big_mirror``, ``size_long_line``, ``size_wide_tight`` and ``size_short_varactor``), drawn in their own build folders, and passed on each. None of them draws the TopMetal1 shunt. ``size_smallest`` and ``size_wide_tight`` hold one bar a cell, and ``size_wide_tight`` puts the ``vdd`` pin of ``swvco_core`` on the short, where it is cut away with the short.
+
+The ``deleted_shield_bar_row`` fault removes the bars of the middle cell in the layout template. DRC, LVS and extraction cannot see it, and the line check fails with ``missing shield bars: cell 6 has 0 of 8``.
+

@@ -34,6 +34,14 @@ def line(args):
     return True
 
 
+def write_model_line(args):
+    if args.geometry:
+        print(model_line.write_measured(args.geometry, args.out))
+    else:
+        print(model_line.write(args.design, args.out))
+    return True
+
+
 def parser():
     top = argparse.ArgumentParser(prog="imptune", description="standing-wave VCO sizing on IHP SG13G2")
     commands = top.add_subparsers(dest="command", required=True, metavar="command")
@@ -42,7 +50,7 @@ def parser():
     check_parser.add_argument("design")
     check_parser.set_defaults(handler=check)
 
-    render_parser = commands.add_parser("render", help="write the generated sources and the model line")
+    render_parser = commands.add_parser("render", help="write the generated sources")
     render_parser.add_argument("design")
     render_parser.add_argument("--out", default="build")
     render_parser.set_defaults(handler=render_sources)
@@ -55,6 +63,13 @@ def parser():
     line_parser.add_argument("--shunt", action="store_true", help="TopMetal1 under TopMetal2")
     line_parser.add_argument("--model", metavar="FILE", help="also write the RLGC model line to FILE")
     line_parser.set_defaults(handler=line)
+
+    model_parser = commands.add_parser("model-line", help="write the RLGC model line from measured or planned geometry")
+    source = model_parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--geometry", metavar="FILE", help="geometry that the line check measured on the drawn core")
+    source.add_argument("--design", metavar="FILE", help="design file, as planned and not measured")
+    model_parser.add_argument("--out", metavar="FILE", required=True)
+    model_parser.set_defaults(handler=write_model_line)
 
     preview_parser = commands.add_parser("preview", help="tuning preview of a core on the model line")
     preview.add_arguments(preview_parser)

@@ -2,13 +2,11 @@
 #  render.py : design file to generated Tcl and SPICE sources
 # ---------------------------------------------------------------------------
 import functools
-import os
 from pathlib import Path
 
 import jinja2
 
 from . import design as design_file
-from . import model_line
 from .errors import ImptuneError
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -50,7 +48,7 @@ def deck(name, **values):
 
 
 def render_all(design_path, out_dir):
-    """Every template under templates/ and the model line, keeping the folders."""
+    """Every template under templates/, keeping the folders."""
     design = design_file.load(design_path)
     out_dir = Path(out_dir)
     texts = {}
@@ -59,8 +57,6 @@ def render_all(design_path, out_dir):
         texts[out_dir / relative.with_suffix("")] = template(
             f"templates/{relative.as_posix()}",
             design=design, design_path=str(design_path), generator=GENERATOR)
-    texts[out_dir / "line" / f"{model_line.SUBCKT}.spice"] = model_line.render(
-        design, os.path.relpath(design_path))
 
     for path, text in texts.items():
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -45,13 +45,15 @@ def fixed_addresses():
 
 
 def build(design_path, folder):
-    """Draw and extract swvco_active and write the model line into folder/build."""
+    """Draw and extract swvco_active and write the model line of the design into folder/build."""
     folder = Path(folder)
     build_dir = folder / "build"
     build_dir.mkdir(parents=True, exist_ok=True)
     log = folder / "build.log"
+
+    # No swvco_core is drawn here, so the model line takes the design's own geometry.
     command = [*fixed_addresses(), "make", "-s", "--no-print-directory", f"BUILD={build_dir.resolve()}",
-               f"DESIGN={Path(design_path).resolve()}", "reduced", "line"]
+               f"DESIGN={Path(design_path).resolve()}", "LINE_FROM=design", "reduced", "line"]
     with open(log, "w") as stream:
         done = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL)

@@ -19,3 +19,18 @@ $(GDS): $(BUILD)/gds/%.gds: $(BUILD)/layout/%.tcl layout/draw.tcl layout/run.tcl
 	  || { tail -n 30 magic.log; exit 1; }
 	if grep -A20 -E '^error' $(BUILD)/magic/$*/magic.log; then rm -f $@; exit 1; fi
 	test -s $@
+
+# ---------------------------------------------------------------------------
+#  Line check
+# ---------------------------------------------------------------------------
+LINE_CHECK := layout/line_check.py
+
+.PHONY: line-check
+
+# geometry of the drawn line, which the model line is built from
+$(LINE_GEOMETRY): $(BUILD)/gds/swvco_core.gds $(LINE_CHECK) $(DESIGN_STAMP) $(DESIGN) | $(DEPS_STAMP)
+	$(PYTHON) $(LINE_CHECK) $< $(DESIGN) --out $@
+
+# the check alone, with its report, on the core as built
+line-check: $(BUILD)/gds/swvco_core.gds | $(DEPS_STAMP)
+	$(PYTHON) $(LINE_CHECK) $< $(DESIGN)

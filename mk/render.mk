@@ -2,9 +2,20 @@
 #  render.mk : generated sources and model line of the design
 # ---------------------------------------------------------------------------
 TEMPLATE_SOURCES := $(shell find templates -name '*.j2')
-LINE_MODEL       := $(BUILD)/line/cps_line.spice
-RENDERED         := $(patsubst templates/%.j2,$(BUILD)/%,$(TEMPLATE_SOURCES)) $(LINE_MODEL)
+RENDERED         := $(patsubst templates/%.j2,$(BUILD)/%,$(TEMPLATE_SOURCES))
 DESIGN_STAMP     := $(BUILD)/design.path
+LINE_MODEL       := $(BUILD)/line/cps_line.spice
+LINE_GEOMETRY    := $(BUILD)/line/geometry.toml
+LINE_FROM_STAMP  := $(BUILD)/line/from
+LINE_SOURCES     := imptune/model_line.py imptune/line.py
+
+# The model line is built from the geometry measured on the drawn core.
+# LINE_FROM=design builds it from the design file instead, for a trial that
+# draws swvco_active alone.
+LINE_FROM ?= layout
+ifeq ($(filter layout design,$(LINE_FROM)),)
+$(error LINE_FROM must be layout or design, not '$(LINE_FROM)')
+endif
 
 .PHONY: render line design-check
 render: $(RENDERED)
@@ -19,3 +30,18 @@ $(DESIGN_STAMP): design-check
 # one run for every generated file
 $(RENDERED) &: $(DESIGN_STAMP) $(DESIGN) $(TEMPLATE_SOURCES) $(wildcard imptune/*.py) | $(DEPS_STAMP)
 	$(IMPTUNE) render $(DESIGN) --out $(BUILD)
+
+# Source of the model line, rewritten only when LINE_FROM changes. A line
+# built from the design is rebuilt when the folder next takes the measured
+# form, although it is newer than geometry.toml.
+$(LINE_FROM_STAMP): design-check
+	@mkdir -p $(@D)
+	@echo '$(LINE_FROM)' | cmp -s - $@ || echo '$(LINE_FROM)' > $@
+
+ifeq ($(LINE_FROM),design)
+$(LINE_MODEL): $(DESIGN_STAMP) $(DESIGN) $(LINE_FROM_STAMP) $(LINE_SOURCES) imptune/design.py | $(DEPS_STAMP)
+	$(IMPTUNE) model-line --design $(DESIGN) --out $@
+else
+$(LINE_MODEL): $(LINE_GEOMETRY) $(LINE_FROM_STAMP) $(LINE_SOURCES) | $(DEPS_STAMP)
+	$(IMPTUNE) model-line --geometry $(LINE_GEOMETRY) --out $@
+endif

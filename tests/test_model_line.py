@@ -1,7 +1,10 @@
 # ---------------------------------------------------------------------------
 #  test_model_line.py : generated RLGC model line and its ngspice check
 # ---------------------------------------------------------------------------
+import os
 import re
+import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -99,14 +102,11 @@ def test_design_without_the_key_keeps_topmetal2_alone():
     assert ", TopMetal2, bar fill" in text
 
 
-def test_rendered_sources_carry_the_shunt_line(tmp_path):
-    written = render.render_all(SHUNT, tmp_path)
+def test_rendered_sources_leave_out_the_line(tmp_path):
     line = tmp_path / "line" / "cps_line.spice"
-    assert line in written
-    assert "TopMetal2 on TopMetal1" in line.read_text()
-    model = tmp_path / "shunt.spice"
-    model_line.write(SHUNT, model)
-    assert model.read_text() == line.read_text()
+    written = render.render_all(SHUNT, tmp_path)
+    assert written and line not in written
+    assert not line.exists()
 
 
 def test_command_writes_file(tmp_path, capsys):
@@ -126,6 +126,191 @@ def test_command_frequency_past_limit_fails(tmp_path):
     out = tmp_path / "cps_line.spice"
     assert cli.main(["line", str(LO24), "--model", str(out), "--freq-ghz", "100.001"]) == cli.FAILURE
     assert not out.exists()
+
+
+# ---------------------------------------------------------------------------
+#  Measured geometry
+# ---------------------------------------------------------------------------
+# Strip B of the case file is one 5 nm grid wider than the design's, which
+# the line check allows, so both forms of the client design must agree.
+
+GEOMETRY       = CASES / "line_geometry.toml"
+BUILT_GEOMETRY = ROOT / "build" / "line" / "geometry.toml"
+BUILT_LINE     = ROOT / "build" / "line" / "cps_line.spice"
+AGREE          = 0.002
+
+
+def elements(text):
+    values = {}
+    for row in text[text.index(".subckt"):].splitlines():
+        fields = row.split()
+        if fields and fields[0][0] in "rlc":
+            values[fields[0]] = float(fields[-1])
+    return values
+
+
+def deviation(first, second):
+    """Largest relative difference of two model lines, element by element."""
+    first, second = elements(first), elements(second)
+    assert first and first.keys() == second.keys()
+    return max(abs(first[name] / second[name] - 1) for name in first)
+
+
+def edited(tmp_path, key, value):
+    """The case file with one key set to value, or left out where value is None."""
+    text = GEOMETRY.read_text()
+    row = rf"^{re.escape(key)}\s*=.*$"
+    assert len(re.findall(row, text, re.M)) == 1, key
+    path = tmp_path / "geometry.toml"
+    path.write_text(re.sub(row, "" if value is None else f"{key} = {value}", text, flags=re.M))
+    return path
+
+
+def test_reads_the_case_file():
+    assert model_line.read_geometry(GEOMETRY) == {
+        "cells":      13,
+        "pitch_um":   24.1,
+        "width_um":   8.0025,
+        "spacing_um": 49.0,
+        "bar_fill":   0.5,
+        "shunt":      True,
+    }
+
+
+def test_measured_line_agrees_with_the_design():
+    measured = model_line.render_measured(GEOMETRY)
+    planned = model_line.render(load(LO24), "designs/lo24.toml")
+    assert deviation(measured, planned) <= AGREE
+
+
+def test_half_width_is_told_apart(tmp_path):
+    narrow = model_line.render_measured(edited(tmp_path, "width_um", 8.0025 / 2))
+    planned = model_line.render(load(LO24), "designs/lo24.toml")
+    assert deviation(narrow, planned) > AGREE
+
+
+BAD_ENTRIES = [
+    ("gds",           None,        "gds"),
+    ("design",        None,        "design"),
+    ("cells",         None,        "line.cells"),
+    ("pitch_um",      None,        "line.pitch_um"),
+    ("width_um",      None,        "line.width_um"),
+    ("spacing_um",    None,        "line.spacing_um"),
+    ("shunt",         None,        "line.shunt"),
+    ("bar_width_um",  None,        "shield.bar_width_um"),
+    ("bar_pitch_um",  None,        "shield.bar_pitch_um"),
+    ("bars_per_cell", None,        "shield.bars_per_cell"),
+    ("gds",           5,           "gds"),
+    ("design",        '""',        "design"),
+    ("cells",         '"13"',      "line.cells"),
+    ("cells",         "13.0",      "line.cells"),
+    ("cells",         "true",      "line.cells"),
+    ("cells",         0,           "line.cells"),
+    ("pitch_um",      0,           "line.pitch_um"),
+    ("width_um",      '"8.0"',     "line.width_um"),
+    ("width_um",      -8.0,        "line.width_um"),
+    ("spacing_um",    "nan",       "line.spacing_um"),
+    ("shunt",         1,           "line.shunt"),
+    ("bar_width_um",  0.0,         "shield.bar_width_um"),
+    ("bar_width_um",  2.0,         "shield.bar_width_um"),
+    ("bar_pitch_um",  "false",     "shield.bar_pitch_um"),
+    ("bars_per_cell", "[8, 8]",    "shield.bars_per_cell"),
+    ("bars_per_cell", '"8"',       "shield.bars_per_cell"),
+]
+
+
+@pytest.mark.parametrize("key, value, named", BAD_ENTRIES)
+def test_bad_entry_fails(tmp_path, key, value, named):
+    path = edited(tmp_path, key, value)
+    with pytest.raises(model_line.ModelLineError, match=f"'{re.escape(named)}'") as error:
+        model_line.read_geometry(path)
+    assert str(path) in str(error.value)
+
+
+def test_missing_file_fails(tmp_path):
+    path = tmp_path / "geometry.toml"
+    with pytest.raises(model_line.ModelLineError, match=re.escape(str(path))):
+        model_line.read_geometry(path)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "geometry.toml"
+    path.write_text(GEOMETRY.read_text().replace("[line]", "[line"))
+    with pytest.raises(model_line.ModelLineError, match=re.escape(str(path))):
+        model_line.read_geometry(path)
+
+
+def test_header_names_the_source_of_the_geometry():
+    planned = model_line.render(load(LO24), "designs/lo24.toml").splitlines()
+    measured = model_line.render_measured(GEOMETRY).splitlines()
+    assert [row for row in planned if row.startswith("* geometry")] == [
+        "* geometry from the design file designs/lo24.toml (as planned, not measured)"]
+    assert [row for row in measured if row.startswith("* geometry")] == [
+        f"* geometry measured on GDS by the line check, {GEOMETRY} "
+        "(build/gds/swvco_core.gds of designs/lo24.toml)"]
+    assert measured[3] == f"* generated by imptune.model_line from {GEOMETRY}, do not edit"
+
+
+def test_source_on_more_than_one_line_fails():
+    shape = model_line.geometry(load(LO24))
+    with pytest.raises(model_line.ModelLineError, match="one line"):
+        model_line.render_geometry(shape, "measured\nelsewhere")
+
+
+def test_model_line_command_from_geometry(tmp_path, capsys):
+    out = tmp_path / "line" / "cps_line.spice"
+    assert cli.main(["model-line", "--geometry", str(GEOMETRY), "--out", str(out)]) == cli.SUCCESS
+    assert capsys.readouterr().out.strip() == str(out)
+    assert out.read_text() == model_line.render_measured(os.path.relpath(GEOMETRY))
+
+
+def test_model_line_command_from_design(tmp_path, capsys):
+    out = tmp_path / "cps_line.spice"
+    assert cli.main(["model-line", "--design", str(LO24), "--out", str(out)]) == cli.SUCCESS
+    assert capsys.readouterr().out.strip() == str(out)
+    assert out.read_text() == model_line.render(load(LO24), os.path.relpath(LO24))
+
+
+def test_model_line_command_missing_geometry_fails(tmp_path, capsys):
+    out = tmp_path / "cps_line.spice"
+    missing = tmp_path / "geometry.toml"
+    assert cli.main(["model-line", "--geometry", str(missing), "--out", str(out)]) == cli.FAILURE
+    assert f": {missing}: " in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("sources", [[], ["--geometry", str(GEOMETRY), "--design", str(LO24)]])
+def test_model_line_command_takes_one_source(tmp_path, sources):
+    out = tmp_path / "cps_line.spice"
+    assert cli.main(["model-line", *sources, "--out", str(out)]) == cli.FAILURE
+    assert not out.exists()
+
+
+# The measured form is dry-run with geometry.toml held old, so no core is drawn.
+@pytest.mark.parametrize("line_from, option", [("design", "--design"), ("layout", "--geometry")])
+def test_make_takes_the_line_from_line_from(tmp_path, line_from, option):
+    build = tmp_path / "build"
+    geometry = build / "line" / "geometry.toml"
+    geometry.parent.mkdir(parents=True)
+    geometry.write_text(GEOMETRY.read_text())
+    done = subprocess.run(["make", "-n", "--no-print-directory", f"BUILD={build}", f"LINE_FROM={line_from}",
+                           "-o", str(geometry), "line"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    runs = [row for row in done.stdout.splitlines() if "model-line" in row]
+    assert len(runs) == 1 and f" {option} " in runs[0]
+    assert runs[0].endswith(f"--out {build}/line/cps_line.spice")
+
+
+def test_built_line_follows_the_design():
+    for path in (BUILT_GEOMETRY, BUILT_LINE):
+        assert path.is_file(), f"{path} is missing: run make views"
+    built = BUILT_LINE.read_text()
+    assert "* geometry measured on GDS by the line check" in built
+    design_path = tomllib.loads(BUILT_GEOMETRY.read_text())["design"]
+    planned = model_line.render(load(ROOT / design_path), design_path)
+    found = deviation(built, planned)
+    print(f"built line against {design_path}: {100 * found:.3f} % at most")
+    assert found <= AGREE
 
 
 # ---------------------------------------------------------------------------

@@ -31,6 +31,25 @@ def test_setarch_missing_fails(monkeypatch):
         trial.fixed_addresses()
 
 
+def test_build_takes_the_line_from_the_design(monkeypatch, tmp_path):
+    folder = tmp_path / "trial"
+    seen = []
+
+    def run(command, **kwargs):
+        seen.append(command)
+        for path in ("reduced/swvco_active.spice", "line/cps_line.spice"):
+            (folder / "build" / path).parent.mkdir(parents=True, exist_ok=True)
+            (folder / "build" / path).write_text("* stand-in\n")
+        return subprocess.CompletedProcess(command, 0)
+    monkeypatch.setattr(trial, "fixed_addresses", lambda: [])
+    monkeypatch.setattr(trial.subprocess, "run", run)
+    netlist, line = trial.build(ROOT / "designs" / "lo24.toml", folder)
+    [command] = seen
+    assert command[0] == "make" and "LINE_FROM=design" in command
+    assert command[-2:] == ["reduced", "line"]
+    assert line == folder / "build" / "line" / "cps_line.spice"
+
+
 # ---------------------------------------------------------------------------
 #  open-end sweep corners
 # ---------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 
 Imptune is a 24 GHz standing-wave LO core on the IHP SG13G2 open PDK, together with the sizing tool that is rerun whenever the specification changes. The resonator is a shorted coplanar stripline on TopMetal2, with TopMetal1 under it in the client design, loaded with inversion-mode varactors and driven by an NMOS cross-coupled pair at its open end. A microwatt bias cell will sit beside the core and is not built yet. The default design, `designs/lo24.toml`, is the result of the sizing tool's search (`make size`) on the extracted cell in the kit's RF device form for the client specification `specs/lo24.toml`.
 
-Every view is built from one sized design file. `imptune render` turns it into the Magic Tcl, the xschem sizes and the model line, and xschem and Magic build the netlists and the GDS from these. `signoff extract` extracts `swvco_active`, and `imptune reduce` merges its parallel fingers into the netlist that signoff takes as the cell's extracted netlist. `signoff run` then checks the cells and runs the tune and start-up testbenches on that netlist with the model line.
+Every view is built from one sized design file. `imptune render` turns it into the Magic Tcl and the xschem sizes, and xschem and Magic build the netlists and the GDS from these. The line check `layout/line_check.py` (KLayout's Python module) measures the line as drawn in the GDS of `swvco_core` and writes `build/line/geometry.toml`, and `imptune model-line` builds the model line from that measured geometry. `signoff extract` extracts `swvco_active`, and `imptune reduce` merges its parallel fingers into the netlist that signoff takes as the cell's extracted netlist. `signoff run` then checks the cells and runs the tune and start-up testbenches on that netlist with the model line.
 
 A specification file (TOML) gives the band, tuning range, current budget, load per side, supplies and start-up loop gain of one case. The client case is in `specs/`, and further cases for the sizing checks are `tests/cases/spec_*.toml`. `imptune size` turns a specification into a design file by equations, and `imptune search` refines that result with Optuna on the extracted cell. Within the tool's range each specification gets a design or a refusal that names the row that cannot be met, the corner and the best figure reached. A file outside the range is refused before any simulation, with the key's name. The table below gives the range.
 
@@ -37,7 +37,8 @@ The commands below are run from the top of the repository. `PDK_ROOT` must name 
 | Command | Action |
 |---|---|
 | `make` | Installs the Python dependencies (`pip install -e .[test]`) and builds every view of the default design, the merged-finger netlist and the rebuilt varactor table included |
-| `make test` | Builds the views, runs the unit tests (pytest), then runs `signoff run signoff/swvco.toml` whole, and fails when either fails |
+| `make test` | Builds the views, runs the line check on the built core, the unit tests (pytest) and then `signoff run signoff/swvco.toml` whole, and fails when any of them fails |
+| `make line-check` | Runs the line check on `build/gds/swvco_core.gds` against `DESIGN` and prints its report, one line a figure |
 | `make size` | Runs the Optuna search on the extracted cell around the equation result of `SPEC` and writes its best trial that meets the rows to the design file `DESIGN`. Where no trial meets them, it exits 1, names each row with its best figure and leaves the file alone. It runs on a developer's machine only, never in CI |
 | `make size-random` | The same search with Optuna's random sampler, written to `build/search/random.toml` for comparison |
 | `make size-cases` | Runs the equation step on `SPEC` and on every `tests/cases/spec_*.toml`, then draws and extracts each design and runs the tune deck at tt and the open-end sweeps of a search trial on it. It prints one line a case (predicted against simulated tuning ends, range at the weakest corner, loop gain at ss with the nominal tail and at the lowest budgeted tail, core current at the highest corner, rows met, hidden faults) or the refusal, and fails when a sized case misses the 5 % or a case cannot be sized or checked. A refusal is no miss |
@@ -67,7 +68,8 @@ The make targets call `python3 -m imptune.cli`, which is also installed as the `
 | Subcommand | Action |
 |---|---|
 | `check` | Reads and checks a design file |
-| `render` | Writes the generated sources and the model line |
+| `render` | Writes the generated sources |
+| `model-line` | Writes the model line from the measured geometry (`--geometry`) or, for a search trial that draws no core, from the design file (`--design`). Its header names the source |
 | `line` | Prints the closed-form line, the loaded line and the predicted tuning ends of a design |
 | `preview` | Tuning preview of a core on the model line |
 | `openend` | Open-end admittance and loop gain of a core on the model line |
@@ -99,6 +101,7 @@ The table below gives the core-seconds of each kind of run in the whole `signoff
 | `halved_varactor_fingers` fault, `tune` at 7 corners | 7 | 558 | 70 to 91 |
 | `quarter_width_pair` fault, `startup` at 21 points, each ended early | 21 | 1225 | 36 to 97 |
 | Fault builds, drc, lvs and pex | 6 | about 45 | 1 to 12 |
+| `deleted_shield_bar_row` fault, core layout and line check, timed alone on the working tree before commit | 1 | 18 | 18 |
 
 On a fresh clone with an empty HOME and nothing beside it, `.ci/run` of commit b5a2764 (the 15-cell design) took 15 min 32 s, of which the faults took 532 s. The table above is that of the design before it. At commit fe0e6e0 the same run took 40 min, because one start-up run of the quarter-pair fault stalled until signoff's time-out. Earlier, `.ci/run` took 19 min 51 s at commit 160bccf, when every start-up run of the quarter-pair fault reached the 21 ns window end, and 16 min 41 s at commit 2809ce9, where those runs end early (faults 552 s against 840 to 878 s). Both were on 8 cores. No run was made on 2 cores, where the 66 min of CPU of the later run gives about 35 minutes.
 
@@ -136,7 +139,7 @@ Netlists, GDS and extracted views are build products and are never committed. Th
 | `templates/` | Jinja2 templates of the Magic Tcl, the xschem sizes and the tune deck of signoff |
 | `benches/` | Jinja2 templates of the ngspice decks |
 | `xschem/` | Schematics and symbols of `swvco_active` and `swvco_core` |
-| `layout/` | Magic Tcl drawing procedures and the batch wrapper |
+| `layout/` | Magic Tcl drawing procedures, the batch wrapper and the KLayout line check |
 | `signoff/` | Sign-off configuration, the locked specification table and the pending list |
 | `specs/` | Specification files |
 | `designs/` | Sized design files, one for each specification |
