@@ -13,7 +13,7 @@ SHELL       := bash
 
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
-.PHONY: all deps views test size size-random size-cases search-cases predict-cases crossings clean lock
+.PHONY: all deps views test size size-random size-cases search-cases predict-cases crossings metal-corners metal-slow metal-fast summary clean lock
 
 # shared names
 CELLS      := swvco_active swvco_core
@@ -60,8 +60,9 @@ views: $(VIEWS)
 
 test: views
 	$(MAKE) --no-print-directory line-check
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -m 'not after_signoff'
 	signoff run signoff/swvco.toml
+	$(PYTHON) -m pytest -q -m after_signoff
 
 # The search and the sizing checks run on a developer's machine, never in CI.
 SPEC          ?= specs/lo24.toml
@@ -95,6 +96,15 @@ crossings: | $(DEPS_STAMP)
 	signoff run signoff/swvco.toml -D corners=crossings --only spec \
 	    --out $(BUILD)/signoff/swvco-crossings $(SIGNOFF_FLAGS)
 
+# Spec rows with the model line at its slow and its fast metal corner, each
+# in its own run with its MIM corner added at tt, -40 and 85 C
+# (signoff/corners/line_slow.toml and line_fast.toml), outside CI.
+metal-corners: metal-slow metal-fast
+
+metal-slow metal-fast: metal-%: $(BUILD)/line/cps_line_%.spice | $(DEPS_STAMP)
+	signoff run signoff/swvco.toml -D corners=line_$* -D line=cps_line_$*.spice --only spec \
+	    --out $(BUILD)/signoff/swvco-line-$* $(SIGNOFF_FLAGS)
+
 # equation step and its 5 % check on every specification case
 size-cases: | $(DEPS_STAMP)
 	$(IMPTUNE) cases $(SIZE_CASES_SPECS) --jobs $(CASE_JOBS) --build $(BUILD)/size_cases
@@ -103,6 +113,17 @@ size-cases: | $(DEPS_STAMP)
 # refuse it, with the ends predicted over each tap's swing beside them
 predict-cases: | $(DEPS_STAMP)
 	$(IMPTUNE) cases $(SIZE_CASES_SPECS) --no-refuse --jobs $(CASE_JOBS) --build $(BUILD)/predict_cases
+
+# Corner table of a finished signoff run for the datasheet. RUN names the
+# run in the table's first line, such as "signoff run of commit 3e3368d".
+SUMMARY_RUN     ?= $(BUILD)/signoff/swvco
+SUMMARY_CORNERS ?=
+SUMMARY_OUT     ?= doc/corner_summary.rst
+
+summary: | $(DEPS_STAMP)
+	$(if $(RUN),,$(error RUN must name the signoff run that $(SUMMARY_RUN) holds))
+	$(IMPTUNE) summary $(SUMMARY_RUN) --run '$(RUN)' --out $(SUMMARY_OUT) \
+	    $(addprefix --corners ,$(SUMMARY_CORNERS))
 
 clean:
 	rm -rf $(BUILD)

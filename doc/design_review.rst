@@ -176,8 +176,8 @@ The table below gives each finding with its fix and the test or run that covers 
      - Every bench runs at ``cap_typ`` and with a line model without corners.
      - Medium
      - The passive crossings include the MIM and metal corners.
-     - ``make crossings`` in signoff (section 9, C12), with the MIM at cap_bcs and cap_wcs against the ss and ff transistors. The line model has no metal corners.
-     - Partly covered, metal corners open
+     - ``make crossings`` in signoff (section 9, C12), with the MIM at cap_bcs and cap_wcs against the ss and ff transistors, and ``make metal-corners``, with the model line at its slow and fast metal corners against cap_wcs and cap_bcs (*Resonator*, section 7). Both met every measured row on the client core.
+     - Covered. The dielectric thicknesses have no range in the process specification and stay typical.
 
 5 Review of the revised plan
 ----------------------------
@@ -622,4 +622,44 @@ The table below gives each finding with the test or run that covers it.
      - None in the design, which is not narrowed to catch a fault. The fault is a pending item of the signoff.
      - The ``halved_varactor_fingers`` fault of the whole signoff run, and ``tests/test_size.py`` (the committed design hides no fault, a listed miss)
      - Open
+
+12 Core completion
+------------------
+
+The line check, the model line from measured geometry, the corner summary and the line's metal corners completed the verification of the core (*Imptune architecture*, sections 4.4, 5.2, 5.4 and 7). The table below gives what they found and what covers it.
+
+.. list-table:: Findings of the core completion
+   :header-rows: 1
+   :widths: 7 26 8 24 25 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - M1
+     - The model line was built from the design file, so a strip drawn at another width or pitch passed every bench.
+     - Medium
+     - The line check writes the measured geometry, and the model line is built from it. Search trials, which draw no core, keep the design's geometry and say so in the model line's header.
+     - ``tests/test_model_line.py`` (measured against planned line, element by element within 0.2 %) and the line check in ``make test``
+     - Covered
+   * - M2
+     - A row of shield bars deleted in the layout template passes DRC, LVS and extraction.
+     - High
+     - The line check counts the bars of every cell against the drawing rule.
+     - The ``deleted_shield_bar_row`` fault, caught in the ``.ci/run`` of commit 3e3368d
+     - Covered
+   * - M3
+     - A start-up run with the fast line at tt and 1.32 V stopped with a timestep too small at its first pause, in KLU only.
+     - Medium
+     - The start-up testbench repeats a run that KLU stops so with the default solver, and merges the samples that the pause prints at one time. The tune testbench has no such repeat, and none of its runs has failed so.
+     - ``tests/test_startup.py`` (repeat on a stand-in failure, no repeat on other failures) and ``tests/test_tune.py`` (samples at one time), and the fast metal-corner run (*Resonator*, section 7)
+     - Fixed
+   * - M4
+     - Only the worst value of each row was reported, so the datasheet could not show the spread over the corners.
+     - Low
+     - ``imptune summary`` writes every row at every corner with the margin of the worse end, and its worse end is held to signoff's own table after every signoff run of ``make test``.
+     - ``tests/test_summary.py``, ``tests/test_summary_run.py`` and the ``corner_summary_swap`` fault
+     - Covered
 

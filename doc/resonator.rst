@@ -331,3 +331,91 @@ The check was also run outside CI on the cores of eight size cases (``size_wide_
 
 The ``deleted_shield_bar_row`` fault removes the bars of the middle cell in the layout template. DRC, LVS and extraction cannot see it, and the line check fails with ``missing shield bars: cell 6 has 0 of 8``.
 
+7 Metal corners
+---------------
+
+The model line carries a metal corner besides its typical form. The *SG13G2 Process Specification* gives a range for the sheet resistance of every metal (section 2.13, *Resistances, Line Width Deltas, Temperature Coefficients*) and for the permittivity of the oxide and the nitride (section 1.1, figure 1.1.1). It gives the thickness of every metal and every dielectric as a target only (section 2.16, *Layer Thickness Values*), so the thicknesses stay typical at both corners. The slow line takes the most resistive metal and the highest permittivity, which gives the most loss and the lowest frequency, and the fast line the opposite. The table below gives the values.
+
+.. list-table:: Stack of the model line at its metal corners
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Typical
+     - Fast
+     - Source
+   * - TopMetal2 sheet resistance (mohm)
+     - 14.5
+     - 11
+     - 7.5
+     - section 2.13, RSTM2
+   * - TopMetal1 sheet resistance (mohm)
+     - 21
+     - 18
+     - 15
+     - section 2.13, RSTM1
+   * - Oxide permittivity
+     - 4.2
+     - 4.1
+     - 4.0
+     - section 1.1, figure 1.1.1
+   * - Nitride permittivity
+     - 6.7
+     - 6.6
+     - 6.5
+     - section 1.1, figure 1.1.1
+   * - TopMetal2 and TopMetal1 thickness, TopMetal1 to TopMetal2, Metal1 to TopMetal2, passivation
+     - typical
+     - 3.0, 2.0, 2.8, 9.73 and 3.0 um
+     - typical
+     - section 2.16 gives no range
+
+At 24 GHz and for the client line (W = 8 um, S = 49 um with the TopMetal1 shunt) the slow corner raises R by 13.6 % and C by 2.3 %, and the fast corner lowers them by 15 % and 2.3 %. L moves by 0.4 %, through the internal inductance. The figures come from ``imptune.line.line`` at each corner.
+
+Two limits of these corners are known. The parasitic capacitance table of the same document (section 2.17) gives 10 to 16 aF/um2 between TopMetal2 and TopMetal1 and 31 to 43 aF/um2 from Metal1 to the substrate, which points to a dielectric spread larger than the permittivity alone, but no thickness range is stated, so none is taken. The typical stack of the model is that of the kit's interconnect technology file, which puts Metal1 9.73 um under TopMetal2 and the nitride on top of the strip, where the process specification's thicknesses sum to 9.77 um and put 1.5 um of oxide between the strip and the nitride.
+
+The tune and start-up testbenches were run on the extracted client core with the model line at each metal corner, as two signoff runs of ``make metal-corners`` on the working tree after commit 3e3368d. Each run holds every row of the specification at the seven corners of the limits with that line, and adds the MIM corner that moves the band the same way (cap_wcs with the slow line, cap_bcs with the fast line) at tt and -40, 27 and 85 C, where the band rows are held as rows of the variant. Every row that was measured was met in both runs. The table below gives the band at each point, with the margin left below 24.00 GHz and above 24.25 GHz.
+
+.. list-table:: Band of the client core at the line's metal corners
+   :header-rows: 1
+
+   * - Line
+     - MIM
+     - Temperature (C)
+     - fmin (GHz)
+     - fmax (GHz)
+     - Margin below 24.00 GHz
+     - Margin above 24.25 GHz
+   * - slow
+     - typical
+     - -40 / 27 / 85
+     - 22.401 / 22.489 / 22.530
+     - 25.609 / 25.642 / 25.646
+     - 6.66 / 6.29 / 6.13 %
+     - 5.61 / 5.74 / 5.76 %
+   * - slow
+     - cap_wcs
+     - -40 / 27 / 85
+     - 22.369 / 22.457 / 22.497
+     - 25.561 / 25.594 / 25.598
+     - 6.80 / 6.43 / 6.26 %
+     - 5.41 / 5.54 / 5.56 %
+   * - fast
+     - typical
+     - -40 / 27 / 85
+     - 22.559 / 22.630 / 22.663
+     - 25.706 / 25.737 / 25.742
+     - 6.00 / 5.71 / 5.57 %
+     - 6.00 / 6.13 / 6.15 %
+   * - fast
+     - cap_bcs
+     - -40 / 27 / 85
+     - 22.591 / 22.662 / 22.696
+     - 25.755 / 25.786 / 25.791
+     - 5.87 / 5.58 / 5.43 %
+     - 6.21 / 6.33 / 6.36 %
+
+The least margin is 5.41 % above the band (slow line, cap_wcs, -40 C), against 5.61 % with the slow line alone. With the slow line the least swing was 1.085 Vpp (ss, -40 C), the slowest start 12.886 ns (ss, -40 C, 1.08 V) and the greatest core current 2.153 mA (ff, 85 C), against 1.190 Vpp, 12.38 ns and 2.154 mA on the typical line in the signoff of commit 3e3368d. The fast line gave 1.319 Vpp, 11.999 ns and 2.156 mA.
+
+In the first fast run the start-up run at tt and 1.32 V stopped with a timestep too small at the first pause of the run, 3.223 ns, with KLU. The same deck runs with the default solver, and with KLU it runs where the pause is moved by 0.25 ps, so the fault lies in KLU at that pause and not in the circuit. The start-up testbench now repeats such a run with the default solver and says so in its log. The repeated run started in 5.623 ns, and the fast run above is the one made after that change.
+

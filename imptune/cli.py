@@ -5,8 +5,9 @@ import argparse
 import sys
 
 from . import design as design_file
+from . import line as line_model
 from . import loaded as loaded_line
-from . import cases, crossings, loss, mirror, model_line, openend, preview, reduce, render, search, size, startup, tune, varactor
+from . import cases, crossings, loss, mirror, model_line, openend, preview, reduce, render, search, size, startup, summary, tune, varactor
 from .errors import ImptuneError
 
 SUCCESS = 0
@@ -36,7 +37,9 @@ def line(args):
 
 def write_model_line(args):
     if args.geometry:
-        print(model_line.write_measured(args.geometry, args.out))
+        print(model_line.write_measured(args.geometry, args.out, metal=args.metal))
+    elif args.metal != "typical":
+        raise model_line.ModelLineError("metal corners are built from the measured geometry only")
     else:
         print(model_line.write(args.design, args.out))
     return True
@@ -69,6 +72,8 @@ def parser():
     source.add_argument("--geometry", metavar="FILE", help="geometry that the line check measured on the drawn core")
     source.add_argument("--design", metavar="FILE", help="design file, as planned and not measured")
     model_parser.add_argument("--out", metavar="FILE", required=True)
+    model_parser.add_argument("--metal", choices=sorted(line_model.METAL_CORNERS), default="typical",
+                              help="metal corner of the line")
     model_parser.set_defaults(handler=write_model_line)
 
     preview_parser = commands.add_parser("preview", help="tuning preview of a core on the model line")
@@ -122,6 +127,10 @@ def parser():
     loss_parser = commands.add_parser("loss", help="open-end loss of the extracted cell and the model, by part")
     loss.add_arguments(loss_parser)
     loss_parser.set_defaults(handler=loss.command)
+
+    summary_parser = commands.add_parser("summary", help="corner table of a signoff run for the datasheet")
+    summary.add_arguments(summary_parser)
+    summary_parser.set_defaults(handler=summary.command)
     return top
 
 

@@ -2,7 +2,7 @@
 #  line.py : closed-form coplanar stripline model
 # ---------------------------------------------------------------------------
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from scipy.special import ellipk
 
@@ -52,6 +52,27 @@ class Stack:
 
 
 SG13G2 = Stack()
+
+# Metal corners of the line. The SG13G2 process specification gives ranges
+# for the sheet resistances (section 2.13: TopMetal2 7.5 to 14.5 mohm,
+# TopMetal1 15 to 21 mohm) and for the permittivities (section 1.1, figure
+# 1.1.1: oxide 4.1 +- 0.1, nitride 6.6 +- 0.1), and typical values only for
+# every metal and dielectric thickness (section 2.16), which stay typical.
+# The slow line takes the most resistive metal and the highest permittivity,
+# so it has the most loss and the lowest frequency, and the fast line the
+# opposite.
+METAL_CORNERS = {
+    "typical": SG13G2,
+    "slow": replace(SG13G2, tm2_sheet_ohm=0.0145, tm1_sheet_ohm=0.021, eps_oxide=4.2, eps_nitride=6.7),
+    "fast": replace(SG13G2, tm2_sheet_ohm=0.0075, tm1_sheet_ohm=0.015, eps_oxide=4.0, eps_nitride=6.5),
+}
+
+
+def metal_corner(name):
+    try:
+        return METAL_CORNERS[name]
+    except KeyError:
+        raise LineError(f"metal corner {name!r} is none of {', '.join(METAL_CORNERS)}") from None
 
 # Geometry limits. The gap must be at least twice the conductor thickness
 # and wider than the thickness correction step, which would otherwise close

@@ -46,10 +46,10 @@ def geometry(design, shunt=False):
     }
 
 
-def cell_values(width_um, spacing_um, pitch_um, bar_fill, freq_hz=FREQ_HZ, shunt=False):
+def cell_values(width_um, spacing_um, pitch_um, bar_fill, freq_hz=FREQ_HZ, shunt=False, stack=line_model.SG13G2):
     """Element values of one cell and one conductor, R and L evaluated at freq_hz."""
-    parameters = line_model.line(width_um, spacing_um, freq_hz, shunt, bar_fill=bar_fill)
-    caps = line_model.capacitance(width_um, spacing_um, shunt, bar_fill=bar_fill)
+    parameters = line_model.line(width_um, spacing_um, freq_hz, shunt, stack, bar_fill=bar_fill)
+    caps = line_model.capacitance(width_um, spacing_um, shunt, stack, bar_fill=bar_fill)
     length = pitch_um * 1e-6
     return parameters, Cell(
         r_ohm=parameters.r * length / 2,
@@ -85,13 +85,14 @@ def render(design, design_path, freq_hz=FREQ_HZ, shunt=False):
     return render_geometry(geometry(design, shunt), design_source(design_path), freq_hz, origin=design_path)
 
 
-def render_geometry(shape, source, freq_hz=FREQ_HZ, origin=None):
+def render_geometry(shape, source, freq_hz=FREQ_HZ, origin=None, metal="typical"):
     """Model line of a geometry dict, with source stating where the geometry came from."""
     if "\n" in source:
         raise ModelLineError(f"the geometry source must be one line, not {source!r}")
+    stack = line_model.metal_corner(metal)
     cells, shunt = shape["cells"], shape["shunt"]
     parameters, cell = cell_values(shape["width_um"], shape["spacing_um"], shape["pitch_um"],
-                                   shape["bar_fill"], freq_hz, shunt)
+                                   shape["bar_fill"], freq_hz, shunt, stack)
     lines = [
         "* ---------------------------------------------------------------------------",
         f"*  {SUBCKT}.spice : RLGC model of the shorted coplanar stripline",
@@ -101,6 +102,8 @@ def render_geometry(shape, source, freq_hz=FREQ_HZ, origin=None):
     lines += ["* " + text for text in _wrap(line_model.ASSUMPTION)]
     lines += [
         f"* {source}",
+        f"* metal corner {metal}: TopMetal2 {stack.tm2_sheet_ohm * 1e3:g} mohm, TopMetal1 "
+        f"{stack.tm1_sheet_ohm * 1e3:g} mohm, oxide er {stack.eps_oxide:g}, nitride er {stack.eps_nitride:g}",
         f"* W = {shape['width_um']:g} um, S = {shape['spacing_um']:g} um, {cells} cells of "
         f"{shape['pitch_um']:g} um, {'TopMetal2 on TopMetal1' if shunt else 'TopMetal2'}, "
         f"bar fill {shape['bar_fill']:g}",
@@ -260,15 +263,15 @@ def measured_source(geometry_path, origin):
             f"({origin['gds']} of {origin['design']})")
 
 
-def render_measured(geometry_path, freq_hz=FREQ_HZ, name=None):
+def render_measured(geometry_path, freq_hz=FREQ_HZ, name=None, metal="typical"):
     """Model line of a geometry file, named in the header as name where given."""
     shape, origin = _read_measured(geometry_path)
     name = name or geometry_path
-    return render_geometry(shape, measured_source(name, origin), freq_hz, origin=name)
+    return render_geometry(shape, measured_source(name, origin), freq_hz, origin=name, metal=metal)
 
 
-def write_measured(geometry_path, out_path, freq_hz=FREQ_HZ):
-    text = render_measured(geometry_path, freq_hz, os.path.relpath(geometry_path))
+def write_measured(geometry_path, out_path, freq_hz=FREQ_HZ, metal="typical"):
+    text = render_measured(geometry_path, freq_hz, os.path.relpath(geometry_path), metal)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(text)

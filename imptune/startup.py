@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import math
 import os
+import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -39,6 +40,9 @@ THRESHOLD  = 0.9
 SUPPLY_TOLERANCE = 0.01
 GROWTH_MARGIN    = 2.0
 LEAST_GAIN       = 1.05
+# ngspice's words for a transient that cannot go on
+TIMESTEP = "Timestep too small"
+
 ENDINGS = {1: "settled", 2: "window", 3: "limit", 4: "growth", 5: "stalled"}
 CODES   = {name: code for code, name in ENDINGS.items()}
 
@@ -150,7 +154,7 @@ def ending(log):
     return ENDINGS[int(code)]
 
 
-def deck(design, header, netlist, vdd, chosen, window_ns=WINDOW_NS, early_end=True):
+def deck(design, header, netlist, vdd, chosen, window_ns=WINDOW_NS, early_end=True, klu=True):
     first_ns = RAMP_NS + 2 * PERIODS / chosen.freq_ghz + CHECK_NS
     pauses = math.ceil((window_ns - first_ns) / CHECK_NS) + 2
     return render.deck(
@@ -164,7 +168,7 @@ def deck(design, header, netlist, vdd, chosen, window_ns=WINDOW_NS, early_end=Tr
         first_ns=first_ns, early_end=early_end, limit_ns=f"{LIMIT_NS:g}",
         reach_vpp=f"{THRESHOLD * STARTED:g}", growth_bound=growth_bound(chosen),
         supply_tolerance=SUPPLY_TOLERANCE, growth_margin=f"{GROWTH_MARGIN:g}",
-        least_gain=f"{LEAST_GAIN:g}", endings=ENDINGS)
+        least_gain=f"{LEAST_GAIN:g}", endings=ENDINGS, klu=klu)
 
 
 def run(design_path, folder, header, netlist, vdd, reference_scale=1.0, early_end=True):
@@ -178,11 +182,24 @@ def run(design_path, folder, header, netlist, vdd, reference_scale=1.0, early_en
                            Path(netlist).resolve(), None, vdd, sweep_points(vdd))
     chosen = openend.worst(points)
     text = deck(design, Path(header).resolve(), Path(netlist).resolve(), vdd, chosen, early_end=early_end)
-    ended = ending(spice.run(folder, "startup.sp", text))
+    try:
+        log = spice.run(folder, "startup.sp", text)
+    except spice.SpiceError as error:
+        # KLU can stop a run with a timestep too small where the run pauses,
+        # which the default solver passes, so the run is repeated with it.
+        if TIMESTEP not in str(error):
+            raise
+        shutil.copyfile(folder / "startup.log", folder / "startup_klu.log")
+        print("startup: KLU stopped the run with a timestep too small, so it was run again with the "
+              "default solver (KLU log in startup_klu.log)")
+        text = deck(design, Path(header).resolve(), Path(netlist).resolve(), vdd, chosen,
+                    early_end=early_end, klu=False)
+        log = spice.run(folder, "startup.sp", text)
+    ended = ending(log)
     if ended == "stalled":
         raise StartupError(f"the start-up run in {folder} stalled: its time stopped advancing before the "
                            f"window end, so it has no figure")
-    columns = traces.read(folder / "startup.txt", COLUMNS)
+    columns = traces.read(folder / "startup.txt", COLUMNS, merge_equal=True)
     found = start_time(columns["time"], columns["v(la0)"] - columns["v(lb0)"])
 
     # a run cut short has stayed under 90 % of the least started swing

@@ -13,11 +13,13 @@ class TraceError(ImptuneError):
     pass
 
 
-def read(path, names):
+def read(path, names, merge_equal=False):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
 
     Every name in names must be in the header, and every value must be a
-    finite number. Time must rise strictly.
+    finite number. Time must rise strictly, unless merge_equal is set: then
+    samples printed at one time keep the last of them, and time must still
+    never fall.
     """
     path = Path(path)
     if not path.is_file():
@@ -53,6 +55,15 @@ def read(path, names):
 
     data = np.array(rows)
     time = data[:, 0]
+    if merge_equal:
+        # Steps of attoseconds where a run pauses print at one time, so the
+        # last of them, the accepted one, is kept.
+        if np.any(np.diff(time) < 0):
+            raise TraceError(f"{path}: time falls")
+        data = data[np.append(np.diff(time) > 0, True)]
+        time = data[:, 0]
+        if len(time) < 3:
+            raise TraceError(f"{path}: {len(time)} distinct times, at least 3 are needed")
     if np.any(np.diff(time) <= 0):
         raise TraceError(f"{path}: time does not rise strictly")
     columns = {name: data[:, header.index(name)] for name in names}

@@ -45,3 +45,9 @@ else
 $(LINE_MODEL): $(LINE_GEOMETRY) $(LINE_FROM_STAMP) $(LINE_SOURCES) | $(DEPS_STAMP)
 	$(IMPTUNE) model-line --geometry $(LINE_GEOMETRY) --out $@
 endif
+
+# slow and fast model lines, for the metal-corner runs outside CI
+LINE_CORNERS := $(BUILD)/line/cps_line_slow.spice $(BUILD)/line/cps_line_fast.spice
+
+$(LINE_CORNERS): $(BUILD)/line/cps_line_%.spice: $(LINE_GEOMETRY) $(LINE_SOURCES) | $(DEPS_STAMP)
+	$(IMPTUNE) model-line --geometry $(LINE_GEOMETRY) --metal $* --out $@

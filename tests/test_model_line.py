@@ -387,3 +387,60 @@ def test_peak_finder_rejects_edge():
         peak(freq, freq)
     with pytest.raises(AssertionError, match="edge"):
         peak(freq, freq[::-1])
+
+
+# ---------------------------------------------------------------------------
+#  Metal corners
+# ---------------------------------------------------------------------------
+
+def test_metal_corner_sheet_resistance_by_hand():
+    slow, typical, fast = (cps.metal_corner(name) for name in ("slow", "typical", "fast"))
+    for shunt, ratio_slow, ratio_fast in (
+            (False, 14.5 / 11, 7.5 / 11),
+            (True, (1 / (1 / 14.5 + 1 / 21)) / (1 / (1 / 11 + 1 / 18)), (1 / (1 / 7.5 + 1 / 15)) / (1 / (1 / 11 + 1 / 18)))):
+        base = cps.resistance_dc(8, 49, shunt, typical)
+        assert cps.resistance_dc(8, 49, shunt, slow) / base == pytest.approx(ratio_slow, rel=1e-9)
+        assert cps.resistance_dc(8, 49, shunt, fast) / base == pytest.approx(ratio_fast, rel=1e-9)
+
+
+def test_metal_corner_capacitance_follows_the_permittivity():
+    typical = cps.capacitance(8, 49, True, cps.metal_corner("typical")).differential
+    slow = cps.capacitance(8, 49, True, cps.metal_corner("slow")).differential
+    fast = cps.capacitance(8, 49, True, cps.metal_corner("fast")).differential
+
+    # the air above the nitride does not scale, so the change is below 0.1 / 4.1
+    assert 1 < slow / typical < 4.2 / 4.1
+    assert 4.0 / 4.1 < fast / typical < 1
+
+
+@pytest.mark.parametrize("metal, sense", [("slow", 1), ("fast", -1)])
+def test_metal_corner_moves_every_element_one_way(metal, sense):
+    shape = model_line.read_geometry(GEOMETRY)
+    typical = elements(model_line.render_geometry(shape, "case file"))
+    corner = elements(model_line.render_geometry(shape, "case file", metal=metal))
+    for name, value in typical.items():
+        if name.startswith("rleak"):
+            assert corner[name] == value
+        elif name.startswith("r"):
+            assert sense * (corner[name] - value) > 0.05 * value, name
+        else:
+            assert sense * (corner[name] - value) > 0, name
+
+
+def test_metal_corner_is_named_in_the_header():
+    shape = model_line.read_geometry(GEOMETRY)
+    text = model_line.render_geometry(shape, "case file", metal="slow")
+    assert "* metal corner slow: TopMetal2 14.5 mohm, TopMetal1 21 mohm, oxide er 4.2, nitride er 6.7" in text
+
+
+def test_unknown_metal_corner_fails():
+    with pytest.raises(cps.LineError, match="metal corner 'nokit' is none of"):
+        cps.metal_corner("nokit")
+
+
+def test_metal_corner_from_the_design_file_fails(tmp_path, capsys):
+    out = tmp_path / "line.spice"
+    assert cli.main(["model-line", "--design", str(LO24), "--metal", "slow", "--out", str(out)]) == 1
+    assert "built from the measured geometry only" in capsys.readouterr().err
+    assert cli.main(["model-line", "--geometry", str(GEOMETRY), "--metal", "fast", "--out", str(out)]) == 0
+    assert "metal corner fast" in out.read_text()

@@ -326,3 +326,54 @@ def test_deck_stops_at_half_the_settling_tolerance():
     assert startup.STOP_TOLERANCE == startup.TOLERANCE / 2
     assert "abs(late - early) <= 0.01 * late" in text
     assert "agree within 1 %" in text
+
+
+def stand_in_runs(monkeypatch, tmp_path, outcomes):
+    """startup.run with ngspice replaced: each call takes the next outcome, an error text or a log."""
+    header, netlist = tmp_path / "header.spice", tmp_path / "core.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* core\n")
+    chosen = openend.Point("ss", 85, 1.08, 0.4, 24.0, -0.4, 1.6, 137.0)
+    monkeypatch.setattr(openend, "sweep", lambda *args, **kwargs: [chosen])
+    decks = []
+
+    def run(folder, name, text):
+        decks.append(text)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "startup.log").write_text("log\n")
+        outcome = outcomes[len(decks) - 1]
+        if outcome.startswith("error"):
+            raise startup.spice.SpiceError(outcome[len("error "):])
+        return outcome
+
+    monkeypatch.setattr(startup.spice, "run", run)
+    return header, netlist, decks
+
+
+def test_klu_timestep_failure_is_run_again_without_klu(monkeypatch, tmp_path, capsys):
+    header, netlist, decks = stand_in_runs(monkeypatch, tmp_path, [
+        "error ngspice printed 'doAnalyses: TRAN:  Timestep too small; time = 3.2e-09' on startup.sp",
+        "startup_end = 5\n"])
+    with pytest.raises(startup.StartupError, match="stalled"):
+        startup.run(ROOT / "designs" / "lo24.toml", tmp_path / "run", header, netlist, 1.08)
+    assert len(decks) == 2
+    assert ".option method=trap reltol=1e-4 klu" in decks[0]
+    assert "klu" not in decks[1].split(".option")[1].splitlines()[0]
+    assert (tmp_path / "run" / "startup_klu.log").is_file()
+    assert "run again with the default solver" in capsys.readouterr().out
+
+
+def test_other_ngspice_failure_is_not_run_again(monkeypatch, tmp_path):
+    header, netlist, decks = stand_in_runs(monkeypatch, tmp_path, ["error ngspice exited with status 1"])
+    with pytest.raises(startup.spice.SpiceError, match="status 1"):
+        startup.run(ROOT / "designs" / "lo24.toml", tmp_path / "run", header, netlist, 1.08)
+    assert len(decks) == 1
+
+
+def test_failure_without_klu_fails(monkeypatch, tmp_path):
+    header, netlist, decks = stand_in_runs(monkeypatch, tmp_path, [
+        "error ngspice printed 'Timestep too small' on startup.sp",
+        "error ngspice printed 'Timestep too small' on startup.sp"])
+    with pytest.raises(startup.spice.SpiceError, match="Timestep too small"):
+        startup.run(ROOT / "designs" / "lo24.toml", tmp_path / "run", header, netlist, 1.08)
+    assert len(decks) == 2

@@ -152,3 +152,39 @@ def test_least_swing_is_the_swing_row_of_the_limits():
     limits = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "swvco.limits.toml").read_text())
     row, = [spec for spec in limits["spec"] if spec["name"] == "swing"]
     assert row["figure"] == "tune.swing_vpp" and row["min"] == tune.SWING_MIN_VPP
+
+
+# ---------------------------------------------------------------------------
+#  Samples printed at one time
+# ---------------------------------------------------------------------------
+
+REPEATED = "time v(la0)\n0 1\n1e-12 2\n1e-12 3\n1e-12 4\n2e-12 5\n3e-12 6\n"
+
+
+def test_repeated_time_fails_by_default(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(REPEATED)
+    with pytest.raises(traces.TraceError, match="does not rise strictly"):
+        traces.read(path, ["v(la0)"])
+
+
+def test_repeated_time_keeps_the_last_sample(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(REPEATED)
+    columns = traces.read(path, ["v(la0)"], merge_equal=True)
+    assert list(columns["time"]) == [0, 1e-12, 2e-12, 3e-12]
+    assert list(columns["v(la0)"]) == [1, 4, 5, 6]
+
+
+def test_falling_time_fails_when_merging(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(la0)\n0 1\n2e-12 2\n1e-12 3\n3e-12 4\n")
+    with pytest.raises(traces.TraceError, match="time falls"):
+        traces.read(path, ["v(la0)"], merge_equal=True)
+
+
+def test_too_few_distinct_times_fail_when_merging(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(la0)\n0 1\n1e-12 2\n1e-12 3\n")
+    with pytest.raises(traces.TraceError, match="2 distinct times"):
+        traces.read(path, ["v(la0)"], merge_equal=True)

@@ -37,7 +37,8 @@ The commands below are run from the top of the repository. `PDK_ROOT` must name 
 | Command | Action |
 |---|---|
 | `make` | Installs the Python dependencies (`pip install -e .[test]`) and builds every view of the default design, the merged-finger netlist and the rebuilt varactor table included |
-| `make test` | Builds the views, runs the line check on the built core, the unit tests (pytest) and then `signoff run signoff/swvco.toml` whole, and fails when any of them fails |
+| `make test` | Builds the views, runs the line check on the built core, the unit tests (pytest) and then `signoff run signoff/swvco.toml` whole, and last the test that holds the corner summary to signoff's own table of that run. It fails when any of them fails |
+| `make summary RUN=...` | Writes the corner table of the signoff run in `SUMMARY_RUN` (default `build/signoff/swvco`) to `doc/corner_summary.rst`: each row's figure at every corner, the least, the greatest, the limit and the margin of the worse end. `RUN` names the run in the table's first line, and `SUMMARY_CORNERS` adds a corner file such as `signoff/corners/crossings.toml`. The table gives no verdict, which is signoff's |
 | `make line-check` | Runs the line check on `build/gds/swvco_core.gds` against `DESIGN` and prints its report, one line a figure |
 | `make size` | Runs the Optuna search on the extracted cell around the equation result of `SPEC` and writes its best trial that meets the rows to the design file `DESIGN`. Where no trial meets them, it exits 1, names each row with its best figure and leaves the file alone. It runs on a developer's machine only, never in CI |
 | `make size-random` | The same search with Optuna's random sampler, written to `build/search/random.toml` for comparison |
@@ -46,6 +47,7 @@ The commands below are run from the top of the repository. `PDK_ROOT` must name 
 | `make predict-cases` | The equation step and its check on `SPEC` and every case, also where the step would refuse its result, with the tuning ends predicted over each tap's own swing printed beside the tool's. A case whose tune run at tt does not settle is an error. It runs on a developer's machine only |
 | `python3 -m imptune.cli loss DESIGN` | Splits the open-end loss of the design's extracted cell at tt and at ss, -40 C and 85 C into the line, the varactors, the loads, the routing and the pair, one loss removed at a time, beside the equation step's own split. It fails where the parts miss the whole by more than 10 % |
 | `make crossings` | Runs the specification rows in signoff at the corners of the limits and at the crossings of `signoff/corners/crossings.toml` (slow and cold, fast and hot at the low supply, the MIM corners against the transistor corners), as `signoff run signoff/swvco.toml -D corners=crossings --only spec`. Signoff's exit status decides. It runs outside CI |
+| `make metal-corners` | Runs the specification rows in signoff twice, once with the model line at its slow metal corner and once at its fast one (`-D line=cps_line_slow.spice` or `cps_line_fast.spice`), with the corners of `signoff/corners/line_slow.toml` or `line_fast.toml` added: the worst-case or best-case MIM at tt, -40, 27 and 85 C, where the band is held as well. Signoff's exit status decides. It runs outside CI |
 | `make size-corners` | Draws every `tests/cases/size_*.toml` and runs drc, lvs and pex in signoff on each, one line a case. Each case is decided by the exit status of its signoff run |
 | `make openend` | Prints the open-end admittance and loop gain of the extracted core on the model line at four corners, `vctrl` from 0 to 1.2 V, and fails where the core cannot start. It reads the netlist of the last signoff run |
 | `make preview` | Simulates the schematic core on the model line at both tuning ends and prints the predicted against the simulated frequency |
@@ -82,6 +84,7 @@ The make targets call `python3 -m imptune.cli`, which is also installed as the `
 | `cases` | Sizes each specification given, by the equations or with `--search`, checks it on the extracted cell and prints one line a case |
 | `crossings` | Least open-end loop gain at each crossing of `signoff/corners/crossings.toml`, figures only |
 | `startup` | One run of the start-up testbench, called by signoff. A core that has not started prints no `t_start_ns`. `--reference-scale` scales the reference and `--no-early-end` runs to the window end, for characterisation |
+| `summary` | Corner table of a signoff run, from its `spec/values.csv` and the limits file |
 | `tune-figures` | Figures of one run of the tune testbench, called by signoff |
 
 CI runs `.ci/run`. The script requires Magic, Netgen, xschem, ngspice, KLayout, signoff and the kit on the machine and stops when one is missing. It installs make, git, patch and util-linux (for `setarch`) with apt and the Python packages with `make deps`, and then calls `make test`.
@@ -102,6 +105,7 @@ The table below gives the core-seconds of each kind of run in the whole `signoff
 | `quarter_width_pair` fault, `startup` at 21 points, each ended early | 21 | 1225 | 36 to 97 |
 | Fault builds, drc, lvs and pex | 6 | about 45 | 1 to 12 |
 | `deleted_shield_bar_row` fault, core layout and line check, timed alone on the working tree before commit | 1 | 18 | 18 |
+| `corner_summary_swap` fault, the summary's tests on a patched copy, timed alone on the working tree before commit | 1 | 11 | 11 |
 
 On a fresh clone with an empty HOME and nothing beside it, `.ci/run` of commit b5a2764 (the 15-cell design) took 15 min 32 s, of which the faults took 532 s. The table above is that of the design before it. At commit fe0e6e0 the same run took 40 min, because one start-up run of the quarter-pair fault stalled until signoff's time-out. Earlier, `.ci/run` took 19 min 51 s at commit 160bccf, when every start-up run of the quarter-pair fault reached the 21 ns window end, and 16 min 41 s at commit 2809ce9, where those runs end early (faults 552 s against 840 to 878 s). Both were on 8 cores. No run was made on 2 cores, where the 66 min of CPU of the later run gives about 35 minutes.
 
@@ -144,6 +148,6 @@ Netlists, GDS and extracted views are build products and are never committed. Th
 | `specs/` | Specification files |
 | `designs/` | Sized design files, one for each specification |
 | `tests/` | pytest tests, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | Design review and design notes, with the notes of single runs in `doc/notes/` |
+| `doc/` | Design review and design notes, the corner table of a signoff run written by `make summary` (`doc/corner_summary.rst`), and the notes of single runs in `doc/notes/` |
 | `views/` | Committed views (the varactor table) |
 | `mk/` | Makefile fragments for rendering, netlists, layouts, the varactor table and the bench runs |
