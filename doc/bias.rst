@@ -1,0 +1,108 @@
+Bias cell
+=========
+
+1 Design
+--------
+
+``bmr_bias`` sets the tail of the core. Its NMOS output sinks the 2 uA reference out of the core's ``ibias`` pin, which the core's PMOS diode sources from the core's own ``vdd``, and the core's two-stage mirror raises it to the tail. The cell is a temperature-flat beta multiplier in rppd, ``sg13_lv_nmos`` and ``sg13_lv_pmos``. A cascoded weak-inversion loop (K = 8, R1 = 66.5 kohm) gives a PTAT current of about 0.93 uA a branch. A follower holds the gate-source voltage of a diode across a second rppd resistor (R2 = 243.7 kohm) and gives a CTAT current of about 0.72 uA. Both are summed in one NMOS mirror, which sinks twice the sum out of ``iout``. About 41 % of the output is CTAT, which cancels the PTAT slope near 27 C. A start-up circuit holds an injector on while the supply ramps and turns it off once the loop conducts.
+
+The table below gives the pins.
+
+.. list-table:: Pins of ``bmr_bias``
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``vdd``
+     - supply
+     - cell supply, 1.08 to 1.32 V
+   * - ``vss``
+     - supply
+     - ground and substrate
+   * - ``iout``
+     - current in
+     - sinks the reference out of the core's ``ibias``
+
+The cell is not drawn yet, and no bias testbench runs in signoff. Every figure below is at schematic level.
+
+2 The core's window
+-------------------
+
+The reference must keep the core inside two binding rows. At the slow corners and the low supply the core must start within 20 ns, which sets the least reference. At ff, 85 C and the high supply the core current must stay within 3 mA, which sets the greatest. Both ends were measured on the extracted client core with an ideal reference scaled from its nominal 2 uA, with the netlist and corner headers of the work tree's last whole signoff run (client design of commit 4830ba3). The start-up runs are ``imptune startup --reference-scale F --no-early-end``, bisected between 0.6 and 1.0 to a step of 0.0125. The current runs are the signed-off tune deck of ff, 85 C with its reference and supply changed. The driving scripts were not committed.
+
+The table below gives the ends of the window.
+
+.. list-table:: Reference window of the client core
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Factor
+     - Runs either side
+   * - Start within 20 ns
+     - ss, -40 C, 1.08 V
+     - 0.800 least
+     - 16.71 ns (0.615 Vpp settled) at 0.800, not started at 0.7875 (settled at 0.598 Vpp)
+   * - Start within 20 ns
+     - ss, 85 C, 1.08 V
+     - 0.650 least
+     - 18.70 ns at 0.650, not started at 0.6375
+   * - Core current within 3 mA
+     - ff, 85 C, 1.2 V
+     - 1.596 greatest
+     - 2.872 mA at 1.5, 3.005 mA at 1.6
+   * - Core current within 3 mA
+     - ff, 85 C, 1.32 V
+     - 1.395 greatest
+     - 2.780 mA at 1.25, 3.007 mA at 1.4
+
+The window is 0.800 to 1.395 of the nominal reference, so the cell's greatest output over its least, over every corner, supply and resistor corner, must stay under 1.74. The cold floor is set by the 0.6 Vpp swing that counts as started, not by the 20 ns: the runs below 0.800 had grown past 0.54 Vpp by 17 to 19 ns but settled under 0.6 Vpp. Note that the planned bias spread of the specification file (0.74 to 1.26) reaches below this floor.
+
+3 Forms compared
+----------------
+
+Three beta multipliers were drawn at schematic level and sized for 2 uA at tt, 27 C and 1.2 V, each with the core's PMOS diode as its load. Each was run at the seven corners of the specification at 1.08, 1.2 and 1.32 V with rppd typical, and at the two crossings that hurt a resistor-set current: the highest rppd (res_wcs) with ss at -40 C and 1.08 V, and the lowest (res_bcs) with ff at 85 C and 1.32 V. Mismatch took 30 samples at tt, 27 C, 1.2 V with the kit's mismatch libraries, one ngspice run a sample seeded by ``setseed``. These schematic-level runs were made with decks and a runner that were not committed.
+
+The table below gives the three forms.
+
+.. list-table:: Beta-multiplier forms over 23 points
+   :header-rows: 1
+
+   * - Figure
+     - Weak inversion
+     - Strong inversion
+     - Temperature-flat
+   * - Output at tt, 27 C, 1.2 V (uA)
+     - 1.999
+     - 2.006
+     - 2.001
+   * - Least and greatest output (uA)
+     - 1.347 and 2.731
+     - 1.151 and 3.288
+     - 1.810 and 2.176
+   * - Spread ratio
+     - 2.03
+     - 2.86
+     - 1.20
+   * - Own supply current (uA)
+     - 2.71 to 5.33
+     - 2.49 to 6.72
+     - 3.50 to 4.54
+   * - Output change from 1.08 to 1.32 V at tt, 27 C
+     - 2.4 %
+     - 4.3 %
+     - 1.4 %
+   * - Mismatch, 3 sigma of 30 samples
+     - 14.4 %
+     - 18.1 %
+     - 6.5 %
+
+The temperature-flat form is chosen. Its ratio of 1.20 leaves the window's 1.74 with margin, where the weak-inversion loop follows absolute temperature times the rppd tolerance (2.03) and the strong-inversion loop the mobility and the square of that tolerance (2.86), both over the window. Its extremes are ss at 85 C (1.087 of nominal) and ff at 85 C (0.905), and the two resistor crossings fall inside them, because a slow corner raises the CTAT part while a high rppd lowers both parts. The output at ss, -40 C, 1.08 V, which sets the core's floor, is 2.078 uA, and at ff, 85 C, 1.32 V, which sets its ceiling, 1.847 uA. Its remaining spread comes from the threshold of the CTAT diode.
+
+4 Start-up
+----------
+
+The start-up circuit of the chosen form draws at most 2.2 nA once the cell runs (ff, 85 C, 1.32 V), 0.2 % of that corner's 1.06 uA branch. Power-up transients from the zero-current state, with all nodes at 0 V, start the cell at every corner and supply with a 1 ns and with a 10 us ramp (46 of 46 runs). With the injector removed the loop stays at zero current at -40 C, and at 27 and 85 C it comes up only on leakage after 0.76 to 7.6 us.
+
+The first cut is too slow for the core. After a 1 ns ramp its output stays within 10 % of its settled value only from 99 to 293 ns, because about 1 uA charges the large gates of the summing and output mirror, where the core's tail must settle within 8 ns of the ramp (second review of the plan, S4). The cell is being re-sized for that before it is drawn, and the bias testbench's ``t_bias_ns`` with its 8 ns goal will hold it.

@@ -1,0 +1,79 @@
+# ---------------------------------------------------------------------------
+#  test_bias.py : power-up time and tail current of the bias path
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from imptune import bias
+
+TAU = 2e-9
+
+
+def rise(time, delay=1e-9, tau=TAU, settled=1.5e-3):
+    return np.where(time < delay, 0.0, settled * (1 - np.exp(-(time - delay) / tau)))
+
+
+def test_settle_time_of_a_known_rise():
+    # 90 % of a first-order rise at delay + tau ln 10
+    time = np.linspace(0, 20e-9, 4001)
+    found, reached = bias.settle_time(time, rise(time), 1.5e-3, 1e-12)
+    assert reached
+    assert found == pytest.approx(1e-9 + TAU * np.log(10), rel=1e-3)
+
+
+def test_ripple_at_twice_the_carrier_is_averaged():
+    time = np.linspace(0, 20e-9, 40001)
+    ripple = 0.3e-3 * np.sin(2 * np.pi * 48e9 * time)
+    period = 1 / 48e9
+    found, reached = bias.settle_time(time, rise(time) + ripple, 1.5e-3, 4 * period)
+    assert reached
+
+    # the window lags the rise by half its width
+    assert found == pytest.approx(1e-9 + TAU * np.log(10) + 2 * period, rel=0.01)
+
+
+def test_never_reached_gives_the_window_end():
+    time = np.linspace(0, 10e-9, 1001)
+    found, reached = bias.settle_time(time, rise(time, settled=1.2e-3), 1.5e-3, 1e-12)
+    assert not reached
+    assert found == 10e-9
+
+
+@pytest.mark.parametrize("fraction, later", [(0.89, False), (0.91, True)])
+def test_just_either_side_of_ninety_percent(fraction, later):
+    # a current that holds at exactly fraction of settled from 2 ns
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where(time < 2e-9, 0.0, fraction * 1.5e-3)
+    found, reached = bias.settle_time(time, current, 1.5e-3, 1e-12)
+    assert reached is later
+
+
+@pytest.mark.parametrize("settled", [0.0, -1e-3, float("nan")])
+def test_garbled_settled_current_fails(settled):
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(bias.BiasError, match="settled current"):
+        bias.settle_time(time, rise(time), settled, 1e-12)
+
+
+@pytest.mark.parametrize("time, values, message", [
+    ([0, 1, 1, 2], [0, 1, 2, 3], "rise strictly"),
+    ([0, 1, 2], [0, float("nan"), 1], "not finite"),
+    ([0, 1], [0, 1], "3 samples"),
+    ([0, 1, 2], [0, 1], "matching"),
+])
+def test_garbled_waveform_fails(time, values, message):
+    with pytest.raises(bias.BiasError, match=message):
+        bias.settle_time(np.array(time, dtype=float), np.array(values, dtype=float), 1.0, 0.1)
+
+
+def test_window_average_of_a_step_by_hand():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 0.0, 1.0, 1.0, 1.0])
+    # over the last 2 s: (0.5 + 1) / 2 at t = 3, 1 at t = 4
+    assert list(bias.window_average(time, values, 2.0)[3:]) == pytest.approx([0.75, 1.0])
+
+
+def test_tail_by_hand_from_the_mirror_ratios():
+    mirror = {"pmos_input_fingers": 2, "pmos_output_fingers": 60, "nmos_input_fingers": 2,
+              "nmos_tail_fingers": 48}
+    assert bias.tail_by_hand(2.0, mirror) == pytest.approx(1.44)
