@@ -7,7 +7,7 @@ import sys
 from . import design as design_file
 from . import line as line_model
 from . import loaded as loaded_line
-from . import cases, crossings, loss, mirror, model_line, openend, preview, reduce, render, search, size, startup, summary, tune, varactor
+from . import bias, cases, crossings, loss, mirror, model_line, openend, preview, reduce, render, search, size, startup, summary, tune, varactor
 from .errors import ImptuneError
 
 SUCCESS = 0
@@ -127,6 +127,10 @@ def parser():
     loss_parser = commands.add_parser("loss", help="open-end loss of the extracted cell and the model, by part")
     loss.add_arguments(loss_parser)
     loss_parser.set_defaults(handler=loss.command)
+
+    bias_parser = commands.add_parser("bias", help="one run of the bias testbench")
+    bias.add_arguments(bias_parser)
+    bias_parser.set_defaults(handler=bias.command)
 
     summary_parser = commands.add_parser("summary", help="corner table of a signoff run for the datasheet")
     summary.add_arguments(summary_parser)

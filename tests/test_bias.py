@@ -77,3 +77,87 @@ def test_tail_by_hand_from_the_mirror_ratios():
     mirror = {"pmos_input_fingers": 2, "pmos_output_fingers": 60, "nmos_input_fingers": 2,
               "nmos_tail_fingers": 48}
     assert bias.tail_by_hand(2.0, mirror) == pytest.approx(1.44)
+
+
+# ---------------------------------------------------------------------------
+#  Testbench on stand-in cells
+# ---------------------------------------------------------------------------
+from pathlib import Path
+
+from imptune import cli, model_line
+
+ROOT  = Path(__file__).resolve().parent.parent
+LO24  = ROOT / "designs" / "lo24.toml"
+CELLS = 13
+LAG_NS = 2.0
+
+
+def stand_ins(tmp_path, lag_ns=LAG_NS):
+    """Header, and a netlist of a 2 uA cell and a core whose tail follows ibias through a lag."""
+    taps = model_line.taps(CELLS)
+    header = tmp_path / "header.spice"
+    header.write_text(f".temp 27\n.include {tmp_path / 'line.spice'}\n")
+    (tmp_path / "line.spice").write_text("\n".join(
+        [f".subckt cps_line {' '.join(model_line.pins(CELLS))}"]
+        + [f"r{tap} {tap} vdd 1" for tap in taps] + [".ends cps_line", ""]))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join([
+        ".subckt bmr_bias vdd vss iout",
+        "iref iout vss dc 2u pwl(0 0 1n 2u)",
+        "rcell vdd vss 300k",
+        ".ends bmr_bias",
+        f".subckt swvco_active vdd vss vctrl ibias {' '.join(taps)}",
+        "rdiode ibias vdd 100k",
+        "ecopy lag0 vss vdd ibias 1",
+        "rlag lag0 lag 1k",
+        f"clag lag vss {lag_ns}p",
+        "gtaila la0 vss lag vss 3.6m",
+        "gtailb lb0 vss lag vss 3.6m",
+        ".ends swvco_active",
+        ""]))
+    return header, netlist
+
+
+def test_bench_on_stand_ins_by_hand(tmp_path):
+    header, netlist = stand_ins(tmp_path)
+    values, (t_bias, reached) = bias.run(LO24, tmp_path / "run", header, netlist, 1.2)
+
+    # 1.2 V over 300 kohm, and 0.2 V across the diode times 3.6 mS a side
+    assert values["ibias_ua"] == pytest.approx(4.0, rel=1e-3)
+    assert values["itail_ma"] == pytest.approx(1.44, rel=1e-3)
+
+    # a 1 ns ramp through a 2 ns lag reaches 90 % at 5.126 ns, and the
+    # 0.2 ns window adds about half its width
+    assert reached
+    assert t_bias == pytest.approx(5.126 + 0.1, abs=0.05)
+
+
+def test_bench_command_prints_the_figures(tmp_path, capsys):
+    header, netlist = stand_ins(tmp_path)
+    assert cli.main(["bias", "--folder", str(tmp_path / "run"), "--header", str(header),
+                     "--netlist", str(netlist), "--vdd", "1.2"]) == 0
+    out = capsys.readouterr().out
+    assert "ibias_ua = 4" in out and "itail_ma = 1.44" in out and "t_bias_ns = 5.2" in out
+
+
+def test_tail_that_is_not_up_gives_the_window_end(tmp_path, capsys):
+    # a 20 ns lag cannot reach 90 % by 15 ns
+    header, netlist = stand_ins(tmp_path, lag_ns=20.0)
+    assert cli.main(["bias", "--folder", str(tmp_path / "run"), "--header", str(header),
+                     "--netlist", str(netlist), "--vdd", "1.2"]) == 0
+    out = capsys.readouterr().out
+    assert "t_bias_ns = 15" in out
+    assert "did not reach 90 %" in out
+
+
+def test_mismatch_header_is_told_by_its_libraries():
+    assert bias.mismatch_run(".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.temp 27\n")
+    assert not bias.mismatch_run(".lib /kit/cornerMOSlv.lib mos_tt\n* mos_tt_mismatch in a comment\n")
+
+
+def test_missing_inputs_fail(tmp_path):
+    header, netlist = stand_ins(tmp_path)
+    with pytest.raises(bias.BiasError, match="no netlist file"):
+        bias.run(LO24, tmp_path / "run", header, tmp_path / "none.spice", 1.2)
+    assert cli.main(["bias", "--folder", str(tmp_path / "run"), "--header", str(header),
+                     "--netlist", str(netlist), "--vdd", ""]) == cli.FAILURE
