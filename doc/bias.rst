@@ -106,3 +106,6 @@ The temperature-flat form is chosen. Its ratio of 1.20 leaves the window's 1.74 
 The start-up circuit of the chosen form draws at most 2.2 nA once the cell runs (ff, 85 C, 1.32 V), 0.2 % of that corner's 1.06 uA branch. Power-up transients from the zero-current state, with all nodes at 0 V, start the cell at every corner and supply with a 1 ns and with a 10 us ramp (46 of 46 runs). With the injector removed the loop stays at zero current at -40 C, and at 27 and 85 C it comes up only on leakage after 0.76 to 7.6 us.
 
 The first cut is too slow for the core. After a 1 ns ramp its output stays within 10 % of its settled value only from 99 to 293 ns, because about 1 uA charges the large gates of the summing and output mirror, where the core's tail must settle within 8 ns of the ramp (second review of the plan, S4). The cell is being re-sized for that before it is drawn, and the bias testbench's ``t_bias_ns`` with its 8 ns goal will hold it.
+
+The bias testbench (``imptune bias``, ``benches/bias/bias.sp.j2``) puts the cell on the extracted core with the model line, reads the tail as the current through the line's far-end short, and times the tail from a 1 ns ramp out of the zero-current state. Run once outside signoff on the schematic-level first cut with the extracted client core at tt, 27 C, 1.2 V, it gave 4.040 uA of cell current and a tail of 1.696 mA, and the tail had not reached 90 % of that by the 15 ns window end. The same core on an ideal 2 uA gives a tail of 1.695 mA, 1.18 times the 1.44 mA of the drawn mirror ratios, because the short output devices run at a higher drain voltage than their diodes (``tests/test_bias.py``).
+

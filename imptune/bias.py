@@ -99,14 +99,15 @@ def deck(design, header, netlist, vdd, power_up):
         taps=model_line.taps(design["line"]["cells"]), power_up=power_up)
 
 
-def run(design_path, folder, header, netlist, vdd):
-    """Operating point, and the power-up unless the header is a mismatch sample's."""
+def run(design_path, folder, header, netlist, vdd, power_up=None):
+    """Operating point, and the power-up unless the header is a mismatch sample's or power_up is False."""
     design = design_file.load(design_path)
     folder = Path(folder)
     for path, what in ((header, "header"), (netlist, "netlist")):
         if not Path(path).is_file():
             raise BiasError(f"no {what} file {path}")
-    power_up = not mismatch_run(Path(header).read_text())
+    if power_up is None:
+        power_up = not mismatch_run(Path(header).read_text())
     text = deck(design, Path(header).resolve(), Path(netlist).resolve(), vdd, power_up)
     values = spice.measures(spice.run(folder, "bias.sp", text), "ibias_ua", "itail_ma")
     if not power_up:

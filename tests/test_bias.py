@@ -161,3 +161,31 @@ def test_missing_inputs_fail(tmp_path):
         bias.run(LO24, tmp_path / "run", header, tmp_path / "none.spice", 1.2)
     assert cli.main(["bias", "--folder", str(tmp_path / "run"), "--header", str(header),
                      "--netlist", str(netlist), "--vdd", ""]) == cli.FAILURE
+
+
+# ---------------------------------------------------------------------------
+#  Tail of the extracted core against the mirror ratios
+# ---------------------------------------------------------------------------
+REDUCED = ROOT / "build" / "reduced" / "swvco_active.spice"
+LINE    = ROOT / "build" / "line" / "cps_line.spice"
+
+
+def test_tail_of_the_extracted_core_by_hand(tmp_path, monkeypatch):
+    for path in (REDUCED, LINE):
+        assert path.is_file(), f"no {path}: run make views first"
+    kit = Path(__import__("os").environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join([
+        f".lib {kit / 'cornerMOSlv.lib'} mos_tt", f".lib {kit / 'cornerCAP.lib'} cap_typ",
+        f".lib {kit / 'cornerRES.lib'} res_typ", ".temp 27", f".include {LINE}", ""]))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(REDUCED.read_text() + "\n.subckt bmr_bias vdd vss iout\niref iout vss dc 2u\n"
+                       "rcell vdd vss 300k\n.ends bmr_bias\n")
+    values, power_up = bias.run(LO24, tmp_path / "run", header, netlist, 1.2, power_up=False)
+    design = __import__("tomllib").loads(LO24.read_text())
+
+    # 2 uA times 60/2 times 48/2 gives 1.44 mA; the short output devices
+    # run at a higher drain voltage than their diodes and carry more
+    hand = bias.tail_by_hand(design["mirror"]["reference_ua"], design["mirror"])
+    assert power_up is None
+    assert 1.0 < values["itail_ma"] / hand < 1.3
