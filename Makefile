@@ -2,6 +2,7 @@
 #  Makefile : build, test and sign-off of the LO core
 # ---------------------------------------------------------------------------
 DESIGN ?= designs/lo24.toml
+BIAS   ?= designs/bmr_bias.toml
 BUILD  ?= build
 PYTHON ?= python3
 
@@ -16,7 +17,7 @@ SHELL       := bash
 .PHONY: all deps views test size size-random size-cases search-cases predict-cases crossings metal-corners metal-slow metal-fast summary clean lock
 
 # shared names
-CELLS      := swvco_active swvco_core
+CELLS      := swvco_active swvco_core bmr_bias
 IMPTUNE    := $(PYTHON) -m imptune.cli
 DEPS_STAMP := build/.deps
 

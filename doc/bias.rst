@@ -24,7 +24,7 @@ The table below gives the pins.
      - current in
      - sinks the reference out of the core's ``ibias``
 
-The cell is not drawn yet, and no bias testbench runs in signoff. Every figure below is at schematic level.
+The cell is drawn by Magic from ``templates/layout/bmr_bias.tcl.j2`` as a strip of 228.6 x 17 um, with every size taken from ``designs/bmr_bias.toml``, and it is a cell of the signoff run, clean in DRC, LVS and extraction. Its rppd stripes lie 0.18 um apart, the kit model's default, which the kit's DRC deck accepts and Magic's own rule set flags as rppd to unrelated poly under 0.4 um. The figures of sections 2 and 3 are at schematic level, and section 5 gives the testbench on the extracted cell.
 
 2 The core's window
 -------------------
@@ -107,5 +107,47 @@ The start-up circuit of the chosen form draws at most 2.2 nA once the cell runs 
 
 The first cut is too slow for the core. After a 1 ns ramp its output stays within 10 % of its settled value only from 99 to 293 ns, because about 1 uA charges the large gates of the summing and output mirror, where the core's tail must settle within 8 ns of the ramp (second review of the plan, S4). The cell is being re-sized for that before it is drawn, and the bias testbench's ``t_bias_ns`` with its 8 ns goal will hold it.
 
-The bias testbench (``imptune bias``, ``benches/bias/bias.sp.j2``) puts the cell on the extracted core with the model line, reads the tail as the current through the line's far-end short, and times the tail from a 1 ns ramp out of the zero-current state. Run once outside signoff on the schematic-level first cut with the extracted client core at tt, 27 C, 1.2 V, it gave 4.040 uA of cell current and a tail of 1.696 mA, and the tail had not reached 90 % of that by the 15 ns window end. The same core on an ideal 2 uA gives a tail of 1.695 mA, 1.18 times the 1.44 mA of the drawn mirror ratios, because the short output devices run at a higher drain voltage than their diodes (``tests/test_bias.py``).
+5 Bias testbench
+----------------
 
+The bias testbench (``imptune bias``, ``benches/bias/bias.sp.j2``) puts the extracted cell on the extracted core with the model line. It prints the cell's own supply current (``ibias_ua``), the tail (``itail_ma``), read as the current through the line's far-end short, which carries every DC path from the pair's drains, and the power-up time of the tail (``t_bias_ns``), from which the tail averaged over 0.2 ns stays at 90 % of its operating point after a 1 ns ramp from the zero-current state. A tail that does not get there prints the 12 ns end of the window. A mismatch sample runs the operating point alone. The same core on an ideal 2 uA gives a tail of 1.695 mA, 1.18 times the 1.44 mA of the drawn mirror ratios, because the short output devices run at a higher drain voltage than their diodes (``tests/test_bias.py``).
+
+The table below gives a spec run of the working tree (``signoff run signoff/swvco.toml --only spec`` with the cell and the testbench as committed beside this section, but a 15 ns window). The last column was read from each run's waveform with the testbench's own 0.2 ns average.
+
+.. list-table:: Bias testbench on the extracted cell and core
+   :header-rows: 1
+
+   * - Corner
+     - Cell current (uA)
+     - Tail (mA)
+     - Tail at 15 ns, of its operating point
+   * - tt, 27 C
+     - 4.040
+     - 1.696
+     - 26 %
+   * - tt, -40 C
+     - 3.718
+     - 1.574
+     - 21 %
+   * - tt, 85 C
+     - 4.272
+     - 1.787
+     - 31 %
+   * - ss, -40 C
+     - 3.908
+     - 1.443
+     - 15 %
+   * - ss, 85 C
+     - 4.491
+     - 1.671
+     - 26 %
+   * - ff, -40 C
+     - 3.529
+     - 1.705
+     - 26 %
+   * - ff, 85 C
+     - 3.977
+     - 1.871
+     - 37 %
+
+The 30 mismatch samples at tt gave tails of 1.445 to 2.038 mA, within the 3 mA of ``core_current_mismatch``, and a sigma of 9.05 % of the mean, over the 5 % of the ``tail_spread`` stretch row. The cell's own output spreads 6.5 % at 3 sigma, so the rest is the core's two-stage tail mirror. The power-up of the first cut is far from the 8 ns that the tail needs. The first version of the measurement took the first time the tail passed 90 %, which the charging current of the ramp met near 1 ns, and it now takes the last rise through that level.

@@ -663,3 +663,43 @@ The line check, the model line from measured geometry, the corner summary and th
      - ``tests/test_summary.py``, ``tests/test_summary_run.py`` and the ``corner_summary_swap`` fault
      - Covered
 
+13 Bias cell
+------------
+
+The core's window of reference currents and the comparison of three beta multipliers chose the temperature-flat form (*Bias cell*, sections 2 and 3). The table below gives what the bias work found.
+
+.. list-table:: Findings of the bias cell
+   :header-rows: 1
+   :widths: 7 26 8 24 25 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - B1
+     - The specification file budgets the reference from 0.74 to 1.26 of nominal, but the client core starts within 20 ns only from 0.800 at ss, -40 C, 1.08 V, where below it the swing settles under 0.6 Vpp.
+     - High
+     - The cell is chosen on the measured window (0.800 to 1.395, ratio 1.74). The temperature-flat form spreads 1.20 times and gives 1.039 of nominal at that corner.
+     - The window runs of *Bias cell*, section 2. The core on the drawn cell is held in every testbench by the next part of the bias work.
+     - Open, in ``imptune:bias:feeds_tail``
+   * - B2
+     - The first cut powers up in 99 to 293 ns after a 1 ns ramp, because about 1 uA charges the gates of its output mirror, where the tail must settle within 8 ns.
+     - High
+     - Re-size the summing and output mirror or precharge it from the start-up circuit, then bound ``t_bias_ns`` at 8 ns with a goal and plant the fault that removes the start-up device.
+     - The bias testbench, whose ``t_bias_ns`` reads the window end at every corner today
+     - Open, in ``imptune:bias:cell``
+   * - B3
+     - The tail spreads with sigma/mean 0.0905 over 30 mismatch samples at tt, over the 0.05 of the ``tail_spread`` stretch row, while the cell's own output spreads 2.2 % a sigma.
+     - Low (stretch row)
+     - None yet. The spread is the core's two-stage tail mirror, whose input devices are small.
+     - The ``tail_spread`` stretch row of every signoff run
+     - Open, in ``imptune:stretch:tail_spread``
+   * - B4
+     - The first power-up measure took the first time the averaged tail passed 90 %, which the charging current of the 1 ns ramp met near 1 ns at every corner.
+     - High
+     - The measure takes the last rise through 90 % and reads the window end where the tail ends below it.
+     - ``tests/test_bias.py`` (a charging spike before the rise, a dip after it)
+     - Fixed
+

@@ -41,25 +41,28 @@ def window_average(time, values, width):
 
 
 def settle_time(time, current, settled, width, fraction=FRACTION):
-    """First time at which the windowed current reaches fraction of settled.
+    """Time from which the windowed current stays at or above fraction of settled.
 
-    A run that never gets there gives its last time, so a bound on the
-    figure fails instead of passing on a missing value.
+    The charging current of the ramp can pass the level before the tail is
+    up, so the last rise through it counts, not the first. A run that ends
+    below it gives its last time, so a bound on the figure fails instead of
+    passing on a missing value.
     """
     if not math.isfinite(settled) or settled <= 0:
         raise BiasError(f"the settled current must be positive, not {settled!r}")
     average = window_average(time, current, width)
-    reached = np.nonzero(average >= fraction * settled)[0]
     time = np.asarray(time, dtype=float)
-    if len(reached) == 0:
-        return float(time[-1]), False
-    index = reached[0]
-    if index == 0:
+    level = fraction * settled
+    below = np.nonzero(average < level)[0]
+    if len(below) == 0:
         return float(time[0]), True
+    index = below[-1] + 1
+    if index == len(time):
+        return float(time[-1]), False
 
-    # interpolate between the samples either side of the crossing
+    # interpolate between the samples either side of the last rise
     low, high = average[index - 1], average[index]
-    share = (fraction * settled - low) / (high - low) if high != low else 1.0
+    share = (level - low) / (high - low)
     return float(time[index - 1] + share * (time[index] - time[index - 1])), True
 
 
@@ -76,7 +79,7 @@ def tail_by_hand(reference_ua, mirror):
 GENERATOR  = "imptune bias"
 DESIGN     = "designs/lo24.toml"
 RAMP_NS    = 1.0
-WINDOW_NS  = 15.0
+WINDOW_NS  = 12.0
 STEP_PS    = 2
 
 # About five periods of the carrier, which averages the ripple that the

@@ -4,6 +4,7 @@
 import argparse
 import sys
 
+from . import bias_cell
 from . import design as design_file
 from . import line as line_model
 from . import loaded as loaded_line
@@ -21,7 +22,7 @@ def check(args):
 
 
 def render_sources(args):
-    for path in render.render_all(args.design, args.out):
+    for path in render.render_all(args.design, args.out, args.bias):
         print(path)
     return True
 
@@ -55,6 +56,7 @@ def parser():
 
     render_parser = commands.add_parser("render", help="write the generated sources")
     render_parser.add_argument("design")
+    render_parser.add_argument("--bias", default=str(bias_cell.DEFAULT), help="device sizes of the bias cell")
     render_parser.add_argument("--out", default="build")
     render_parser.set_defaults(handler=render_sources)
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import jinja2
 
+from . import bias_cell
 from . import design as design_file
 from .errors import ImptuneError
 
@@ -47,16 +48,18 @@ def deck(name, **values):
     return template(f"benches/{name}", **values)
 
 
-def render_all(design_path, out_dir):
+def render_all(design_path, out_dir, bias_path=bias_cell.DEFAULT):
     """Every template under templates/, keeping the folders."""
     design = design_file.load(design_path)
+    bias = bias_cell.load(bias_path)
     out_dir = Path(out_dir)
     texts = {}
     for source in sorted(TEMPLATES.rglob("*.j2")):
         relative = source.relative_to(TEMPLATES)
         texts[out_dir / relative.with_suffix("")] = template(
             f"templates/{relative.as_posix()}",
-            design=design, design_path=str(design_path), generator=GENERATOR)
+            design=design, design_path=str(design_path),
+            bias=bias, bias_path=str(bias_path), generator=GENERATOR)
 
     for path, text in texts.items():
         path.parent.mkdir(parents=True, exist_ok=True)

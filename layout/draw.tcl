@@ -18,6 +18,16 @@ namespace eval draw {
     variable poly_below_activ     0.18
     variable nwell_beyond_activ   0.31
     variable finger_extra         0.38
+
+    # rppd snake of Magic's generator: stripe space, resistor past each
+    # stripe end, and contact centre to the end of the poly and to the resistor
+    variable rppd_space      0.18
+    variable rppd_clearance  0.20
+    variable rppd_head       0.15
+    variable rppd_reach      0.28
+
+    # EXTBlock rectangles of each cell, written as its mask hints
+    variable extblock [dict create]
 }
 
 proc draw::snap {value} {
@@ -258,4 +268,103 @@ proc draw::cmim {name side x y} {
     magic::gencell sg13g2::cap_cmim $name w $side l $side
     select clear
     return $half
+}
+
+# ---------------------------------------------------------------------------
+#  Poly resistor
+# ---------------------------------------------------------------------------
+
+# Generator stripe length for a kit rppd of stripe length l and b bends.
+# Magic extracts the centre line of the generator's snake, nx stripes of
+# length L with b spaces s and 0.2 um of resistor past each end, so
+# nx L + b s + 0.4 um, and signoff reads it as the kit's (b + 1) l + b (2 w + s).
+# The length returned makes the two equal.
+proc draw::rppd_stripe {w l bends} {
+    variable rppd_clearance
+    set stripe [expr {$l + (2.0 * $w * $bends - 2.0 * $rppd_clearance) / ($bends + 1)}]
+    return [format %.2f $stripe]
+}
+
+# Kit rppd snake with its lower left corner at x0 y0, stripes upright or
+# lying (turned a quarter clockwise, first stripe on top). The stripes keep
+# the kit's default space (ps), so the schematic needs no ps of its own.
+# Magic's own rules ask 0.4 um from a stripe to the head of the next one,
+# which the kit's deck does not, so Magic counts DRC errors at the heads.
+proc draw::rppd {name w l bends x0 y0 args} {
+    variable rppd_space
+    variable rppd_clearance
+    variable rppd_head
+    variable rppd_reach
+    variable extblock
+
+    set options [dict merge {lying 0} $args]
+    if {![string is integer -strict $bends] || $bends < 1} {
+        error "rppd $name has $bends bends, but the snake takes one or more"
+    }
+    set stripes [expr {$bends + 1}]
+    set stripe [rppd_stripe $w $l $bends]
+    set pitch [expr {$w + $rppd_space}]
+    set parent [cellname list self]
+
+    # Generated device, upright at x0 y0. A second device of equal size gets
+    # no instance of its own from gencell, so the instance name is passed as
+    # a parameter, which gives each device a generated cell of its own.
+    box values [snap $x0]um [snap $y0]um [snap $x0]um [snap $y0]um
+    magic::gencell sg13g2::rppd $name w $w l $stripe nx $stripes snake 1 \
+        guard 0 bar 0 vias 0 res_spacing $rppd_space instance $name
+    select cell $name
+    set cell [instance list celldef]
+    lassign [box values] left bottom right top
+    set across [expr {$right - $left}]
+    set along [expr {$top - $bottom}]
+    set lying [dict get $options lying]
+    if {$lying} {
+        delete
+        getcell $cell 90 child ll parent [snap $x0]um [snap [expr {$y0 + $across}]]um
+        identify $name
+    }
+    select clear
+
+    # (u, v) in the upright cell, u across the stripes and v along them
+    set place [list apply {{x0 y0 across lying u v} {
+        if {$lying} {
+            return [list [expr {$x0 + $v}] [expr {$y0 + $across - $u}]]
+        }
+        return [list [expr {$x0 + $u}] [expr {$y0 + $v}]]
+    }} $x0 $y0 $across $lying]
+
+    # contact centres, the last one at the top for an odd stripe count
+    set first_u [expr {$w / 2.0}]
+    set last_u [expr {$first_u + $bends * $pitch}]
+    set last_v [expr {$stripes % 2 ? $along - $rppd_head : $rppd_head}]
+    set first [{*}$place $first_u $rppd_head]
+    set last [{*}$place $last_u $last_v]
+
+    # The generator leaves the poly between the resistor and the last
+    # contact out, so the poly is painted into the generated cell. Painted
+    # in this cell instead, it would leave Magic's SalBlock over that contact.
+    set sign [expr {$stripes % 2 ? -1 : 1}]
+    set far_v [expr {$last_v + $sign * $rppd_reach}]
+    lassign [{*}$place [expr {$last_u - $w / 2.0}] $last_v] x1 y1
+    lassign [{*}$place [expr {$last_u + $w / 2.0}] $far_v] x2 y2
+    select cell $name
+    edit
+    rect poly $x1 $y1 $x2 $y2
+    select top cell
+    edit
+    select clear
+
+    # Magic's GDS has no EXTBlock over the resistor, so it is written as a
+    # mask hint 0.18 um round the device (Rppd.d).
+    lassign [{*}$place -0.18 -0.18] x1 y1
+    lassign [{*}$place [expr {$across + 0.18}] [expr {$along + 0.18}]] x2 y2
+    dict lappend extblock $parent [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+                                  [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    property MASKHINTS_EXTBLOCK [dict get $extblock $parent]
+
+    set width [expr {$lying ? $along : $across}]
+    set height [expr {$lying ? $across : $along}]
+    return [dict create x1 $x0 y1 $y0 x2 [expr {$x0 + $width}] y2 [expr {$y0 + $height}] \
+                first_x [lindex $first 0] first_y [lindex $first 1] \
+                last_x [lindex $last 0] last_y [lindex $last 1] stripe $stripe]
 }

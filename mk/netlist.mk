@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-#  netlist.mk : xschem LVS netlists of swvco_active and swvco_core
+#  netlist.mk : xschem LVS netlists of the core and bias cells
 # ---------------------------------------------------------------------------
 XSCHEM       ?= xschem
 XSCHEM_RC     = $(KIT)/libs.tech/xschem/xschemrc

@@ -4,6 +4,7 @@
 TEMPLATE_SOURCES := $(shell find templates -name '*.j2')
 RENDERED         := $(patsubst templates/%.j2,$(BUILD)/%,$(TEMPLATE_SOURCES))
 DESIGN_STAMP     := $(BUILD)/design.path
+BIAS_STAMP       := $(BUILD)/bias.path
 LINE_MODEL       := $(BUILD)/line/cps_line.spice
 LINE_GEOMETRY    := $(BUILD)/line/geometry.toml
 LINE_FROM_STAMP  := $(BUILD)/line/from
@@ -22,14 +23,18 @@ render: $(RENDERED)
 line: $(LINE_MODEL)
 design-check: ;
 
-# design path, rewritten only when DESIGN changes
+# design paths, each rewritten only when DESIGN or BIAS changes
 $(DESIGN_STAMP): design-check
 	@mkdir -p $(@D)
 	@echo '$(DESIGN)' | cmp -s - $@ || echo '$(DESIGN)' > $@
 
+$(BIAS_STAMP): design-check
+	@mkdir -p $(@D)
+	@echo '$(BIAS)' | cmp -s - $@ || echo '$(BIAS)' > $@
+
 # one run for every generated file
-$(RENDERED) &: $(DESIGN_STAMP) $(DESIGN) $(TEMPLATE_SOURCES) $(wildcard imptune/*.py) | $(DEPS_STAMP)
-	$(IMPTUNE) render $(DESIGN) --out $(BUILD)
+$(RENDERED) &: $(DESIGN_STAMP) $(DESIGN) $(BIAS_STAMP) $(BIAS) $(TEMPLATE_SOURCES) $(wildcard imptune/*.py) | $(DEPS_STAMP)
+	$(IMPTUNE) render $(DESIGN) --bias $(BIAS) --out $(BUILD)
 
 # Source of the model line, rewritten only when LINE_FROM changes. A line
 # built from the design is rebuilt when the folder next takes the measured

@@ -32,6 +32,24 @@ def test_ripple_at_twice_the_carrier_is_averaged():
     assert found == pytest.approx(1e-9 + TAU * np.log(10) + 2 * period, rel=0.01)
 
 
+def test_charging_spike_before_the_rise_is_not_the_settling():
+    # a spike of 2 mA during the ramp passes 90 % long before the tail is up
+    time = np.linspace(0, 20e-9, 4001)
+    spike = np.where(time < 1e-9, 2e-3, 0.0)
+    found, reached = bias.settle_time(time, rise(time, delay=3e-9) + spike, 1.5e-3, 1e-12)
+    assert reached
+    assert found == pytest.approx(3e-9 + TAU * np.log(10), rel=1e-3)
+
+
+def test_dip_after_reaching_ninety_percent_counts_from_the_recovery():
+    time = np.linspace(0, 20e-9, 2001)
+    current = np.where(time < 4e-9, 0.0, 1.5e-3)
+    current = np.where((time > 6e-9) & (time < 8e-9), 1.2e-3, current)
+    found, reached = bias.settle_time(time, current, 1.5e-3, 1e-12)
+    assert reached
+    assert found == pytest.approx(8e-9, abs=2e-11)
+
+
 def test_never_reached_gives_the_window_end():
     time = np.linspace(0, 10e-9, 1001)
     found, reached = bias.settle_time(time, rise(time, settled=1.2e-3), 1.5e-3, 1e-12)
@@ -141,12 +159,12 @@ def test_bench_command_prints_the_figures(tmp_path, capsys):
 
 
 def test_tail_that_is_not_up_gives_the_window_end(tmp_path, capsys):
-    # a 20 ns lag cannot reach 90 % by 15 ns
+    # a 20 ns lag cannot reach 90 % by 12 ns
     header, netlist = stand_ins(tmp_path, lag_ns=20.0)
     assert cli.main(["bias", "--folder", str(tmp_path / "run"), "--header", str(header),
                      "--netlist", str(netlist), "--vdd", "1.2"]) == 0
     out = capsys.readouterr().out
-    assert "t_bias_ns = 15" in out
+    assert "t_bias_ns = 12" in out
     assert "did not reach 90 %" in out
 
 

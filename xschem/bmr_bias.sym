@@ -1,0 +1,28 @@
+v {xschem version=3.4.7 file_version=1.2
+* ---------------------------------------------------------------------------
+*  bmr_bias.sym : symbol of the bias cell
+* ---------------------------------------------------------------------------
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+L 4 80 0 100 0 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+B 5 97.5 -2.5 102.5 2.5 {name=iout dir=inout}
+T {@symname} -50 -20 0 0 0.3 0.3 {}
+T {@name} 85 -80 0 0 0.2 0.2 {}
+T {vdd} 5 -55 0 0 0.2 0.2 {}
+T {vss} 5 35 0 0 0.2 0.2 {}
+T {iout} 75 -5 0 1 0.2 0.2 {}

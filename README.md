@@ -1,6 +1,6 @@
 # Imptune
 
-Imptune is a 24 GHz standing-wave LO core on the IHP SG13G2 open PDK, together with the sizing tool that is rerun whenever the specification changes. The resonator is a shorted coplanar stripline on TopMetal2, with TopMetal1 under it in the client design, loaded with inversion-mode varactors and driven by an NMOS cross-coupled pair at its open end. A microwatt bias cell will sit beside the core and is not built yet. The default design, `designs/lo24.toml`, is the result of the sizing tool's search (`make size`) on the extracted cell in the kit's RF device form for the client specification `specs/lo24.toml`.
+Imptune is a 24 GHz standing-wave LO core on the IHP SG13G2 open PDK, together with the sizing tool that is rerun whenever the specification changes. The resonator is a shorted coplanar stripline on TopMetal2, with TopMetal1 under it in the client design, loaded with inversion-mode varactors and driven by an NMOS cross-coupled pair at its open end. A microwatt bias cell, `bmr_bias`, is drawn beside it from its own sizes file `designs/bmr_bias.toml` and is checked with the core, but does not feed the core's tail in the testbenches yet. The default design, `designs/lo24.toml`, is the result of the sizing tool's search (`make size`) on the extracted cell in the kit's RF device form for the client specification `specs/lo24.toml`.
 
 Every view is built from one sized design file. `imptune render` turns it into the Magic Tcl and the xschem sizes, and xschem and Magic build the netlists and the GDS from these. The line check `layout/line_check.py` (KLayout's Python module) measures the line as drawn in the GDS of `swvco_core` and writes `build/line/geometry.toml`, and `imptune model-line` builds the model line from that measured geometry. `signoff extract` extracts `swvco_active`, and `imptune reduce` merges its parallel fingers into the netlist that signoff takes as the cell's extracted netlist. `signoff run` then checks the cells and runs the tune and start-up testbenches on that netlist with the model line.
 
@@ -16,7 +16,7 @@ A specification file (TOML) gives the band, tuning range, current budget, load p
 
 ## 1 Ports
 
-The core is split into the active cell, which LVS sees tap by tap, and the core cell, which adds the line, the far-end short and the shield bars. The table below gives their ports.
+The core is split into the active cell, which LVS sees tap by tap, and the core cell, which adds the line, the far-end short and the shield bars. The bias cell `bmr_bias` is a cell of its own. The table below gives the ports of all three.
 
 | Cell | Port | Direction | Function |
 |---|---|---|---|
@@ -29,6 +29,9 @@ The core is split into the active cell, which LVS sees tap by tap, and the core 
 | `swvco_core` | `vss` | supply | ground and substrate |
 | `swvco_core` | `vctrl` | input | tuning voltage |
 | `swvco_core` | `ibias` | current out | 2 uA drawn out of the core, as on `swvco_active` |
+| `bmr_bias` | `vdd` | supply | supply of the bias cell, 1.08 to 1.32 V |
+| `bmr_bias` | `vss` | supply | ground and substrate |
+| `bmr_bias` | `iout` | current in | sinks the reference out of the core's `ibias` |
 
 ## 2 Commands
 
@@ -59,7 +62,7 @@ The commands below are run from the top of the repository. `PDK_ROOT` must name 
 | `make clean` | Removes the build folder |
 | `make lock` | Copies the locked specification table from the shared lock folder beside the repository |
 
-`DESIGN` selects another sized design file (default `designs/lo24.toml`), `BUILD` another build folder (default `build`) and `SPEC` another specification (default `specs/lo24.toml`). `SEARCH_TRIALS` and `SEARCH_SEED` set the search, 40 trials with seed 24 by default, `CASE_TRIALS` the trials of each case of `make search-cases`, 8 by default, and `CASE_JOBS` the cases run at a time by both case targets, 3 by default.
+`DESIGN` selects another sized design file (default `designs/lo24.toml`), `BIAS` another sizes file of the bias cell (default `designs/bmr_bias.toml`), `BUILD` another build folder (default `build`) and `SPEC` another specification (default `specs/lo24.toml`). `SEARCH_TRIALS` and `SEARCH_SEED` set the search, 40 trials with seed 24 by default, `CASE_TRIALS` the trials of each case of `make search-cases`, 8 by default, and `CASE_JOBS` the cases run at a time by both case targets, 3 by default.
 
 A search keeps its study in Optuna's storage, by default the SQLite file `study.db` in its build folder (`build/search/lo24/study.db` for `make size`). Each trial is written there as it finishes, so a search that is stopped or crashes resumes when the same command is run again: finished trials are not repeated, and a trial that was running is drawn again. Every trial draws from a sampler seeded by the search's seed and the trial's place, so a resumed search gives the same design as an uninterrupted one. The study is named by the specification file, the equation result, the sampler and the seed, so a changed specification starts a new study in the same file. Removing `study.db` starts every study afresh.
 
@@ -70,7 +73,7 @@ The make targets call `python3 -m imptune.cli`, which is also installed as the `
 | Subcommand | Action |
 |---|---|
 | `check` | Reads and checks a design file |
-| `render` | Writes the generated sources |
+| `render` | Writes the generated sources of the core and, with `--bias`, of the bias cell |
 | `model-line` | Writes the model line from the measured geometry (`--geometry`) or, for a search trial that draws no core, from the design file (`--design`). Its header names the source |
 | `line` | Prints the closed-form line, the loaded line and the predicted tuning ends of a design |
 | `preview` | Tuning preview of a core on the model line |
@@ -84,6 +87,7 @@ The make targets call `python3 -m imptune.cli`, which is also installed as the `
 | `cases` | Sizes each specification given, by the equations or with `--search`, checks it on the extracted cell and prints one line a case |
 | `crossings` | Least open-end loop gain at each crossing of `signoff/corners/crossings.toml`, figures only |
 | `startup` | One run of the start-up testbench, called by signoff. A core that has not started prints no `t_start_ns`. `--reference-scale` scales the reference and `--no-early-end` runs to the window end, for characterisation |
+| `bias` | One run of the bias testbench, called by signoff: the bias cell's own supply current, the tail that it sets and the tail's power-up time from the zero-current state. A mismatch sample runs the operating point alone |
 | `summary` | Corner table of a signoff run, from its `spec/values.csv` and the limits file |
 | `tune-figures` | Figures of one run of the tune testbench, called by signoff |
 
@@ -104,6 +108,7 @@ The table below gives the core-seconds of each kind of run in the whole `signoff
 | `halved_varactor_fingers` fault, `tune` at 7 corners | 7 | 558 | 70 to 91 |
 | `quarter_width_pair` fault, `startup` at 21 points, each ended early | 21 | 1225 | 36 to 97 |
 | Fault builds, drc, lvs and pex | 6 | about 45 | 1 to 12 |
+| `bias`, 7 corners with a 15 ns power-up and 30 mismatch samples at the operating point alone, in a spec run of the working tree beside other simulations on all 8 cores | 37 | 4966 | 296 to 1057 a corner, 7 to 13 a sample |
 | `deleted_shield_bar_row` fault, core layout and line check, timed alone on the working tree before commit | 1 | 18 | 18 |
 | `corner_summary_swap` fault, the summary's tests on a patched copy, timed alone on the working tree before commit | 1 | 11 | 11 |
 
@@ -142,11 +147,11 @@ Netlists, GDS and extracted views are build products and are never committed. Th
 | `imptune/` | Python package: design and specification readers, renderer, line model, loaded line, varactor table, model line, ngspice runner, the measurement code of the benches, merged-finger netlist, sizing equations and search, and the command line |
 | `templates/` | Jinja2 templates of the Magic Tcl, the xschem sizes and the tune deck of signoff |
 | `benches/` | Jinja2 templates of the ngspice decks |
-| `xschem/` | Schematics and symbols of `swvco_active` and `swvco_core` |
+| `xschem/` | Schematics and symbols of `swvco_active`, `swvco_core` and `bmr_bias` |
 | `layout/` | Magic Tcl drawing procedures, the batch wrapper and the KLayout line check |
 | `signoff/` | Sign-off configuration, the locked specification table and the pending list |
 | `specs/` | Specification files |
-| `designs/` | Sized design files, one for each specification |
+| `designs/` | Sized design files, one for each specification, and the sizes of the bias cell |
 | `tests/` | pytest tests, with `cases/`, `fixtures/` and `faults/` |
 | `doc/` | Design review and design notes, the corner table of a signoff run written by `make summary` (`doc/corner_summary.rst`), and the notes of single runs in `doc/notes/` |
 | `views/` | Committed views (the varactor table) |
