@@ -107,6 +107,35 @@ The start-up circuit of the chosen form draws at most 2.2 nA once the cell runs 
 
 The first cut is too slow for the core. After a 1 ns ramp its output stays within 10 % of its settled value only from 99 to 293 ns, because about 1 uA charges the large gates of the summing and output mirror, where the core's tail must settle within 8 ns of the ramp (second review of the plan, S4). The cell is being re-sized for that before it is drawn, and the bias testbench's ``t_bias_ns`` with its 8 ns goal will hold it.
 
+A second cut was tried at schematic level and not drawn. It drops the summing mirror and takes the output straight off the loop: a degenerated copy of the loop's wide device gives the PTAT part, and a follower that holds two gate-source voltages across a resistor over its own n-well gives the CTAT part (about 75 %). The loop shrank from 533 to 16 um2 of gate, and a kick through a resistor into the cascode node, ended when the loop conducts, starts it. The table below gives it against the first cut, with the load of the core's PMOS diode and its 60-finger output mirror.
+
+.. list-table:: Power-up of the two cuts after a 1 ns ramp, schematic level
+   :header-rows: 1
+
+   * - Figure
+     - First cut
+     - Second cut
+   * - Spread ratio over the 23 points
+     - 1.20
+     - 1.30
+   * - Mismatch, 3 sigma of 30 samples
+     - 6.5 %
+     - 11.6 %
+   * - Output within 10 % of its value
+     - 99 to 293 ns
+     - 1.1 to 9.6 ns
+   * - Greatest output after the ramp, of its value
+     - not taken
+     - 1.10 to 1.37
+   * - Core PMOS mirror at 90 %
+     - not taken
+     - 0.9 to 11.7 ns, over 8 ns at four points
+   * - Greatest core PMOS mirror current, of its value
+     - not taken
+     - 1.63 for about 1 ns at ff, 85 C, 1.32 V
+
+The second cut is about 20 times faster, but it misses 8 ns at the slow, cold corners and overshoots past the core's 1.395 ceiling at ff, 85 C, 1.32 V, where a kick strong enough for ss at -40 C overdrives the cell. Both cuts also leave out the core's second mirror stage. With an ideal 2 uA sink ramped with the supply, that mirror alone settles the tail within about 8.5 ns, so the 8 ns bound on the tail cannot be met by any reference on the present core mirror, and the next cut has to speed up the core's first stage as well.
+
 5 Bias testbench
 ----------------
 

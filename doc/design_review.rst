@@ -687,7 +687,7 @@ The core's window of reference currents and the comparison of three beta multipl
    * - B2
      - The first cut powers up in 99 to 293 ns after a 1 ns ramp, because about 1 uA charges the gates of its output mirror, where the tail must settle within 8 ns.
      - High
-     - Re-size the summing and output mirror or precharge it from the start-up circuit, then bound ``t_bias_ns`` at 8 ns with a goal and plant the fault that removes the start-up device.
+     - A second cut at schematic level, with the output off the loop and a kicked start, comes up in 1.1 to 9.6 ns but overshoots to 1.63 of the tail at ff, 85 C, 1.32 V, and the core's mirror alone takes about 8.5 ns on an ideal ramped reference. The next cut must speed up the core's first mirror stage with the cell before ``t_bias_ns`` is bounded at 8 ns and the start-up fault is planted.
      - The bias testbench, whose ``t_bias_ns`` reads the window end at every corner today
      - Open, in ``imptune:bias:cell``
    * - B3
