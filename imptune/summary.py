@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import csv
 import math
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -170,8 +171,8 @@ def read_values(path, rows):
 # ---------------------------------------------------------------------------
 
 def corner_of(where, corners):
-    """Corner of a place such as 'tt', 'ss_cold vdd=1.08' or 'tt sample 4'."""
-    first = where.split()[0]
+    """Corner of a place such as 'tt', 'ss_cold vdd=1.08', 'tt sample 4' or 'tt, sigma/mean of 30 samples'."""
+    first = re.split(r"[\s,]+", where.strip())[0]
     return first if first in corners else None
 
 

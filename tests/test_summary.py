@@ -197,3 +197,10 @@ def test_added_rows_of_a_corner_file(tmp_path):
     assert lines[-1].row.name == "band_low_line_slow"
     assert lines[-1].worse() == (pytest.approx(1.5), summary.Value(22.5, "tt_line_slow"))
 
+
+def test_statistic_row_takes_the_corner_before_its_comma(tmp_path):
+    # signoff places a statistic of the mismatch samples as 'tt, sigma/mean of 30 samples'
+    line = lines_of(tmp_path, HEADER + "tuning_range,\"tt, sigma/mean of 30 samples\",9.5,%,layout\n")
+    assert line["tuning_range"].cells == {"tt": (9.5, 9.5)}
+    assert line["tuning_range"].worse()[1].where == "tt, sigma/mean of 30 samples"
+
