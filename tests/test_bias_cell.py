@@ -85,7 +85,9 @@ def test_missing_file_names_path(tmp_path):
     ({"M10__width_um": 5.0,
       "M10__fingers": 3},              r"'M10\.finger_width_um' is 1\.66667 um, off the"),
     ({"R2__bends": 25},                r"'R2\.bends' is 25, outside"),
-    ({"kit": "sky130"},                r"unknown kit 'sky130'"),
+    ({"kit": "nokit"},                 r"unknown kit 'nokit'"),
+    ({"M2__width_um": 80.16},          r"'M2\.finger_width_um' is 5\.01 um, outside"),
+    ({"R2__bends": 21},                r"'R2\.bends' is 21, outside"),
 ])
 def test_bad_entry_is_named(variant, changes, message):
     with pytest.raises(BiasCellError, match=message):
@@ -137,3 +139,11 @@ def test_sheet_and_layout_rows_hold_every_device(tmp_path):
     layout = rendered(tmp_path, "layout/bmr_bias.tcl")
     rows = re.findall(r"^\s+(M\w+)\s+\w+\s+\w+\s+\w+\s+(?:plain|diode|tied)$", layout, re.M)
     assert sorted(rows) == sorted(name for name, kind in DEVICES.items() if kind != bias_cell.RPPD)
+
+
+def test_sizes_at_the_limits_load(variant):
+    # 5 um NMOS fingers and 20 bends are the largest that the strip holds
+    bias = load(variant(M2__width_um=80.0, R2__bends=20))
+    assert bias["devices"]["M2"]["finger_width_um"] == pytest.approx(5.0)
+    assert bias["devices"]["R2"]["bends"] == 20
+
