@@ -626,7 +626,7 @@ The table below gives each finding with the test or run that covers it.
 12 Core completion
 ------------------
 
-The line check, the model line from measured geometry, the corner summary and the line's metal corners completed the verification of the core (*Imptune architecture*, sections 4.4, 5.2, 5.4 and 7). The table below gives what they found and what covers it.
+The line check, the model line from measured geometry, the corner summary and the line's metal corners completed the verification of the core (*Imptune architecture*, sections 4.4, 5.2, 5.4 and 7). The table below gives what they found and what covers it, with one gap of the documents (M5).
 
 .. list-table:: Findings of the core completion
    :header-rows: 1
@@ -662,6 +662,12 @@ The line check, the model line from measured geometry, the corner summary and th
      - ``imptune summary`` writes every row at every corner with the margin of the worse end, and its worse end is held to signoff's own table after every signoff run of ``make test``.
      - ``tests/test_summary.py``, ``tests/test_summary_run.py`` and the ``corner_summary_swap`` fault
      - Covered
+   * - M5
+     - Start-up figures stood as met without their 1 ns supply ramp, which a regulator ramping over microseconds does not give.
+     - Low
+     - *Sizing* and *Resonator* name the ramp and the ramped ideal reference.
+     - The start-up testbench's deck
+     - Fixed
 
 13 Bias cell
 ------------

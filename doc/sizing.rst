@@ -301,6 +301,8 @@ The table below gives the binding rows of ``signoff run signoff/swvco.toml`` on 
      - none
      - 3 mA or less, open until the bias bench exists
 
+The start-up figures are measured from the start of a 1 ns supply ramp from 0 V, with the ideal 2 uA reference ramped with the supply, and hold for that ramp only.
+
 The range of 12.83 % lies above the 8 to 10 % window of the specification file, which the search does not reward but does not hold, so Kvco is about 2.6 GHz/V on average over the 1.2 V of ``vctrl`` (12.83 % of about 24.1 GHz at tt_hot in that run). Half of the 12 varactor fingers keep a predicted 6.53 % at the weakest corner, and the ``halved_varactor_fingers`` fault of the same run did not fail the tuning-range row. The fault is a pending item of the signoff, and the design is not narrowed to catch it (*Design review*, section 1, R2).
 
 The loop gain of 1.5 at the lowest tail is a goal of the specification file, not a binding row. The best figure is 1.226 (trial 34 above). The three recorded attempts of this issue's levers are the lever study of section 9 (best 1.338 for a 10-finger 2 um pair with W = 10 um and S = 55 um, which the quarter-width fault does not allow), the search of commit da09783 and the 15-cell design before it (1.05). The limiting loss is the line's conductors (section 8).
