@@ -663,10 +663,10 @@ The line check, the model line from measured geometry, the corner summary and th
      - ``tests/test_summary.py``, ``tests/test_summary_run.py`` and the ``corner_summary_swap`` fault
      - Covered
    * - M5
-     - Start-up figures stood as met without their 1 ns supply ramp, which a regulator ramping over microseconds does not give.
+     - Start-up figures stood as met without their 1 ns supply ramp, which slow regulators do not give.
      - Low
-     - *Sizing* and *Resonator* name the ramp and the ramped ideal reference.
-     - The start-up testbench's deck
+     - *Sizing* and *Resonator* name the ramp and ramped reference.
+     - No test; read from the start-up deck of commits c776b9d and 27f6e8a
      - Fixed
 
 13 Bias cell

@@ -160,7 +160,7 @@ The table below gives the worst point of each corner for the present design, fro
 
 The search's open-end sweeps of this design (trial 35 of ``make size`` at commit 53b5eae), with the reference at 0.74 of its value, the low corner of the bias cell's planning spread, gave a least loop gain of 1.04. At ss, -40 C and 1.08 V the start-up testbench with that reference has not started at 21 ns (*Design review*, section 9, C1). The loop gain of 1.5 that the specification file asks for at the lowest tail is therefore not reached, and the nominal reference already falls short of it at both ss corners (*Sizing*, section 6).
 
-The ``startup`` row of the same signoff run is met at every corner and supply, with start times of 3.68 to 16.20 ns and the worst at ss_cold and 1.08 V against the 20 ns limit. The start-up figures are measured from the start of a 1 ns supply ramp from 0 V, with the ideal 2 uA reference ramped with the supply, and hold for that ramp only.
+The ``startup`` row of the same signoff run is met at every corner and supply, with start times of 3.68 to 16.20 ns and the worst at ss_cold and 1.08 V against the 20 ns limit. These start times are measured from the start of a 1 ns supply ramp from 0 V, with the ideal 2 uA reference ramped with the supply, and hold for that ramp only.
 
 4 First cut
 -----------

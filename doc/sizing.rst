@@ -301,7 +301,7 @@ The table below gives the binding rows of ``signoff run signoff/swvco.toml`` on 
      - none
      - 3 mA or less, open until the bias bench exists
 
-The start-up figures are measured from the start of a 1 ns supply ramp from 0 V, with the ideal 2 uA reference ramped with the supply, and hold for that ramp only.
+The start-up figure of this table is measured from the start of a 1 ns supply ramp from 0 V, with the ideal 2 uA reference ramped with the supply, and holds for that ramp only.
 
 The range of 12.83 % lies above the 8 to 10 % window of the specification file, which the search does not reward but does not hold, so Kvco is about 2.6 GHz/V on average over the 1.2 V of ``vctrl`` (12.83 % of about 24.1 GHz at tt_hot in that run). Half of the 12 varactor fingers keep a predicted 6.53 % at the weakest corner, and the ``halved_varactor_fingers`` fault of the same run did not fail the tuning-range row. The fault is a pending item of the signoff, and the design is not narrowed to catch it (*Design review*, section 1, R2).
 
